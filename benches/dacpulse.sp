@@ -1,0 +1,98 @@
+dacpulse: DAC and its bias, 1010 pulses, 4 periods after settling
+.include ../build/xschem/core.spice
+.include ../build/xschem/dacbias.spice
+.options num_threads=1
+* vdd comes from the corner header; a local .param vdd would override it
+.param per=1.7361111n vsine=0.3 lead=250p
+
+* The bench clock rises through vdd/2 at every nT. The sine peaks a little earlier, at nT - lead,
+* so that the delayed current pulse for the decision held over [nT - T/2, nT + T/2] is centred on nT.
+
+* supplies
+vsup vdd 0 {vdd}
+vsupb vddb 0 {vdd}
+
+* sine through 50 Ohm each side, starting at its mean so the coupling MIMs start uncharged
+vsp sp 0 sin({vdd/2} {vsine} 576e6 {0.75*per-lead} 0 0)
+vsn sn 0 sin({vdd/2} {vsine} 576e6 {0.75*per-lead} 0 180)
+rsp sp sinp 50
+rsn sn sinn 50
+xbias sinp sinn vgn vgp vcn vcp vddb 0 dacbias
+
+* tank and sum nodes held at vdd/2 through ammeters
+vcm cm 0 {vdd/2}
+vtp cm tp 0
+vtn cm tn 0
+vsump cm sump 0
+vsumn cm sumn 0
+
+* switch gates, 1010 from t = 0, switching at nT + T/2 with 40 ps edges
+* The NMOS pair crosses high and the PMOS pair low, both at the switching instant.
+vdn dn0 0 pulse({vdd} 0 {per/2-10p} 40p 40p {per-60p} {2*per})
+vdnb dnb0 0 pulse(0 {vdd} {per/2-30p} 40p 40p {per-20p} {2*per})
+vdp dp0 0 pulse(0 {vdd} {per/2-10p} 40p 40p {per-60p} {2*per})
+vdpb dpb0 0 pulse({vdd} 0 {per/2-30p} 40p 40p {per-20p} {2*per})
+rdn dn0 dn 20
+rdnb dnb0 dnb 20
+rdp dp0 dp 20
+rdpb dpb0 dpb 20
+
+* Q pair unbiased and trim at code 33
+iib vdd ibias 0
+rib ibias 0 1g
+vq0 q_trim0 0 {vdd}
+vq1 q_trim1 0 0
+vq2 q_trim2 0 0
+vq3 q_trim3 0 0
+vq4 q_trim4 0 0
+vq5 q_trim5 0 {vdd}
+
+xcore tp tn sump sumn vgn vgp vcn vcp dn dnb dp dpb q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 ibias vdd 0 core
+
+.control
+save i(vtp) i(vsump) i(vsupb) v(vgn) v(vgp)
+let per = 1.7361111e-9
+tran 1p 295n 287n 10p
+linearize i(vtp) i(vsump) i(vsupb)
+let w0 = 2 * pi * 432e6
+let q = vector(4)
+let qa = vector(4)
+let pk = vector(4)
+let tc = vector(4)
+let fw = vector(4)
+
+* pulses centred on 166T to 169T; odd ones are negative at tp
+foreach k 0 1 2 3
+  let n = 166 + $k
+  let sgn = 1 - 2 * ($k % 2)
+  let win = (time ge (n - 0.5) * per) * (time lt (n + 0.5) * per)
+  let ip = -sgn * i(vtp) * win
+  let ia = -sgn * i(vsump) * win
+  let npt = mean(win) * length(win)
+  let qk = mean(ip) * length(ip) * 1e-12
+  let q[$k] = qk
+  let qa[$k] = mean(ia) * length(ia) * 1e-12
+  let mid = (time ge (n - 0.35) * per) * (time lt (n + 0.35) * per)
+  let pk[$k] = vecmax(ip * mid) * per / qk
+  let tck = mean(ip * time) * length(ip) * 1e-12 / qk
+  let tc[$k] = (tck - n * per) * 1e12
+  let fw[$k] = mean(ip * cos(w0 * (time - tck))) * length(ip) * 1e-12 / qk
+end
+
+let qp = (q[0] + q[2]) / 2
+let qn = (q[1] + q[3]) / 2
+let pn_mismatch_pct = 100 * (qp - qn) / ((qp + qn) / 2)
+let peak_to_mean = mean(pk)
+let f0_weight = mean(fw)
+let centre_ps = mean(tc)
+let centre_p_ps = (tc[0] + tc[2]) / 2
+let centre_n_ps = (tc[1] + tc[3]) / 2
+let peak_to_mean_p = (pk[0] + pk[2]) / 2
+let peak_to_mean_n = (pk[1] + pk[3]) / 2
+let i2_ua = 1e6 * mean(qa) / per
+let i1_ua = 1e6 * mean(q) / per + i2_ua
+let dacbias_ua = -1e6 * mean(i(vsupb))
+print pn_mismatch_pct peak_to_mean f0_weight centre_ps i1_ua i2_ua dacbias_ua
+print centre_p_ps centre_n_ps peak_to_mean_p peak_to_mean_n
+.endc
+.end

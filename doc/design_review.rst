@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed twice before the circuits were drawn, by reviewers who had only the
+specification and the plan. They worked cases by hand and with behavioural loop runs; nothing was
+simulated on transistors. Each fault they could show is listed below with the fix that went into the
+plan or the circuit, and the bench or test that now covers it. No limit of the specification was eased.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The pair's tank current is at most half its tail. A 0.7 mA tail at a 0.27 V swing gives at most
+       0.45 mA of the 0.58 mA that Q = 50 needs, so the tank works at Q 20 to 41 while an AC trim reads 50.
+     - serious
+     - Comparator unit halved to 50 mV (swing 0.1 V at -6 dBFS). The pair is degenerated, with a 1.2 mA
+       nominal tail. Q is read from a ring-down at working amplitude.
+     - trim bench ring-down (q_trimmed), dacac bench (pair_gdrop_pct), size bench
+   * - 2
+     - The DAC peak follows the bench sine while the sampling instant follows the clock path, which moves
+       +70 ps and -40 ps between corners against a 30 ps budget. The loop loses 5 dB at 54 ps.
+     - serious
+     - CMOS clock pin into one StrongARM driver with a 4-bit capacitive delay (p_trim), searched at every
+       corner to within 15 ps.
+     - trim and modulator benches print align_ps; chain bench prints the p_trim span and step
+   * - 3
+     - The Q trim reaches past zero net conductance, where an AC sweep still shows a normal-looking
+       resonance of \|Q\| = 59, so "nearest 50" has two answers and one of them oscillates.
+     - serious
+     - The search climbs from code 0, refuses any code with negative Re Z(f0), and the chosen code is
+       confirmed by a decaying ring-down.
+     - trim bench (no_oscillation); tests/test_trim.py refuses a synthetic negative-resistance resonance
+   * - 4
+     - Sine-driven square-law sources give (1 + cos)² pulses (peak 2.67 I1, f0 weight 0.798), so the aux
+       path is 15% high and a -6 dBFS input reads -8.8 dBFS. P/N amplitude drifts with mobility.
+     - serious
+     - Degenerated sources with equal res_high_po for P and N give a linear V-to-I whose amplitudes
+       track. The mean current is biased with the sine present. Aux weight and full scale are sized from
+       the measured pulse.
+     - dacpulse bench at every corner (dac_pn_mismatch, peak_to_mean, f0_weight); modulator bench
+       (function_typical)
+   * - 5
+     - Thin SNDR margin: the ideal loop gives 42 to 44 dB at Q = 50, and R_sum at ±11% and an f0
+       residual of 0.13% each cost about 1 dB.
+     - serious
+     - The model prices every effect at every corner. The levers are a Q target up to 70 and an I2 trim.
+     - model bench (sndr), not built yet and listed in signoff/pending
+   * - 6
+     - The coil's series loss puts the capacitance target at 6.68 pF, not 6.79 pF. A 30 fF unit grows to
+       35 fF at cap high (0.129% residual) and the span falls short at cap low.
+     - moderate
+     - Identical unit MIMs with identical switches, LSB 28.5 fF, fixed 5.40 pF, off/on ratio at most 5%.
+       The f search is repeated after the Q search.
+     - trim bench (f0_trimmed, span and largest step); captrim bench
+   * - 7
+     - CM loop: 0.7 mA loads mirrored from a small amplifier branch (ratio about 28) put a mirror pole at
+       60 to 90 MHz against a tank CM pole at 8 to 23 MHz, for 18 to 30° of phase margin.
+     - moderate
+     - Three quarters of each load is fixed from the main bias; the amplifier steers the rest through a
+       mirror of ratio at most 8.
+     - cmloop bench (cm_loop_stability)
+   * - 8
+     - gm_in's tank current is at most half its tail (0.35 mA), under the planned 0.42 mA full scale, so a
+       -6 dBFS input reads -7.5 dBFS.
+     - moderate
+     - With the unit halved, full scale is 0.21 mA, 60% of the half-tail.
+     - gmin bench (comp_db_m6, comp_db_0); modulator bench (function_typical)

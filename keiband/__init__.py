@@ -1,0 +1,1 @@
+"""keiband: sizing, loop mathematics, measurements and trim searches of the LC bandpass modulator."""

@@ -1,0 +1,116 @@
+"""The whole modulator on transistors: trim searches, then 64 + 256 clock cycles with a -6 dBFS tone."""
+
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import alignment, ngspice, searches, spectrum, stimulus
+
+CYCLES = 256
+F_INPUT = 433e6  # folds to 143 MHz, 1 MHz below fs/4
+STEP = 10e-12
+SUPPLY_RAMP = 10e-9
+POWER_UP = 500e-9  # references and the tank common mode settle after the ramp
+# 64 warm-up cycles after power-up, then the 256 that are read
+WARMUP = 64 + math.ceil((POWER_UP - stimulus.CLOCK_DELAY) / stimulus.PERIOD)
+
+
+def whole_circuit_deck(codes, tone_amplitude):
+    stop = stimulus.CLOCK_DELAY + (WARMUP + CYCLES) * stimulus.PERIOD
+    body = f"""
+{stimulus.supply(SUPPLY_RAMP)}
+{stimulus.clock()}
+{stimulus.sine(stimulus.SINE_AMPLITUDE, stimulus.SINE_PEAK)}
+{stimulus.tone(tone_amplitude, F_INPUT)}
+{stimulus.pins('f_trim', codes['f_code'], 6)}{stimulus.pins('q_trim', codes['q_code'], 6)}{stimulus.pins('p_trim', codes['p_code'], 4)}
+xdut vdd vss inp inn lp ln lct clk sinp sinn
++ f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5
++ p_trim0 p_trim1 p_trim2 p_trim3 dout clkout keiband
+xcoil lp ln lct coil
+{stimulus.digital_loads('dout')}{stimulus.digital_loads('clkout')}
+.control
+save v(dout) v(lp) v(ln) i(vsupply)
+tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}
+linearize v(dout) v(lp) v(ln) i(vsupply)
+let vtank = v(lp) - v(ln)
+let isupply = -i(vsupply)
+wrdata whole.txt v(dout) vtank isupply
+.endc
+"""
+    return ngspice.deck("modulator: whole circuit, -6 dBFS tone", body)
+
+
+def bits_from_dout(t, dout, vdd):
+    """One decision a clock period, read where dout is furthest from its edges."""
+    first = stimulus.CLOCK_DELAY
+    high = dout > vdd / 2
+    edges = t[1:][high[1:] != high[:-1]]
+    edges = edges[edges > first + WARMUP * stimulus.PERIOD]
+    if len(edges) < 8:
+        raise ngspice.SimulationError("dout hardly moves, so the loop is not working")
+    phases = np.mod(edges - first, stimulus.PERIOD) / stimulus.PERIOD
+    # the read phase is half a period from the circular mean of the edges
+    mean_edge = math.atan2(np.mean(np.sin(2 * math.pi * phases)), np.mean(np.cos(2 * math.pi * phases))) / (2 * math.pi)
+    read = np.mod(mean_edge + 0.5, 1.0)
+    times = first + (WARMUP + np.arange(CYCLES) + read) * stimulus.PERIOD
+    if times[-1] > t[-1]:
+        times -= stimulus.PERIOD
+    return np.where(np.interp(times, t, dout) > vdd / 2, 1.0, -1.0), read
+
+
+def plot(bits, fs, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    power = spectrum.power_spectrum(bits)
+    frequency = np.arange(len(power)) * fs / len(bits)
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    axes.plot(frequency / 1e6, 10 * np.log10(np.maximum(power / 0.5, 1e-12)), lw=0.8)
+    axes.axvspan((fs / 4 - 2e6) / 1e6, (fs / 4 + 2e6) / 1e6, color="0.85")
+    axes.set_xlabel("frequency after sampling (MHz)")
+    axes.set_ylabel("dBFS per bin")
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+def main():
+    started = time.time()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    codes = searches.tank_codes(log=lambda line: print(line, file=sys.stderr))
+    p_code, align, _ = alignment.search(vdd, log=lambda line: print(line, file=sys.stderr))
+    codes["p_code"] = p_code
+    ngspice.run("whole", whole_circuit_deck(codes, stimulus.TONE_AMPLITUDE), minutes=25)
+    t, columns = ngspice.table("whole.txt", ["dout", "vtank", "isupply"])
+    bits, read = bits_from_dout(t, columns["dout"], vdd)
+    f_tone = spectrum.alias(F_INPUT, stimulus.FS)
+    window = t >= stimulus.CLOCK_DELAY + WARMUP * stimulus.PERIOD
+    figures = {
+        "tone_dbfs": spectrum.tone_dbfs(bits, stimulus.FS, f_tone),
+        "power_mw": float(np.mean(columns["isupply"][window]) * vdd * 1e3),
+        "align_ps": align * 1e12,
+        "tank_peak_v": float(np.max(np.abs(columns["vtank"][window]))),
+        "f_code": codes["f_code"], "q_code": codes["q_code"], "p_code": p_code,
+        "whole_circuit_minutes": (time.time() - started) / 60,
+    }
+    build = ngspice.ROOT / "build"
+    build.mkdir(exist_ok=True)
+    plot(bits, stimulus.FS, build / f"modulator_{corner}.png",
+         f"keiband bitstream, 256 cycles, schematic, {corner}: tone {figures['tone_dbfs']:.1f} dBFS")
+    ngspice.report(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError, KeyError) as error:
+        print(f"modulator bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,86 @@
+"""Bench sources shared by the command benches: supply, clock, DAC sine, input tone and trim pins.
+
+Every signal reaches the circuit through a real source impedance with real edges.
+"""
+
+import math
+
+FS = 576e6
+PERIOD = 1 / FS
+EDGE = 50e-12
+R_SOURCE = 50
+CLOCK_DELAY = 2 * PERIOD  # first rising clock edge; the circuit has settled its supply by then
+
+
+def supply(ramp=None):
+    """vdd from {vdd}, optionally ramped up from zero."""
+    wave = f"pwl(0 0 {ramp:.4g} {{vdd}})" if ramp else "dc {vdd}"
+    return f"vsupply vdd 0 {wave}\nvground vss 0 0\n"
+
+
+def clock(name="clk", delay=CLOCK_DELAY):
+    """CMOS clock at fs: rising edges at delay + n T (mid-edge), 50 Ohm source."""
+    high = PERIOD / 2 - EDGE
+    return (f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay - EDGE / 2:.6g} {EDGE:.3g} {EDGE:.3g} {high:.6g} {PERIOD:.6g})\n"
+            f"r{name} {name}_src {name} {R_SOURCE}\n")
+
+
+def sine(amplitude, peak):
+    """DAC sine at fs about vdd/2, amplitude per side: v(sinp) - v(sinn) peaks at t = peak + n T."""
+    phase = 90 - 360 * (peak / PERIOD)
+    lines = []
+    for pin, sign in (("sinp", 1), ("sinn", -1)):
+        lines.append(f"v{pin} {pin}_src 0 sin({{vdd/2}} {sign * amplitude:.6g} {FS:.6g} 0 0 {phase:.6g})")
+        lines.append(f"r{pin} {pin}_src {pin} {R_SOURCE}")
+    return "\n".join(lines) + "\n"
+
+
+def tone(amplitude_diff, frequency, start=0.0, stop=None, common=None):
+    """Differential input tone of the given peak differential amplitude, through 50 Ohm each side.
+
+    With stop, the tone is a burst from start to stop (for a ring-down kick), built as a PWL.
+    """
+    half = amplitude_diff / 2
+    lines = []
+    for pin, sign in (("inp", 1), ("inn", -1)):
+        if stop is None:
+            wave = f"sin(0 {sign * half:.6g} {frequency:.8g} {start:.6g} 0 0)"
+        else:
+            step = 1 / (frequency * 32)
+            points = [(0.0, 0.0)]
+            t = start
+            while t <= stop:
+                points.append((t, sign * half * math.sin(2 * math.pi * frequency * (t - start))))
+                t += step
+            points.append((t + step, 0.0))
+            wave = "pwl(" + " ".join(f"{a:.6g} {b:.6g}" for a, b in points) + ")"
+        lines.append(f"v{pin} {pin}_src 0 {wave}")
+        lines.append(f"r{pin} {pin}_src {pin} {R_SOURCE}")
+    return "\n".join(lines) + "\n"
+
+
+def pins(prefix, code, bits):
+    """CMOS trim pins held at a code, bit 0 the LSB, from sources that can be altered by name."""
+    return "".join(f"v{prefix}{bit} {prefix}{bit} 0 dc {'{vdd}' if code >> bit & 1 else 0}\n" for bit in range(bits))
+
+
+def alter_pins(prefix, code, bits, vdd):
+    return "".join(f"alter v{prefix}{bit} dc = {vdd if code >> bit & 1 else 0}\n" for bit in range(bits))
+
+
+def digital_loads(net):
+    """About 20 fF of kit gates, as a deserializer flip-flop's input presents."""
+    return (f"xload_{net}_n vss {net} vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+            f"xload_{net}_p vdd {net} vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58\n")
+
+
+# The DAC sine: amplitude on each side, and where its peak sits against the clock edges at CLOCK_DELAY + n T.
+# The peak is placed so that p_trim code 8 samples the DAC pulse's centre at tt (trim bench, tt: clks delay
+# 237 ps at code 8, aperture 46 ps, pulse centre 238 ps after the sine's peak).
+SINE_AMPLITUDE = 0.3
+SINE_PEAK = CLOCK_DELAY + 45e-12
+SWITCH_LEAD = 50e-12  # the switch driver's delay, taken off when a bench drives it directly
+
+# -6 dBFS input, held at every corner: half of the full-scale current f0_weight x I1 over gm_in's Gm, with
+# f0_weight 0.645 and I1 278 uA from the dacpulse bench and Gm 1.502 mS from the gmin bench, both at tt.
+TONE_AMPLITUDE = 0.5 * 0.645 * 278e-6 / 1.502e-3

@@ -1,0 +1,97 @@
+import math
+
+import pytest
+
+from keiband import tank, trim
+
+
+def resonance(code_c, code_g):
+    """f0 and (Re Z(f0), Q) of the tank model for a capacitor code and a pair code."""
+    c_total = 5.4e-12 + 0.5e-12 + code_c * 28.5e-15
+    g_net = -1.0e-3 - code_g * 30e-6  # net parallel conductance, the coil aside
+    f0, q = tank.pole_f0_q(c_total, g_net)
+    # Re Z at f0 has the sign of the net loss; a tank past zero loss shows |Q| with Re Z < 0.
+    total_loss = g_net + 1 / tank.parallel_loss()
+    return f0, (1 / total_loss, abs(q) if total_loss < 0 else q)
+
+
+def frequencies(codes, q_code=20):
+    return {code: resonance(code, q_code)[0] for code in codes}
+
+
+def test_frequency_search_finds_the_nearest_code():
+    table = frequencies(range(64))
+    code, error, step = trim.frequency_code(table, 432e6)
+    assert abs(error) <= step / 432e6 / 2 + 1e-12
+    assert all(abs(error) <= abs(f / 432e6 - 1) + 1e-12 for f in table.values())
+
+
+def test_coarse_then_fine_frequency_search_agrees_with_the_full_one():
+    coarse = frequencies(list(range(0, 64, 8)) + [63])
+    low, high = trim.bracket(coarse, 432e6)
+    assert high - low <= 8
+    fine = frequencies(range(max(low - 1, 0), min(high + 1, 63) + 1))
+    assert trim.frequency_code(fine, 432e6)[0] == trim.frequency_code(frequencies(range(64)), 432e6)[0]
+
+
+def test_frequency_search_needs_the_neighbours_of_its_answer():
+    with pytest.raises(ValueError):
+        trim.frequency_code(frequencies(range(0, 64, 8)), 432e6)
+
+
+def test_frequency_search_refuses_a_reversed_bank():
+    table = {code: resonance(63 - code, 20)[0] for code in range(64)}
+    with pytest.raises(ValueError):
+        trim.frequency_code(table, 432e6)
+
+
+def points(codes, c_code=30):
+    return {code: resonance(c_code, code)[1] for code in codes}
+
+
+def test_q_search_takes_the_code_nearest_fifty():
+    table = points(range(64))
+    code, q = trim.q_code(table)
+    assert q == pytest.approx(50, rel=0.1)
+    assert all(abs(q - 50) <= abs(table[c][1] - 50) for c in range(code + 2) if table[c][0] > 0)
+
+
+def test_coarse_climb_stops_before_the_pole():
+    stop = trim.climb_stop(points(list(range(0, 64, 8)) + [63]))
+    code, _ = trim.q_code(points(range(64)))
+    assert stop - 8 < code <= stop + 8
+    assert points([stop])[stop][0] > 0
+
+
+def test_q_search_refuses_negative_resistance():
+    # The review's case: codes past zero net conductance show |Q| near 50 again, with Re Z(f0) < 0.
+    table = points(range(64))
+    flipped = [c for c, (re_z, _) in table.items() if re_z < 0]
+    assert flipped, "the synthetic tank must cross zero loss"
+    near_fifty_beyond = min(flipped, key=lambda c: abs(table[c][1] - 50))
+    code, _ = trim.q_code(table)
+    assert code < flipped[0]
+    assert code != near_fifty_beyond
+    # and only the far side offered: refused outright
+    with pytest.raises(ValueError):
+        trim.q_code({c: table[c] for c in flipped})
+
+
+def test_q_search_refuses_a_tank_that_oscillates_at_code_zero():
+    with pytest.raises(ValueError):
+        trim.q_code({code: (-100.0, 60.0) for code in range(64)})
+    with pytest.raises(ValueError):
+        trim.climb_stop({0: (-100.0, 60.0), 8: (-50.0, 70.0)})
+
+
+def test_alignment_takes_the_smallest_offset_of_either_sign():
+    offsets = [(-40 + 8 * code) * 1e-12 for code in range(16)]
+    assert trim.alignment_code(offsets) == (5, 0.0)
+    offsets = [(43 - 8 * code) * 1e-12 for code in range(16)]
+    assert trim.alignment_code(offsets)[0] == 5
+
+
+@pytest.mark.parametrize("table", [{}, {70: 432e6}, {code: 432e6 for code in range(63)} | {63: float("nan")}])
+def test_garbled_tables_fail(table):
+    with pytest.raises(ValueError):
+        trim.frequency_code(table, 432e6)
