@@ -74,3 +74,55 @@ First review
      - moderate
      - With the unit halved, full scale is 0.21 mA, 60% of the half-tail.
      - gmin bench (comp_db_m6, comp_db_0); modulator bench (function_typical)
+
+Second review
+-------------
+
+A second reading of the plan against the specification found five more cases. Each was checked on the
+circuit or in the code as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - 1
+     - The SNDR row is judged on the mean of four tones, so single tones under 40 dB pass (39, 41, 43 and
+       47 dB average 42.5 dB).
+     - serious
+     - Not built yet. The model bench will report the lowest of its four tones; the rule stands in the
+       model's row of signoff/pending until the model is built.
+     - model bench (sndr), listed as not built
+   * - 2
+     - The sampling instant used the StrongARM's aperture measured at tt only, so a 40% slower aperture at
+       ss_1v71_m40 hides a 32 ps alignment error.
+     - serious
+     - Fixed. The p_trim search measures the aperture at the corner it runs at (aperture deck), adds it to
+       the clkbuf delay of each code, and prints the result as align_ps.
+     - trim and modulator benches (align_ps) at every corner
+   * - 3
+     - A 5% compression of the pair lowers the working Q by 21%, and a fit over the whole ring-down reads
+       Q near 48 while the tank works at 39.6.
+     - serious
+     - Fixed in the measurement: q_loaded is fitted only where the envelope lies between 0.13 and 0.07 V.
+       The pair's large-signal G drops 1.95% at 0.1 V (dacac, tt), inside the plan's 5% and above the
+       1% goal, and its cost shows in q_loaded.
+     - trim bench (q_trimmed); tests/test_ringdown.py (Q read near the working amplitude)
+   * - 4
+     - The tank DC current follows q_trim (1.30 mA at code 0, 2.43 mA at code 63), which the common-mode
+       loads cannot follow at either end.
+     - serious
+     - Fixed in the core: each q_trim bit steers its current either into the pair's tail or into a dump
+       drawn equally from both tank nodes, so the tank current moves by -1.0% from code 0 to 63.
+     - dacac bench (itank_delta_pct); cmloop bench (pm_deg and vcm_v at codes 0 and 63)
+   * - 5
+     - The zero-phase frequency of the tank lies 0.11% below its pole, where the impedance peaks and the
+       tank rings, so a trim to zero phase can leave the true centre 0.24% off.
+     - moderate
+     - Fixed. The f search reads the peak of |Z|, the sizing offers the pole-based capacitance, and the
+       trim bench prints the ring-down frequency beside it (ring_error_pct).
+     - trim bench (f0_error_pct, ring_error_pct); tests/test_tank.py, tests/test_tankac.py

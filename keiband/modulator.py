@@ -12,9 +12,9 @@ from . import alignment, ngspice, searches, spectrum, stimulus
 
 CYCLES = 256
 F_INPUT = 433e6  # folds to 143 MHz, 1 MHz below fs/4
-STEP = 10e-12
+STEP = 20e-12
 SUPPLY_RAMP = 10e-9
-POWER_UP = 500e-9  # references and the tank common mode settle after the ramp
+POWER_UP = 1000e-9  # the tank common mode settles about 0.9 us after the ramp (powerup bench)
 # 64 warm-up cycles after power-up, then the 256 that are read
 WARMUP = 64 + math.ceil((POWER_UP - stimulus.CLOCK_DELAY) / stimulus.PERIOD)
 

@@ -5,6 +5,8 @@ Every signal reaches the circuit through a real source impedance with real edges
 
 import math
 
+from .tank import full_scale_current
+
 FS = 576e6
 PERIOD = 1 / FS
 EDGE = 50e-12
@@ -81,6 +83,6 @@ SINE_AMPLITUDE = 0.3
 SINE_PEAK = CLOCK_DELAY + 45e-12
 SWITCH_LEAD = 50e-12  # the switch driver's delay, taken off when a bench drives it directly
 
-# -6 dBFS input, held at every corner: half of the full-scale current f0_weight x I1 over gm_in's Gm, with
-# f0_weight 0.645 and I1 278 uA from the dacpulse bench and Gm 1.502 mS from the gmin bench, both at tt.
-TONE_AMPLITUDE = 0.5 * 0.645 * 278e-6 / 1.502e-3
+# -6 dBFS input, held at every corner: half of the full-scale current over gm_in's Gm, with f0_weight 0.645
+# and I1 278 uA from the dacpulse bench and Gm 1.502 mS from the gmin bench, all at tt.
+TONE_AMPLITUDE = 0.5 * full_scale_current(0.645, 278e-6) / 1.502e-3

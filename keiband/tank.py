@@ -15,6 +15,23 @@ def w0(f0=F0):
     return 2 * math.pi * f0
 
 
+def ringing_decay(q=Q_TARGET, f0=F0, fs=FS):
+    """Squared decay of the tank's ringing over one sampling period, r^2 = exp(-w0 T / Q)."""
+    return math.exp(-w0(f0) / fs / q)
+
+
+def full_scale_current(f0_weight, i1, q=Q_TARGET, f0=F0, fs=FS):
+    """Amplitude at f0 of the input current that a full-scale bitstream balances.
+
+    A bitstream of amplitude 1 puts f0_weight x I1 of DAC current at f0. A tank of finite Q passes the input
+    to the quantizer with |STF| = 1 / (2 - r^2) at fs/4, so the input that reads as full scale is larger by
+    (2 - r^2). At Q = 50 and a raised-cosine pulse this is 0.75 I1.
+    """
+    if f0_weight <= 0 or i1 <= 0:
+        raise ValueError("the pulse weight and the DAC current must be positive")
+    return f0_weight * i1 * (2 - ringing_decay(q, f0, fs))
+
+
 def series_loss(l_coil=L_COIL, q_coil=Q_COIL, f0=F0):
     """Series resistance of the coil that gives its Q at f0."""
     return w0(f0) * l_coil / q_coil

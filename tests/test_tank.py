@@ -49,3 +49,28 @@ def test_bad_rout_fails():
         tank.gm_required(0)
     with pytest.raises(ValueError):
         tank.gm_required(-5e3)
+
+
+def test_full_scale_of_the_loop_study():
+    # The plan's loop study put 0 dBFS near 0.73 I1 for a raised cosine (f0 weight 0.686) at Q = 50.
+    assert tank.full_scale_current(0.686, 1.0) == pytest.approx(0.73, rel=0.03)
+    assert tank.full_scale_current(0.686, 1.0, q=1e12) == pytest.approx(0.686, rel=1e-6)
+    with pytest.raises(ValueError):
+        tank.full_scale_current(0.686, -1.0)
+
+
+def test_full_scale_reads_as_zero_dbfs_in_a_lossy_loop():
+    # Sampled loop with the tank's loss: an input of half the full scale reads -6 dBFS.
+    import numpy as np
+    from keiband import spectrum
+    fs, n, q = 576e6, 8192, 50
+    r2 = tank.ringing_decay(q)
+    f = fs / 4 + 11 * fs / n
+    amplitude = 0.5 * tank.full_scale_current(1.0, 1.0, q)
+    x = amplitude * np.cos(2 * math.pi * f / fs * np.arange(n))
+    bits, state = np.zeros(n), np.zeros(n)
+    for k in range(2, n):
+        state[k] = -r2 * state[k - 2] + x[k - 2] + bits[k - 2]
+        bits[k] = 1.0 if state[k] >= 0 else -1.0
+    bits[:2] = 1.0
+    assert spectrum.tone_dbfs(bits, fs, f) == pytest.approx(-6.02, abs=0.3)

@@ -31,55 +31,55 @@ C {lab_pin.sym} 1040 70 0 0 {name=l9 lab=nr}
 C {lab_pin.sym} 1040 130 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 1020 100 0 1 {name=l11 lab=vss}
 T {sets 20 uA at tt} 980 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 100 0 0 {name=M3 L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 100 0 0 {name=M3 L=0.75 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 130 0 0 {name=l12 lab=pg}
 C {lab_pin.sym} 1440 100 0 1 {name=l13 lab=pg}
 C {lab_pin.sym} 1480 70 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 1480 100 0 0 {name=l15 lab=vdd}
 T {PMOS mirror diode} 1400 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 100 0 0 {name=M4 L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 100 0 0 {name=M4 L=0.75 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 130 0 0 {name=l16 lab=ng}
 C {lab_pin.sym} 1860 100 0 1 {name=l17 lab=pg}
 C {lab_pin.sym} 1900 70 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 1900 100 0 0 {name=l19 lab=vdd}
 T {PMOS mirror, 1:1} 1820 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 100 0 0 {name=M10 L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 100 0 0 {name=M10 L=0.75 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 130 0 0 {name=l20 lab=ibias_gm}
 C {lab_pin.sym} 2280 100 0 1 {name=l21 lab=pg}
 C {lab_pin.sym} 2320 70 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 2320 100 0 0 {name=l23 lab=vdd}
 T {20 uA output, copy of M3} 2240 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 360 0 0 {name=M11 L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 360 0 0 {name=M11 L=0.75 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 390 0 0 {name=l24 lab=ibias_q}
 C {lab_pin.sym} 180 360 0 1 {name=l25 lab=pg}
 C {lab_pin.sym} 220 330 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 220 360 0 0 {name=l27 lab=vdd}
 T {20 uA output, copy of M3} 140 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 360 0 0 {name=M12 L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 360 0 0 {name=M12 L=0.75 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 390 0 0 {name=l28 lab=ibias_cm}
 C {lab_pin.sym} 600 360 0 1 {name=l29 lab=pg}
 C {lab_pin.sym} 640 330 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 640 360 0 0 {name=l31 lab=vdd}
 T {20 uA output, copy of M3} 560 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 360 0 0 {name=M13 L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 360 0 0 {name=M13 L=0.75 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 390 0 0 {name=l32 lab=ibias_l1}
 C {lab_pin.sym} 1020 360 0 1 {name=l33 lab=pg}
 C {lab_pin.sym} 1060 330 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 1060 360 0 0 {name=l35 lab=vdd}
 T {20 uA output, copy of M3} 980 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 360 0 0 {name=M14 L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 360 0 0 {name=M14 L=0.75 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 390 0 0 {name=l36 lab=ibias_l2}
 C {lab_pin.sym} 1440 360 0 1 {name=l37 lab=pg}
 C {lab_pin.sym} 1480 330 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 1480 360 0 0 {name=l39 lab=vdd}
 T {20 uA output, copy of M3} 1400 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 360 0 0 {name=M15 L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 360 0 0 {name=M15 L=0.75 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 390 0 0 {name=l40 lab=ibias_l3}
 C {lab_pin.sym} 1860 360 0 1 {name=l41 lab=pg}
 C {lab_pin.sym} 1900 330 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 1900 360 0 0 {name=l43 lab=vdd}
 T {20 uA output, copy of M3} 1820 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 360 0 0 {name=M16 L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 360 0 0 {name=M16 L=0.75 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 390 0 0 {name=l44 lab=ibias_l4}
 C {lab_pin.sym} 2280 360 0 1 {name=l45 lab=pg}
 C {lab_pin.sym} 2320 330 0 0 {name=l46 lab=vdd}

@@ -13,30 +13,30 @@ C {opin.sym} -400 200 0 0 {name=p6 lab=vcp}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
 T {Reference, Vt step between nfet and LVT over RS} 0 120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MR1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MR1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 210 0 0 {name=l1 lab=nx}
 C {lab_pin.sym} 180 240 0 0 {name=l2 lab=nx}
 C {lab_pin.sym} 220 270 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 220 240 0 0 {name=l4 lab=vss}
 T {nfet side of the Vt step} 270 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 240 0 0 {name=MR2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 240 0 0 {name=MR2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 210 0 0 {name=l5 lab=nz}
 C {lab_pin.sym} 740 240 0 0 {name=l6 lab=nx}
 C {lab_pin.sym} 780 270 0 0 {name=l7 lab=nrs}
 C {lab_pin.sym} 780 240 0 0 {name=l8 lab=vss}
 T {LVT copy of MR1, I RS is the Vt step} 830 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 240 0 0 {name=RS W=1 L=98 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1320 240 0 0 {name=RS W=1 L=24.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1320 210 0 0 {name=l9 lab=nrs}
 C {lab_pin.sym} 1320 270 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 1300 240 0 0 {name=l11 lab=vss}
-T {sets 2.8 uA} 1390 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 240 0 0 {name=MP1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {sets 11 uA} 1390 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 240 0 0 {name=MP1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 210 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 1860 240 0 0 {name=l13 lab=nz}
 C {lab_pin.sym} 1900 270 0 0 {name=l14 lab=nz}
 C {lab_pin.sym} 1900 240 0 0 {name=l15 lab=vdd}
 T {mirror diode} 1950 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 440 0 0 {name=MP2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 440 0 0 {name=MP2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 410 0 0 {name=l16 lab=vdd}
 C {lab_pin.sym} 180 440 0 0 {name=l17 lab=nz}
 C {lab_pin.sym} 220 470 0 0 {name=l18 lab=nx}
@@ -59,14 +59,14 @@ C {lab_pin.sym} 1300 880 0 0 {name=l27 lab=nx}
 C {lab_pin.sym} 1340 910 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 1340 880 0 0 {name=l29 lab=vss}
 T {releases once nx is up} 1390 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 880 0 0 {name=MSU3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 880 0 0 {name=MSU3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 850 0 0 {name=l30 lab=nz}
 C {lab_pin.sym} 1860 880 0 0 {name=l31 lab=su}
 C {lab_pin.sym} 1900 910 0 0 {name=l32 lab=vss}
 C {lab_pin.sym} 1900 880 0 0 {name=l33 lab=vss}
-T {turns the mirror on, weak to limit overshoot} 1950 920 0 0 0.2 0.2 {}
+T {turns the mirror on} 1950 920 0 0 0.2 0.2 {}
 T {P gate level: three replica fingers carry 12.5 uA mean each with the sine} 0 1200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1320 0 0 {name=MN3 L=1 W=23.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1320 0 0 {name=MN3 L=1 W=26.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1290 0 0 {name=l34 lab=na}
 C {lab_pin.sym} 180 1320 0 0 {name=l35 lab=nx}
 C {lab_pin.sym} 220 1350 0 0 {name=l36 lab=vss}
@@ -148,42 +148,46 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2360 0 0 {name=CCN model=cap_mim_m3_1 W=40
 C {lab_pin.sym} 200 2330 0 0 {name=l83 lab=sinp}
 C {lab_pin.sym} 200 2390 0 0 {name=l84 lab=vgn}
 T {sine onto N gates} 270 2400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 2360 0 0 {name=MPRE L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 2330 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 740 2360 0 0 {name=l86 lab=vcn}
-C {lab_pin.sym} 780 2390 0 0 {name=l87 lab=nb}
-C {lab_pin.sym} 780 2360 0 0 {name=l88 lab=vss}
-T {lifts vgn at power-up, off in use} 830 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 2360 0 0 {name=CB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 760 2330 0 0 {name=l85 lab=nb}
+C {lab_pin.sym} 760 2390 0 0 {name=l86 lab=vss}
+T {holds the chain node at fs} 830 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 2360 0 0 {name=MPRE L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1340 2330 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} 1300 2360 0 0 {name=l88 lab=vcn}
+C {lab_pin.sym} 1340 2390 0 0 {name=l89 lab=nb}
+C {lab_pin.sym} 1340 2360 0 0 {name=l90 lab=vss}
+T {lifts vgn at power-up, off in use} 1390 2400 0 0 0.2 0.2 {}
 T {Cascode levels} 0 2680 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2800 0 0 {name=MP4 L=1 W=4.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2770 0 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 180 2800 0 0 {name=l90 lab=nz}
-C {lab_pin.sym} 220 2830 0 0 {name=l91 lab=vcn}
-C {lab_pin.sym} 220 2800 0 0 {name=l92 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2800 0 0 {name=MP4 L=1 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2770 0 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 180 2800 0 0 {name=l92 lab=nz}
+C {lab_pin.sym} 220 2830 0 0 {name=l93 lab=vcn}
+C {lab_pin.sym} 220 2800 0 0 {name=l94 lab=vdd}
 T {6 uA} 270 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 2800 0 0 {name=MNC L=2.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 2770 0 0 {name=l93 lab=vcn}
-C {lab_pin.sym} 740 2800 0 0 {name=l94 lab=vcn}
-C {lab_pin.sym} 780 2830 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 780 2800 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 780 2770 0 0 {name=l95 lab=vcn}
+C {lab_pin.sym} 740 2800 0 0 {name=l96 lab=vcn}
+C {lab_pin.sym} 780 2830 0 0 {name=l97 lab=vss}
+C {lab_pin.sym} 780 2800 0 0 {name=l98 lab=vss}
 T {long, vcn near nmain + Vgs} 830 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 2800 0 0 {name=CVCN model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1320 2770 0 0 {name=l97 lab=vdd}
-C {lab_pin.sym} 1320 2830 0 0 {name=l98 lab=vcn}
+C {lab_pin.sym} 1320 2770 0 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 1320 2830 0 0 {name=l100 lab=vcn}
 T {cascode gate at RF, starts high} 1390 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 2800 0 0 {name=MN5 L=1 W=5.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 2770 0 0 {name=l99 lab=vcp}
-C {lab_pin.sym} 1860 2800 0 0 {name=l100 lab=nx}
-C {lab_pin.sym} 1900 2830 0 0 {name=l101 lab=vss}
-C {lab_pin.sym} 1900 2800 0 0 {name=l102 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 2800 0 0 {name=MN5 L=1 W=5.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 2770 0 0 {name=l101 lab=vcp}
+C {lab_pin.sym} 1860 2800 0 0 {name=l102 lab=nx}
+C {lab_pin.sym} 1900 2830 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 1900 2800 0 0 {name=l104 lab=vss}
 T {7.7 uA} 1950 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 3000 0 0 {name=MPC L=1.5 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2970 0 0 {name=l103 lab=vdd}
-C {lab_pin.sym} 180 3000 0 0 {name=l104 lab=vcp}
-C {lab_pin.sym} 220 3030 0 0 {name=l105 lab=vcp}
-C {lab_pin.sym} 220 3000 0 0 {name=l106 lab=vdd}
+C {lab_pin.sym} 220 2970 0 0 {name=l105 lab=vdd}
+C {lab_pin.sym} 180 3000 0 0 {name=l106 lab=vcp}
+C {lab_pin.sym} 220 3030 0 0 {name=l107 lab=vcp}
+C {lab_pin.sym} 220 3000 0 0 {name=l108 lab=vdd}
 T {vcp tracks the P switch level} 270 3040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 3000 0 0 {name=CVCP model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 760 2970 0 0 {name=l107 lab=vcp}
-C {lab_pin.sym} 760 3030 0 0 {name=l108 lab=vss}
+C {lab_pin.sym} 760 2970 0 0 {name=l109 lab=vcp}
+C {lab_pin.sym} 760 3030 0 0 {name=l110 lab=vss}
 T {cascode gate at RF, starts low} 830 3040 0 0 0.2 0.2 {}

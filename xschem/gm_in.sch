@@ -55,37 +55,37 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 620 360 0 0 {name=C2 model=cap_mim_m3_1 W=22.2
 C {lab_pin.sym} 620 330 0 0 {name=l26 lab=gn}
 C {lab_pin.sym} 620 390 0 0 {name=l27 lab=inn}
 T {2 pF coupling, bottom plate on the pin} 560 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 360 0 0 {name=R2 L=19.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 360 0 0 {name=R2 L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 330 0 0 {name=l28 lab=vb}
 C {lab_pin.sym} 1040 390 0 0 {name=l29 lab=gp}
 C {lab_pin.sym} 1020 360 0 1 {name=l30 lab=vss}
-T {20 kOhm gate bias, corner 4 MHz} 980 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1460 360 0 0 {name=R3 L=19.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {6 kOhm gate bias, corner 13 MHz, settles in 12 ns} 980 415 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1460 360 0 0 {name=R3 L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1460 330 0 0 {name=l31 lab=vb}
 C {lab_pin.sym} 1460 390 0 0 {name=l32 lab=gn}
 C {lab_pin.sym} 1440 360 0 1 {name=l33 lab=vss}
-T {20 kOhm gate bias, corner 4 MHz} 1400 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1880 360 0 0 {name=R4 L=49.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {6 kOhm gate bias, corner 13 MHz, settles in 12 ns} 1400 415 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1880 360 0 0 {name=R4 L=4.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1880 330 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 1880 390 0 0 {name=l35 lab=vbt}
 C {lab_pin.sym} 1860 360 0 1 {name=l36 lab=vss}
-T {divider unit 50 kOhm, top} 1820 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2300 360 0 0 {name=R5 L=49.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {divider unit 5 kOhm, top: 6 kOhm source charges the coupling MIMs in 25 ns} 1820 415 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2300 360 0 0 {name=R5 L=4.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 330 0 0 {name=l37 lab=vbt}
 C {lab_pin.sym} 2300 390 0 0 {name=l38 lab=vb}
 C {lab_pin.sym} 2280 360 0 1 {name=l39 lab=vss}
 T {divider unit, top} 2240 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 620 0 0 {name=R6 L=49.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 620 0 0 {name=R6 L=4.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 590 0 0 {name=l40 lab=vb}
 C {lab_pin.sym} 200 650 0 0 {name=l41 lab=vbm1}
 C {lab_pin.sym} 180 620 0 1 {name=l42 lab=vss}
 T {divider unit, bottom} 140 675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 620 620 0 0 {name=R7 L=49.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 620 620 0 0 {name=R7 L=4.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 620 590 0 0 {name=l43 lab=vbm1}
 C {lab_pin.sym} 620 650 0 0 {name=l44 lab=vbm2}
 C {lab_pin.sym} 600 620 0 1 {name=l45 lab=vss}
 T {divider unit, bottom} 560 675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 620 0 0 {name=R8 L=49.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 620 0 0 {name=R8 L=4.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 590 0 0 {name=l46 lab=vbm2}
 C {lab_pin.sym} 1040 650 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1020 620 0 1 {name=l48 lab=vss}

@@ -8,6 +8,6 @@ pull-up. So M2 discharged pg with about 20 uA, while the nine PMOS of the mirror
 
 The start-up device is now W 4 um, L 0.5 um, the sense device W 0.42 um so that it releases the start-up node only near
 the final ng, and a 128 fF MIM lifts the start-up node with a fast ramp. The mirror PMOS went from W 24 um, L 1 um to
-W 12 um, L 0.5 um (same W/L, a quarter of the gate area). The bias outputs then settle about 40 ns after the ramp at tt
-and 50 ns at ss_1v71_m40 (powerup deck waveforms, ibias_gm). The shorter mirror costs output resistance: the core's
-output, at 1.15 V, gives about 4 % less than the diode-loaded ones at tt.
+W 18 um, L 0.75 um, the same W/L with 56 % of the gate area. The bias output ibias_gm then settles about 70 ns after the
+ramp at tt and 100 ns at ss_1v71_m40, against 180 and 260 ns before (powerup bench waveforms). The shorter mirror costs
+some output resistance: into 1.31 V at ss_1v71_m40 an output gives 3.1 % less than into 0.8 V, against 2.2 % before.
