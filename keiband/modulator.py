@@ -4,7 +4,6 @@ import math
 import os
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
@@ -88,7 +87,9 @@ def main():
     codes = searches.tank_codes(log=lambda line: print(line, file=sys.stderr))
     p_code, align, _ = alignment.search(vdd, log=lambda line: print(line, file=sys.stderr))
     codes["p_code"] = p_code
+    transient_started = time.time()
     ngspice.run("whole", whole_circuit_deck(codes, stimulus.TONE_AMPLITUDE), minutes=25)
+    transient_minutes = (time.time() - transient_started) / 60
     t, columns = ngspice.table("whole.txt", ["dout", "vtank", "isupply"])
     bits, read = bits_from_dout(t, columns["dout"], vdd)
     f_tone = spectrum.alias(F_INPUT, stimulus.FS)
@@ -99,7 +100,7 @@ def main():
         "align_ps": align * 1e12,
         "tank_peak_v": float(np.max(np.abs(columns["vtank"][window]))),
         "f_code": codes["f_code"], "q_code": codes["q_code"], "p_code": p_code,
-        "whole_circuit_minutes": (time.time() - started) / 60,
+        "transient_minutes": transient_minutes, "bench_minutes": (time.time() - started) / 60,
     }
     build = ngspice.ROOT / "build"
     build.mkdir(exist_ok=True)

@@ -1,6 +1,5 @@
 """Size bench: the DAC's and the other loads' admittance at 432 MHz, then the pair's Gm and the tank's Cp."""
 
-import math
 import sys
 
 from . import ngspice, stimulus, tank

@@ -207,16 +207,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 760 2240 0 0 {name=CQ2 model=cap_mim_m3_1 W=30
 C {lab_pin.sym} 760 2210 0 0 {name=l113 lab=tp}
 C {lab_pin.sym} 760 2270 0 0 {name=l114 lab=qg2}
 T {gates above tank CM, tail room} 830 2280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 2240 0 0 {name=RQB1 W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1320 2240 0 0 {name=RQB1 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1320 2210 0 0 {name=l115 lab=ibias}
 C {lab_pin.sym} 1320 2270 0 0 {name=l116 lab=qg1}
 C {lab_pin.sym} 1300 2240 0 0 {name=l117 lab=vss}
-T {gate DC, 16k x 1.8p settles in 30 ns} 1390 2280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1880 2240 0 0 {name=RQB2 W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
+T {gate DC, light tank load} 1390 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1880 2240 0 0 {name=RQB2 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1880 2210 0 0 {name=l118 lab=ibias}
 C {lab_pin.sym} 1880 2270 0 0 {name=l119 lab=qg2}
 C {lab_pin.sym} 1860 2240 0 0 {name=l120 lab=vss}
-T {gate DC, 16k x 1.8p settles in 30 ns} 1950 2280 0 0 0.2 0.2 {}
+T {gate DC, light tank load} 1950 2280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2440 0 0 {name=MQ1 L=0.15 W=96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 2410 0 0 {name=l121 lab=tp}
 C {lab_pin.sym} 180 2440 0 0 {name=l122 lab=qg1}

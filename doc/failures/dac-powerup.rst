@@ -13,12 +13,14 @@ the loop wound up. Last, the P gate loop closed through one degenerated finger (
 N loop, which follows it, was slowed in the same way by CB.
 
 The reference now has a start-up that pulls the PMOS mirror gate low until nx is up, and a small MIM lifts
-the start-up node with the supply. The reference runs at 2.8 uA instead of 11 uA to pay for the rest. The vcn and
-vcp branches carry 6 and 7.7 uA into 0.29 pF, and each decoupling MIM sits on the rail that starts the level on
-the near side (vcn from vdd, vcp from vss). The P level loop uses three replica fingers, CA is gone and CB is
-down to 0.8 pF. An LVT device gated by vcn lifts vgn from zero at power-up and is off in operation (10 pA at tt).
+the start-up node with the supply. The vcn and vcp branches carry 6 and 7.7 uA into 0.29 pF, and each
+decoupling MIM sits on the rail that starts the level on the near side (vcn from vdd, vcp from vss). The P
+level loop uses three replica fingers, CA is gone and CB is down to 0.8 pF. An LVT device gated by vcn lifts
+vgn from zero at power-up and is off in operation (10 pA at tt).
 
-Removing CB altogether was tried first. The chain node then carried the full ripple of the replica currents at
-fs, and pn_mismatch_pct in dacpulse at tt moved from -0.77 % to +0.61 %, so the 0.8 pF stays. In a private deck
-(core and dacbias alone, tank nodes held at vdd/2, 10 ns ramp) the slowest DAC level now settles within 5 mV
-after about 110 ns at tt, against 837 ns before.
+Two shortcuts failed on the way. Removing CB altogether let the chain node carry the full ripple of the replica
+currents at fs, and pn_mismatch_pct in dacpulse at tt moved from -0.77 % to +0.61 %. Running the reference at
+2.8 uA with quarter-size devices, to stay inside the current budget, doubled the spread of the DAC current
+(i1_ua sigma 32 uA against 15 uA over 40 mismatch samples) and widened pn_mismatch_pct to a sigma of 1.08 %,
+so the row missed at -3.95 %. The reference is back at its first size and 11 uA, which costs about 20 uA over
+the 0.10 mA budget.
