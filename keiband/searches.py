@@ -79,18 +79,7 @@ def ringdown_deck(codes, vdd, name="ring"):
 {stimulus.sine(stimulus.SINE_AMPLITUDE, stimulus.SINE_PEAK)}
 {stimulus.tone(BURST_AMPLITUDE, F0, start=BURST[0], stop=BURST[1])}
 {stimulus.pins('f_trim', codes['f_code'], 6)}{stimulus.pins('q_trim', codes['q_code'], 6)}
-xfront vdd vss inp inn lp ln lct sinp sinn sump sumn dn dnb dp dpb
-+ f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5
-+ ibias_l1 ibias_l2 ibias_l3 ibias_l4 keiband_front
-xcoil lp ln lct coil
-* comparator in reset and the latches as loads
-vclks clks 0 0
-xsa sump sumn clks sap san vdd vss strongarm
-xl1 sap san q1 q1b vdd vss ibias_l1 vdd vss cmlatch
-xl2 q1 q1b q2 q2b vss vdd ibias_l2 vdd vss cmlatch
-xl3 q2 q2b q3 q3b vdd vss ibias_l3 vdd vss cmlatch
-xl4 q3 q3b q4 q4b vss vdd ibias_l4 vdd vss cmlatch
-* DAC switching 1010 through its driver, from CML levels with 40 ps edges
+{tankac.FRONT}* DAC switching 1010 through its driver, from CML levels with 40 ps edges
 vd d_src 0 pulse({high} {low} {switch:.6g} 40p 40p {stimulus.PERIOD - 40e-12:.6g} {2 * stimulus.PERIOD:.6g})
 vdb db_src 0 pulse({low} {high} {switch:.6g} 40p 40p {stimulus.PERIOD - 40e-12:.6g} {2 * stimulus.PERIOD:.6g})
 rd d_src d 100

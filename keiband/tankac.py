@@ -10,6 +10,21 @@ COARSE = (340e6, 530e6, 381)  # start, stop, points: 0.5 MHz steps over every co
 FINE_SPAN, FINE_STEP = 40e6, 100e3
 
 
+# The analog front on the coil, with the comparator held in reset and the latches as its loads
+FRONT = """xfront vdd vss inp inn lp ln lct sinp sinn sump sumn dn dnb dp dpb
++ f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5
++ ibias_l1 ibias_l2 ibias_l3 ibias_l4 keiband_front
+xcoil lp ln lct coil
+* the comparator, held in reset, and the latches load the front as in the loop
+vclks clks 0 0
+xsa sump sumn clks sap san vdd vss strongarm
+xl1 sap san q1 q1b vdd vss ibias_l1 vdd vss cmlatch
+xl2 q1 q1b q2 q2b vss vdd ibias_l2 vdd vss cmlatch
+xl3 q2 q2b q3 q3b vdd vss ibias_l3 vdd vss cmlatch
+xl4 q3 q3b q4 q4b vss vdd ibias_l4 vdd vss cmlatch
+"""
+
+
 def front_deck(f_code, q_code, body):
     """The analog front with the coil, the comparator and latches as its loads, clocks stopped, DAC held at d = 1."""
     return f"""
@@ -21,22 +36,11 @@ rinp inp_src inp 50
 vinn inn_src 0 0
 rinn inn_src inn 50
 {stimulus.pins('f_trim', f_code, 6)}{stimulus.pins('q_trim', q_code, 6)}
-xfront vdd vss inp inn lp ln lct sinp sinn sump sumn dn dnb dp dpb
-+ f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5
-+ ibias_l1 ibias_l2 ibias_l3 ibias_l4 keiband_front
-xcoil lp ln lct coil
-* DAC held at d = 1
+{FRONT}* DAC held at d = 1
 vdn dn 0 {{vdd}}
 vdnb dnb 0 0
 vdp dp 0 0
 vdpb dpb 0 {{vdd}}
-* the comparator, held in reset, and the latches load the front as in the loop
-vclks clks 0 0
-xsa sump sumn clks sap san vdd vss strongarm
-xl1 sap san q1 q1b vdd vss ibias_l1 vdd vss cmlatch
-xl2 q1 q1b q2 q2b vss vdd ibias_l2 vdd vss cmlatch
-xl3 q2 q2b q3 q3b vdd vss ibias_l3 vdd vss cmlatch
-xl4 q3 q3b q4 q4b vss vdd ibias_l4 vdd vss cmlatch
 {body}
 """
 
