@@ -34,7 +34,34 @@ Bandpass Sigma-Delta Modulators" (Section III).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run` of the whole configuration in a fresh clone (CI's
+`.ci/run`, 2026-12-20), on the schematic netlists with junction areas and estimated wire loads. No layout is
+drawn yet, and no row is judged on the model yet. "min" and "max" are over the three corners tt,
+ss_1v71_m40 (1.71 V, -40 C, slow, res and cap high) and ff_1v89_105 (1.89 V, 105 C, fast, res and cap low).
+
+| figure | bench | view | min | tt | max | limit |
+|---|---|---|---|---|---|---|
+| in-band tone for a -6 dBFS input, 256 cycles | modulator | schematic | -6.48 dBFS (ss) | -6.44 dBFS | -6.40 dBFS (ff) | -7.5 to -4.5 at tt, -9 to -3 at every corner |
+| supply power | modulator | schematic | 4.88 mW (ss) | 7.17 mW | 10.66 mW (ff) | 10 mW at tt |
+| centre frequency error after trim | trim | schematic | -0.081 % (ff) | -0.068 % | +0.101 % (ss) | within 0.15 % |
+| centre frequency error before trim (code 32) | trim | schematic | -6.35 % (ss) | -0.73 % | +5.44 % (ff) | quoted only |
+| loaded Q near 0.1 V, DAC switching 1010 | trim | schematic | 46.9 (ff) | 50.2 | 50.2 (tt) | 40 to 100 |
+| ring-down decay over 100 ns | trim | schematic | 22.0 dB (tt) | 22.0 dB | 23.9 dB (ff) | at least 3 dB |
+| sampling instant less DAC pulse centre after p_trim | trim | schematic | -2.6 ps (ff) | +2.5 ps | +2.5 ps (tt) | within 15 ps (plan) |
+| DAC differential output resistance at 432 MHz | size | schematic | | | 242 kOhm (ss) | at least 150 kOhm at ss_1v71_m40 |
+| DAC P/N amplitude mismatch, mean and 3 sigma, 40 samples | dacpulse | schematic | -3.08 % | | +2.07 % | within 3 %: **not met** |
+| CM loop phase margin, q_trim codes 0 and 63 | cmloop | schematic | 76.2 deg (tt) | 76.2 deg | 100.6 deg (ff) | at least 45 deg |
+| main and DAC reference after a supply ramp | startup | schematic | 100 % | 100 % | 100 % | at least 95 % |
+| SNDR in 4 MHz at -6 dBFS | model | model | | | | not built yet |
+
+The whole-circuit transient (228 MOSFETs, 1 us of power-up and 320 clock cycles, one thread) took
+6.7 to 7.5 minutes a corner in that run, and the whole modulator bench with its trim searches 12.6 to 15.4
+minutes. The CI run took about 20 minutes on 8 cores. The spectrum of the tt run is below (doc/modulator_tt.png,
+written by the modulator bench, keiband/modulator.py).
+
+![bitstream spectrum at tt](doc/modulator_tt.png)
+
+Open items, each with its reason, are in signoff/pending, which CI prints.
 
 ## Use
 
