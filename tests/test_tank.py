@@ -52,7 +52,7 @@ def test_bad_rout_fails():
 
 
 def test_full_scale_of_the_loop_study():
-    # The plan's loop study put 0 dBFS near 0.73 I1 for a raised cosine (f0 weight 0.686) at Q = 50.
+    # A behavioural loop study put 0 dBFS near 0.73 I1 for a raised cosine (f0 weight 0.686) at Q = 50.
     assert tank.full_scale_current(0.686, 1.0) == pytest.approx(0.73, rel=0.03)
     assert tank.full_scale_current(0.686, 1.0, q=1e12) == pytest.approx(0.686, rel=1e-6)
     with pytest.raises(ValueError):

@@ -7,7 +7,8 @@ decision, so that a comparator input with sump above sumn pushed current out of 
 low-pass loop that subtracts its feedback.
 
 That sign is wrong for this loop. The FIRDAC coefficients match the sampled loop to z^-2 / (1 + z^-2)
-(the FIR feedback DAC paper, Section III.B), with both coefficients positive, so a decision of +1 must
+("Using Finite Impulse Response Feedback DACs to design Sigma-Delta modulators based on LC filters",
+Section III.B), with both coefficients positive, so a decision of +1 must
 add +1 to the quantizer input two periods later. The tank's sampled ringing then alternates and does the
 work of the subtraction. A behavioural check of the two signs in numpy gave a -6.02 dBFS tone and 48 dB
 SNDR for the right one, and a quantizer input that grew without bound for the other.
