@@ -82,7 +82,7 @@ def plot(bits, fs, path, title):
 
 def main():
     started = time.time()
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd = searches.corner_vdd()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     codes = searches.tank_codes(log=lambda line: print(line, file=sys.stderr))
     p_code, align, _ = alignment.search(vdd, log=lambda line: print(line, file=sys.stderr))

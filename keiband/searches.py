@@ -14,7 +14,10 @@ COARSE_CODES = list(range(0, 64, 8)) + [63]
 
 
 def corner_vdd():
-    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except KeyError:
+        raise ngspice.SimulationError("SIGNOFF_VDD is not set: run this bench through signoff") from None
 
 
 def frequency(q_code, name):
@@ -22,7 +25,7 @@ def frequency(q_code, name):
     coarse = tankac.sweep_codes(f"{name}c", "f_trim", COARSE_CODES, 0, q_code, vdd)
     low, high = trim.bracket({code: found["f0"] for code, found in coarse.items()}, F0)
     centre = (coarse[low]["f0"] + coarse[high]["f0"]) / 2
-    fine_codes = [code for code in range(max(low - 1, 0), min(high + 1, 63) + 1)]
+    fine_codes = list(range(max(low - 1, 0), min(high + 1, 63) + 1))
     table = tankac.sweep_codes(f"{name}f", "f_trim", fine_codes, 0, q_code, vdd, tankac.fine_sweep(centre))
     code, error, step = trim.frequency_code({code: found["f0"] for code, found in table.items()}, F0)
     span = coarse[0]["f0"] - coarse[63]["f0"]

@@ -1,6 +1,5 @@
 """Trim bench: f, Q and p searches, f again, then a ring-down at working amplitude with the DAC switching 1010."""
 
-import os
 import sys
 
 from . import alignment, ngspice, searches
@@ -8,7 +7,7 @@ from .tank import F0
 
 
 def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd = searches.corner_vdd()
     codes = searches.tank_codes(log=lambda line: print(line, file=sys.stderr))
     p_code, align, delays = alignment.search(vdd, log=lambda line: print(line, file=sys.stderr))
     codes["p_code"] = p_code
