@@ -9,17 +9,17 @@ W0 = tank.w0()
 
 def dac_and_pair():
     values = ngspice.run("dacac", ngspice.deck("size: DAC and pair admittance", ngspice.bench_body("benches/dacac.sp"), includes=()))
-    wanted = ["rout_kohm", "cout_ff", "pair_g_ms", "cve_ff", "pair_gdrop_pct", "itank_ma_code33"]
+    wanted = ["rout_kohm", "cout_ff", "pair_g_ms", "cve_ff", "pair_gdrop_pct"]
     if missing := [name for name in wanted if name not in values]:
         raise ngspice.SimulationError(f"the dacac deck printed no {', '.join(missing)}")
     return values
 
 
-def other_loads(core_ma):
+def other_loads():
     """gm_in and tankcm on the coil, with their own bias and common-mode loop; the coil is taken out after.
 
-    The core's DC draw from the tank is stood in for by two current sinks, so that the loads sit at their
-    working point without the core's own admittance in the result.
+    The centre tap is fed from vdd/2 through a 1 H choke, which takes up whatever DC the core would draw,
+    so that the loads sit at their working point without the core's own admittance in the result.
     """
     body = f"""
 {stimulus.supply()}
@@ -31,8 +31,8 @@ xbias ibias_gm ibias_q ibias_cm ibias_l1 ibias_l2 ibias_l3 ibias_l4 vdd vss bias
 xgm inp inn lp ln ibias_gm vdd vss gm_in
 xcm lp ln lct ibias_cm vdd vss tankcm
 xcoil lp ln lct coil
-isinkp lp vss dc {core_ma / 2:.6g}m
-isinkn ln vss dc {core_ma / 2:.6g}m
+lfeed lct lct_dc 1
+vfeed lct_dc vss {{vdd/2}}
 * the other bias outputs into diode loads, as the latches and core present them
 xd1 ibias_q ibias_q vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd2 ibias_l1 ibias_l1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -59,7 +59,7 @@ def main():
     dac = dac_and_pair()
     rout = dac["rout_kohm"] * 1e3
     cout, cve = dac["cout_ff"] * 1e-15, dac["cve_ff"] * 1e-15
-    others = other_loads(dac["itank_ma_code33"])
+    others = other_loads()
     c_pole, g_pole = tank.size_for_pole()
     figures = {
         "rout_kohm": dac["rout_kohm"], "cout_ff": dac["cout_ff"], "cve_ff": dac["cve_ff"],
