@@ -52,11 +52,10 @@ def tank_codes(log=print):
     the DAC switches. So the Q found by AC is checked by a ring-down at working amplitude, and the AC target
     is raised by the ratio of the two before the Q search is repeated.
     """
-    vdd = corner_vdd()
     f_code, error, _, _, coarse = frequency(Q_START, "fsearch1")
     untrimmed = coarse[32]["f0"] / F0 - 1
     q_code, q_ac = quality(f_code, "qsearch1")
-    q_ring = ring({"f_code": f_code, "q_code": q_code}, vdd, F0 * (1 + error), "ring1")[0]
+    q_ring = ring({"f_code": f_code, "q_code": q_code}, F0 * (1 + error), "ring1")[0]
     # A tank that grows at this code keeps it; the final ring-down then reports the growth.
     if q_ring > 0:
         q_code, q_ac = quality(f_code, "qsearch2", Q_TARGET * q_ac / q_ring)
@@ -73,7 +72,7 @@ RING = 130e-9  # recorded after the burst
 Q_BAND = (0.14, 0.065)  # Q is fitted where the swing is near its working 0.1 V
 
 
-def ringdown_deck(codes, vdd, name="ring"):
+def ringdown_deck(codes, name="ring"):
     stop = BURST[1] + RING
     switch = stimulus.SINE_PEAK + stimulus.PERIOD / 2 - stimulus.SWITCH_LEAD
     high, low = "{vdd}", "{vdd-0.4}"
@@ -99,9 +98,9 @@ wrdata {name}.txt vtank
     return ngspice.deck("trim: ring-down with the DAC switching 1010", body)
 
 
-def ring(codes, vdd, f0, name="ring"):
+def ring(codes, f0, name="ring"):
     """Q near the working amplitude, decay over 100 ns, ringing frequency and the first amplitude fitted."""
-    ngspice.run(name, ringdown_deck(codes, vdd, name))
+    ngspice.run(name, ringdown_deck(codes, name))
     t, columns = ngspice.table(f"{name}.txt", ["vtank"])
     keep = t >= BURST[1]
     centres, amplitudes, angles = ringdown.envelope(t[keep], columns["vtank"][keep], f0, stimulus.FS, phases=True)

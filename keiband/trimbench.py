@@ -11,7 +11,7 @@ def main():
     codes = searches.tank_codes(log=lambda line: print(line, file=sys.stderr))
     p_code, align, delays = alignment.search(vdd, log=lambda line: print(line, file=sys.stderr))
     codes["p_code"] = p_code
-    q_loaded, decay_db, f_ring, start_amplitude = searches.ring(codes, vdd, F0 * (1 + codes["f0_error_pct"] / 100))
+    q_loaded, decay_db, f_ring, start_amplitude = searches.ring(codes, F0 * (1 + codes["f0_error_pct"] / 100))
     ngspice.report({
         "f0_error_pct": codes["f0_error_pct"], "f0_untrimmed_pct": codes["f0_untrimmed_pct"],
         "q_loaded": q_loaded, "decay_db": decay_db, "align_ps": align * 1e12,
