@@ -5,6 +5,7 @@
 .include ../build/xschem/captrim.spice
 .include ../build/xschem/tankcm.spice
 .include ../build/xschem/core.spice
+.include ../build/xschem/qtrim.spice
 .include ../build/xschem/dacbias.spice
 .param vdd=1.8
 .options num_threads=1
@@ -60,7 +61,11 @@ rq2 q2_s q_trim2 100
 rq3 q3_s q_trim3 100
 rq4 q4_s q_trim4 100
 rq5 q5_s q_trim5 100
-xcore tp tn sump sumn vgn vgp vcn vcp dn dnb dp dpb q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 ibq vdd 0 core
+xcore tp tn sump sumn vgn vgp vcn vcp dn dnb dp dpb tail dump pu pub ibq vdd 0 core
+xqtrim tail dump q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 ibq vdd 0 qtrim
+* power-up switches open, as after the power-up pulse
+vpu pu 0 0
+vpub pub 0 {vdd}
 
 * comparator input pair as load on the sum nodes
 vsat sat 0 0.3
@@ -87,7 +92,8 @@ foreach code 0 63
   end
   op
   let vcm_v = (v(tp) + v(tn))/2
-  print vcm_v
+  let vcm_err_mv = 1e3 * (vcm_v - v(vdd)/2)
+  print vcm_v vcm_err_mv
 
   alter vinj acmag=1
   alter iinj acmag=0

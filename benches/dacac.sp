@@ -1,8 +1,10 @@
 dacac: DAC output admittance and Q pair conductance at 432 MHz
 .include ../build/xschem/core.spice
+.include ../build/xschem/qtrim.spice
 .include ../build/xschem/dacbias.spice
 .options num_threads=1
-* vdd comes from the corner header; a local .param vdd would override it
+* vdd comes from the corner, whose parameters signoff places after the deck; the 1.8 V here is a default for runs by hand
+.param vdd=1.8
 .param dstate=1 ion=0 b0=1 b1=0 b2=0 b3=0 b4=0 b5=1
 
 * supplies, sine sources at DC
@@ -40,7 +42,11 @@ vq5 q_trim5 0 {vdd*b5}
 iib vdd ibias {20u*ion}
 rib ibias 0 1g
 
-xcore tp tn sump sumn vgn vgp vcn vcp dn dnb dp dpb q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 ibias vdd 0 core
+xcore tp tn sump sumn vgn vgp vcn vcp dn dnb dp dpb tail dump pu pub ibias vdd 0 core
+xqtrim tail dump q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 ibias vdd 0 qtrim
+* power-up switches open, as after the power-up pulse
+vpu pu 0 0
+vpub pub 0 {vdd}
 
 .control
 let w0 = 2.714336e9

@@ -1,8 +1,10 @@
 dacpulse: DAC and its bias, 1010 pulses, 4 periods after settling
 .include ../build/xschem/core.spice
+.include ../build/xschem/qtrim.spice
 .include ../build/xschem/dacbias.spice
 .options num_threads=1
-* vdd comes from the corner header; a local .param vdd would override it
+* vdd comes from the corner, whose parameters signoff places after the deck; the 1.8 V here is a default for runs by hand
+.param vdd=1.8
 .param per=1.7361111n vsine=0.3 lead=250p
 
 * The bench clock rises through vdd/2 at every nT. The sine peaks a little earlier, at nT - lead,
@@ -47,7 +49,11 @@ vq3 q_trim3 0 0
 vq4 q_trim4 0 0
 vq5 q_trim5 0 {vdd}
 
-xcore tp tn sump sumn vgn vgp vcn vcp dn dnb dp dpb q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 ibias vdd 0 core
+xcore tp tn sump sumn vgn vgp vcn vcp dn dnb dp dpb tail dump pu pub ibias vdd 0 core
+xqtrim tail dump q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 ibias vdd 0 qtrim
+* power-up switches open, as after the power-up pulse
+vpu pu 0 0
+vpub pub 0 {vdd}
 
 .control
 save i(vtp) i(vsump) i(vsupb) v(vgn) v(vgp)

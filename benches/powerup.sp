@@ -4,6 +4,8 @@ powerup: the analog front from a 10 ns supply ramp, all nodes at zero
 .include ../build/xschem/bias.spice
 .include ../build/xschem/gm_in.spice
 .include ../build/xschem/core.spice
+.include ../build/xschem/qtrim.spice
+.include ../build/xschem/por.spice
 .include ../build/xschem/dacbias.spice
 .include ../build/xschem/captrim.spice
 .include ../build/xschem/tankcm.spice
@@ -49,9 +51,9 @@ xd3 ibias_l3 ibias_l3 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.
 xd4 ibias_l4 ibias_l4 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
-save v(lct) v(xfront.vcn) v(xfront.vcp) v(xfront.vgn) v(xfront.vgp) v(xfront.ibias_gm) v(xfront.ibias_q)
+save v(lct) v(xfront.vcn) v(xfront.vcp) v(xfront.vgn) v(xfront.vgp) v(xfront.ibias_gm) v(xfront.ibias_q) v(xfront.xcore.qg1)
 tran 20p 1.2u 0 50p
-linearize v(lct) v(xfront.vcn) v(xfront.vcp) v(xfront.vgn) v(xfront.vgp) v(xfront.ibias_gm) v(xfront.ibias_q)
-wrdata powerup.txt v(lct) v(xfront.vcn) v(xfront.vcp) v(xfront.vgn) v(xfront.vgp) v(xfront.ibias_gm) v(xfront.ibias_q)
+linearize v(lct) v(xfront.vcn) v(xfront.vcp) v(xfront.vgn) v(xfront.vgp) v(xfront.ibias_gm) v(xfront.ibias_q) v(xfront.xcore.qg1)
+wrdata powerup.txt v(lct) v(xfront.vcn) v(xfront.vcp) v(xfront.vgn) v(xfront.vgp) v(xfront.ibias_gm) v(xfront.ibias_q) v(xfront.xcore.qg1)
 .endc
 .end

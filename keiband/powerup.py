@@ -12,8 +12,8 @@ import numpy as np
 
 from . import stimulus
 
-NODES = {"lct": 0.010, "vcn": 0.005, "vcp": 0.005, "vgn": 0.005, "vgp": 0.005, "ibias_gm": 0.005, "ibias_q": 0.005}
-GROUPS = {"t_cm_ns": ["lct"], "t_dac_ns": ["vcn", "vcp", "vgn", "vgp"], "t_bias_ns": ["ibias_gm", "ibias_q"]}
+NODES = {"lct": 0.010, "vcn": 0.005, "vcp": 0.005, "vgn": 0.005, "vgp": 0.005, "ibias_gm": 0.005, "ibias_q": 0.005, "qg1": 0.005}
+GROUPS = {"t_cm_ns": ["lct"], "t_dac_ns": ["vcn", "vcp", "vgn", "vgp"], "t_bias_ns": ["ibias_gm", "ibias_q"], "t_pair_ns": ["qg1"]}
 
 
 def settle_time(t, v, band, window):

@@ -7,7 +7,9 @@
 + ibias_l1 ibias_l2 ibias_l3 ibias_l4
 xbias ibias_gm ibias_q ibias_cm ibias_l1 ibias_l2 ibias_l3 ibias_l4 vdd vss bias
 xgm inp inn lp ln ibias_gm vdd vss gm_in
-xcore lp ln sump sumn vgn vgp vcn vcp dn dnb dp dpb q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 ibias_q vdd vss core
+xcore lp ln sump sumn vgn vgp vcn vcp dn dnb dp dpb tail dump pu pub ibias_q vdd vss core
+xqtrim tail dump q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 ibias_q vdd vss qtrim
+xpor pu pub vdd vss por
 xdacbias sinp sinn vgn vgp vcn vcp vdd vss dacbias
 xcap lp ln f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 vdd vss captrim
 xcm lp ln lct ibias_cm vdd vss tankcm
@@ -24,6 +26,10 @@ cwvcp vcp vss 10f
 cwbgm ibias_gm vss 10f
 cwbq ibias_q vss 10f
 cwbcm ibias_cm vss 10f
+cwtail tail vss 20f
+cwdump dump vss 20f
+cwpu pu vss 5f
+cwpub pub vss 5f
 .ends keiband_front
 
 .subckt keiband_loop vdd vss clk p_trim0 p_trim1 p_trim2 p_trim3 sump sumn dn dnb dp dpb

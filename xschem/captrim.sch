@@ -15,11 +15,11 @@ C {ipin.sym} -300 240 0 0 {name=p7 lab=f_trim4}
 C {ipin.sym} -300 280 0 0 {name=p8 lab=f_trim5}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -300 360 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C1 model=cap_mim_m3_1 W=18.43 L=18.43 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C1 model=cap_mim_m3_1 W=18.31 L=18.31 MF=4 spiceprefix=X}
 C {lab_pin.sym} 200 70 0 0 {name=l1 lab=tp}
 C {lab_pin.sym} 200 130 0 0 {name=l2 lab=tn}
-T {fixed half, top plate on tp; 5.61 pF in all puts ss and ff inside the bank} 140 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 100 0 0 {name=C2 model=cap_mim_m3_1 W=18.43 L=18.43 MF=4 spiceprefix=X}
+T {fixed half, top plate on tp; 5.54 pF in all puts ss and ff inside the bank with the drawn core} 140 155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 100 0 0 {name=C2 model=cap_mim_m3_1 W=18.31 L=18.31 MF=4 spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l3 lab=tn}
 C {lab_pin.sym} 620 130 0 0 {name=l4 lab=tp}
 T {fixed half, top plate on tn} 560 155 0 0 0.2 0.2 {}
