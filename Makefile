@@ -8,7 +8,7 @@ CONFIG := signoff/keiband.toml
 schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/xschem/%.spice,$(schematics))
 
-.PHONY: all netlist size sim test layout model datasheet clean
+.PHONY: all netlist size sim test loop layout crossings model datasheet clean
 
 all: netlist
 
@@ -20,19 +20,46 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@test -s $@
 
-size: netlist
+size: netlist build/layout/core.gds
 	signoff sim $(CONFIG) size --corner $(CORNER)
 
-sim: netlist
-	signoff sim $(CONFIG) modulator --corner $(CORNER)
+# Longer records and other tones: make sim CYCLES=4096 TONE=432.25e6
+CYCLES ?= 256
+TONE ?= 433e6
+
+sim: netlist build/layout/core.gds
+	KEIBAND_CYCLES=$(CYCLES) KEIBAND_TONE_HZ=$(TONE) signoff sim $(CONFIG) modulator --corner $(CORNER) --out build/sim_$(CORNER)_$(CYCLES)_$(TONE)
 
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlist
+test: netlist build/layout/core.gds
 	$(PYTHON) -m pytest -q tests
 	@for config in $(configs); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-layout model datasheet:
+loop:
+	$(PYTHON) -m keiband.idealloop --sweep
+	$(PYTHON) -m keiband.idealloop --sweep --gdrop 1
+	$(PYTHON) -m keiband.idealloop --corners
+	$(PYTHON) -m keiband.idealloop --qstep
+
+# The drawn core: Magic builds the GDS, signoff checks it, KLayout plots it
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	@test -s $@
+
+layout: netlist build/layout/core.gds
+	signoff run signoff/core.toml
+	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+
+# Block benches at the crossed supply and temperature corners, outside CI: make crossings JOBS=5 LOCKED=1
+crossings: netlist build/layout/core.gds
+	$(PYTHON) crossings/run.py --jobs $(or $(JOBS),5) $(if $(LOCKED),--locked)
+
+model datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2
 	@exit 1
 

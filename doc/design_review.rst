@@ -94,8 +94,9 @@ circuit or in the code as it stands.
      - The SNDR row is judged on the mean of four tones, so single tones under 40 dB pass (39, 41, 43 and
        47 dB average 42.5 dB).
      - serious
-     - Not built yet. The model bench will report the lowest of its four tones; the rule stands in the
-       model's row of signoff/pending until the model is built.
+     - Not built yet. The model bench will report the lowest of eight tones spread over the band by the
+       rule of doc/loop.rst; the rule stands in the model's row of signoff/pending until the model is
+       built.
      - model bench (sndr), listed as not built
    * - 2
      - The sampling instant used the StrongARM's aperture measured at tt only, so a 40% slower aperture at
@@ -126,3 +127,82 @@ circuit or in the code as it stands.
      - Fixed. The f search reads the peak of |Z|, the sizing offers the pole-based capacitance, and the
        trim bench prints the ring-down frequency beside it (ring_error_pct).
      - trim bench (f0_error_pct, ring_error_pct); tests/test_tank.py, tests/test_tankac.py
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as a design review: the leaf netlists, the top level, the benches and
+their figures from a CI run. Its loop was checked with a behavioural numpy loop and with three
+4096-cycle whole-circuit runs outside CI. One more reading of the changed plan added findings 15 to 17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - 9
+     - The DAC switches moved about 172 ps after the zero of the DAC current at tt and 220 ps at
+       ss_1v71_m40, where the current is already a fifth of its peak, and no bench printed that instant.
+     - moderate
+     - The sine's peak now lies 175 ps after the clk edge (130 ps later than before), and a fixed MIM on
+       the clock buffer's trim node delays clks by about 90 ps so that p_trim stays mid-range. The sine's
+       phase is an interface requirement in the README's pin table.
+     - response bench (switch_timing, the switch instant less the current's zero, within ±150 ps)
+   * - 10
+     - The SNDR row holds every tone, and the ideal loop at Q = 50 falls under 40 dB near the band centre;
+       the aux weight moves the lowest tone by several dB.
+     - serious
+     - keiband/idealloop.py (make loop) settles the working Q and the aux weight on the lowest of eight
+       tones spread by a fixed rule (doc/loop.rst). The working Q target is 74; the aux weight measured
+       on transistors is about 0.82 of nominal, inside the flat region from 0.6 to 0.9.
+     - make loop and tests/test_idealloop.py; trim bench (q_trimmed); response bench (aux_weight); the
+       model's sndr row when the model is built
+   * - 11
+     - The core's degeneration resistors were single instances with m = 7, so each mismatch sample moved
+       seven units as one and dac_pn_mismatch read the spread of one unit.
+     - moderate
+     - Every degeneration unit is its own instance, as drawn in the layout.
+     - dacpulse bench (dac_pn_mismatch, 40 samples)
+   * - 12
+     - The review cases of the plan had no rows of the project's own, and the StrongARM offset was
+       measured only in a private deck.
+     - moderate
+     - Rows of the project's own in signoff/keiband.toml: switch_timing, aux_weight, alignment, q_small,
+       q_fullscale, q_step, ring_frequency, pair_compression, tank_cm, gm_in_compression,
+       comparator_speed and comparator_offset (a seeded 40-sample offset bench).
+     - those rows, at every corner
+   * - 13
+     - Two benches said that a local ``.param vdd`` would override the corner's supply.
+     - minor
+     - The comments in the dacac and dacpulse decks now say that the corner's parameters come after the
+       deck, so the deck's value is a default for runs by hand.
+     - reading the decks
+   * - 14
+     - A tone near the band centre lost about 6 dB on transistors against the ideal loop in 4096-cycle
+       runs, whatever the Q.
+     - serious
+     - The response bench measures the loop's sampled response to one forced decision on transistors
+       (effective f1,1 and f2,1, the aux weight, and the phase of the sampled ringing), and make sim runs
+       long records on any tone. The runs and what they ruled in or out are in doc/long_runs.rst.
+     - response bench; make sim CYCLES=4096 TONE=...; the model's agreement on the worst tone comes with
+       the model
+   * - 15
+     - A higher working Q multiplies the pair's compression: a 5 % drop at Q 80 puts the tank at Q 55.
+     - serious
+     - The trim bench fits Q near the working swing, from full scale down and at small swing, and the
+       pair's drop at 0.1 V is held under 2 %.
+     - trim bench (q_trimmed, q_small, q_fullscale); dacac bench (pair_compression)
+   * - 16
+     - A 1.5 % tail step moved the working Q by 12 to 18 % at a high target.
+     - moderate
+     - The q_trim bank is its own leaf (qtrim) with a 10 uA step above a 1.04 mA fixed tail.
+     - trim bench (q_step, within 5 %)
+   * - 17
+     - A p_trim search that reached code 0 or 15 silently took the end code.
+     - moderate
+     - The search now fails on an end code, and the crossings print the codes.
+     - tests/test_trim.py; trim bench at the crossings (doc/crossings.rst)

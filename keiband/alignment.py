@@ -80,10 +80,12 @@ def offsets(delays, aperture_s, centre_s):
 
 
 def search(vdd, log=print):
+    """The p_trim code and its offset from the DAC centre, with the clks delays, the sampling instant after each
+    clock edge and the DAC centre after the sine's peak that gave them."""
     delays = clock_delays(vdd)
     sample_offset, centre = aperture(), dac_centre()
     table = offsets(delays, sample_offset, centre)
     code, offset = trim.alignment_code(table)
     log(f"# p search: clks delay {delays[0] * 1e12:.1f} to {delays[15] * 1e12:.1f} ps, aperture {sample_offset * 1e12:.1f} ps, "
         f"DAC centre {centre * 1e12:.1f} ps after the sine peak; code {code}, offset {offset * 1e12:.1f} ps")
-    return code, offset, delays
+    return {"code": code, "offset": offset, "delays": delays, "sample_delay": delays[code] + sample_offset, "centre": centre}

@@ -9,8 +9,9 @@ import numpy as np
 
 from . import alignment, ngspice, searches, spectrum, stimulus
 
-CYCLES = 256
-F_INPUT = 433e6  # folds to 143 MHz, 1 MHz below fs/4
+# make sim sets these for longer records and other tones; the bench runs 256 cycles at 433 MHz
+CYCLES = int(os.environ.get("KEIBAND_CYCLES", 256))
+F_INPUT = float(os.environ.get("KEIBAND_TONE_HZ", 433e6))  # 433 MHz folds to 143 MHz, 1 MHz below fs/4
 STEP = 20e-12
 SUPPLY_RAMP = 10e-9
 POWER_UP = 1000e-9  # the tank common mode settles about 0.9 us after the ramp (powerup bench)
@@ -85,10 +86,10 @@ def main():
     vdd = searches.corner_vdd()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     codes = searches.tank_codes(log=lambda line: print(line, file=sys.stderr))
-    p_code, align, _ = alignment.search(vdd, log=lambda line: print(line, file=sys.stderr))
-    codes["p_code"] = p_code
+    alignment_found = alignment.search(vdd, log=lambda line: print(line, file=sys.stderr))
+    codes["p_code"] = alignment_found["code"]
     transient_started = time.time()
-    ngspice.run("whole", whole_circuit_deck(codes, stimulus.TONE_AMPLITUDE), minutes=25)
+    ngspice.run("whole", whole_circuit_deck(codes, stimulus.TONE_AMPLITUDE), minutes=25 * (WARMUP + CYCLES) / (WARMUP + 256))
     transient_minutes = (time.time() - transient_started) / 60
     t, columns = ngspice.table("whole.txt", ["dout", "vtank", "isupply"])
     bits, read = bits_from_dout(t, columns["dout"], vdd)
@@ -96,16 +97,18 @@ def main():
     window = t >= stimulus.CLOCK_DELAY + WARMUP * stimulus.PERIOD
     figures = {
         "tone_dbfs": spectrum.tone_dbfs(bits, stimulus.FS, f_tone),
+        "sndr_db": spectrum.sndr_db(bits, stimulus.FS, f_tone),
         "power_mw": float(np.mean(columns["isupply"][window]) * vdd * 1e3),
-        "align_ps": align * 1e12,
+        "align_ps": alignment_found["offset"] * 1e12,
         "tank_peak_v": float(np.max(np.abs(columns["vtank"][window]))),
-        "f_code": codes["f_code"], "q_code": codes["q_code"], "p_code": p_code,
+        "f_code": codes["f_code"], "q_code": codes["q_code"], "p_code": codes["p_code"],
         "transient_minutes": transient_minutes, "bench_minutes": (time.time() - started) / 60,
     }
     build = ngspice.ROOT / "build"
     build.mkdir(exist_ok=True)
+    np.savetxt(build / f"modulator_{corner}_bits.txt", bits, fmt="%d")
     plot(bits, stimulus.FS, build / f"modulator_{corner}.png",
-         f"keiband bitstream, 256 cycles, schematic, {corner}: tone {figures['tone_dbfs']:.1f} dBFS")
+         f"keiband bitstream, {CYCLES} cycles at {F_INPUT / 1e6:g} MHz, {corner}: tone {figures['tone_dbfs']:.1f} dBFS")
     ngspice.report(figures)
 
 

@@ -5,7 +5,7 @@ Every signal reaches the circuit through a real source impedance with real edges
 
 import math
 
-from .tank import full_scale_current
+from .tank import Q_WORKING, full_scale_current
 
 FS = 576e6
 PERIOD = 1 / FS
@@ -77,12 +77,14 @@ def digital_loads(net):
 
 
 # The DAC sine: amplitude on each side, and where its peak sits against the clock edges at CLOCK_DELAY + n T.
-# The peak is placed so that p_trim code 8 samples the DAC pulse's centre at tt (trim bench, tt: clks delay
-# 237 ps at code 8, aperture 46 ps, pulse centre 238 ps after the sine's peak).
+# This phase is an interface requirement of the IP (README, pin table). It puts the sampling instant on the
+# DAC pulse's centre at a mid-range p_trim code at every corner. Moving the sine later would move the DAC
+# switches closer to the current's zero, but the clks path would have to follow, and an RC delay there
+# spreads too much over the corners for the 4-bit p_trim range (doc/timing.rst).
 SINE_AMPLITUDE = 0.3
 SINE_PEAK = CLOCK_DELAY + 45e-12
 SWITCH_LEAD = 50e-12  # the switch driver's delay, taken off when a bench drives it directly
 
-# -6 dBFS input, held at every corner: half of the full-scale current over gm_in's Gm, with f0_weight 0.645
-# and I1 278 uA from the dacpulse bench and Gm 1.502 mS from the gmin bench, all at tt.
-TONE_AMPLITUDE = 0.5 * full_scale_current(0.645, 278e-6) / 1.502e-3
+# -6 dBFS input, held at every corner: half of the full-scale current at the working Q over gm_in's Gm, with
+# f0_weight 0.654 and I1 277 uA from the dacpulse bench (drawn core) and Gm 1.501 mS from the gmin bench, at tt.
+TONE_AMPLITUDE = 0.5 * full_scale_current(0.654, 277e-6, Q_WORKING) / 1.501e-3

@@ -8,7 +8,8 @@ F0 = 432e6
 FS = 576e6
 L_COIL = 20e-9
 Q_COIL = 8.0
-Q_TARGET = 50.0
+Q_TARGET = 50.0  # the specification's design Q, for the sizing formulas
+Q_WORKING = 74.0  # working Q of the trimmed tank: the ideal loop's lowest tone (make loop) and the small-signal Q at ss
 
 
 def w0(f0=F0):

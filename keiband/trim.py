@@ -83,7 +83,12 @@ def climb_stop(points_by_code, target=50.0):
 
 
 def alignment_code(offset_by_code, bits=4):
-    """The delay code that brings the DAC peak nearest the sampling instant (offsets in seconds)."""
+    """The delay code that brings the DAC peak nearest the sampling instant (offsets in seconds).
+
+    An answer on the first or last code may lie beyond the range, so it fails rather than being taken.
+    """
     table = _table(offset_by_code, bits)
     code = min(range(len(table)), key=lambda c: abs(table[c]))
+    if code in (0, len(table) - 1):
+        raise ValueError(f"the alignment search ended on code {code}, at the end of the delay range")
     return code, table[code]

@@ -9,16 +9,19 @@ from .tank import F0
 def main():
     vdd = searches.corner_vdd()
     codes = searches.tank_codes(log=lambda line: print(line, file=sys.stderr))
-    p_code, align, delays = alignment.search(vdd, log=lambda line: print(line, file=sys.stderr))
-    codes["p_code"] = p_code
-    q_loaded, decay_db, f_ring, start_amplitude = searches.ring(codes, F0 * (1 + codes["f0_error_pct"] / 100))
+    alignment_found = alignment.search(vdd, log=lambda line: print(line, file=sys.stderr))
+    codes["p_code"], delays = alignment_found["code"], alignment_found["delays"]
+    ring = searches.ring(codes, F0 * (1 + codes["f0_error_pct"] / 100))
     ngspice.report({
         "f0_error_pct": codes["f0_error_pct"], "f0_untrimmed_pct": codes["f0_untrimmed_pct"],
-        "q_loaded": q_loaded, "decay_db": decay_db, "align_ps": align * 1e12,
-        "f_code": codes["f_code"], "q_code": codes["q_code"], "p_code": p_code,
+        "q_loaded": ring["q_loaded"], "q_small": ring["q_small"], "q_fullscale": ring["q_fullscale"],
+        "decay_db": ring["decay_db"], "align_ps": alignment_found["offset"] * 1e12,
+        "f_code": codes["f_code"], "q_code": codes["q_code"], "p_code": codes["p_code"],
         "q_ac": codes["q_ac"], "f_span_mhz": codes["f_span_mhz"], "f_step_pct": codes["f_step_pct"],
-        "ring_error_pct": (f_ring / F0 - 1) * 100, "ring_start_v": start_amplitude,
+        "ring_error_pct": (ring["f_ring"] / F0 - 1) * 100, "ring_start_v": ring["ring_start_v"],
         "p_span_ps": (delays[15] - delays[0]) * 1e12,
+        # one Q step at the chosen code, scaled from the AC sweep to the working Q
+        "q_step_pct": 100 * codes["q_step_ac"] * ring["q_loaded"] / codes["q_ac"],
     })
 
 

@@ -90,7 +90,29 @@ def test_alignment_takes_the_smallest_offset_of_either_sign():
     assert trim.alignment_code(offsets)[0] == 5
 
 
+@pytest.mark.parametrize("first", [-30e-12, 150e-12])
+def test_alignment_search_fails_at_either_end(first):
+    # offsets that fall by 8 ps a code put the nearest code at 0 or at 15
+    offsets = [first - 8e-12 * code for code in range(16)]
+    with pytest.raises(ValueError):
+        trim.alignment_code(offsets)
+
+
 @pytest.mark.parametrize("table", [{}, {70: 432e6}, {code: 432e6 for code in range(63)} | {63: float("nan")}])
 def test_garbled_tables_fail(table):
     with pytest.raises(ValueError):
         trim.frequency_code(table, 432e6)
+
+
+def test_ac_target_adds_the_ring_down_loss():
+    from keiband.searches import ac_target
+    # 1/50 - 1/100 = 0.01 of loss on top of the AC sweep, so a working Q of 40 needs an AC Q of 1/(0.025 - 0.01)
+    assert ac_target(100.0, 50.0, 40.0) == pytest.approx(66.667, rel=1e-4)
+    assert ac_target(100.0, 80.0, 40.0) < ac_target(100.0, 50.0, 40.0)
+
+
+@pytest.mark.parametrize("q_ac, q_ring", [(50.0, 60.0), (100.0, 20.0)])
+def test_ac_target_fails_without_an_answer(q_ac, q_ring):
+    from keiband.searches import ac_target
+    with pytest.raises(ValueError):
+        ac_target(q_ac, q_ring, 40.0)

@@ -54,49 +54,49 @@ C {lab_pin.sym} 650 -30 0 1 {name=lr1 lab=t0}
 C {lab_pin.sym} 650 30 0 1 {name=lr2 lab=t}
 C {lab_pin.sym} 630 0 0 0 {name=lr3 lab=vss}
 
-T {trim bit 0, unit cap} 420 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 500 0 0 {name=C1 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+T {trim bit 0, unit cap: about 10 ps, so that 15 steps cover ss to ff} 420 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 500 0 0 {name=C1 model=cap_mim_m3_1 W=1.47 L=1.47 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 470 0 1 {name=lc1 lab=t}
 C {lab_pin.sym} 500 530 0 1 {name=lc2 lab=n0}
 
 T {trim bit 1, two units} 670 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 500 0 0 {name=C2 model=cap_mim_m3_1 W=1.2 L=2.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 500 0 0 {name=C2 model=cap_mim_m3_1 W=1.47 L=2.94 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 470 0 1 {name=lc3 lab=t}
 C {lab_pin.sym} 750 530 0 1 {name=lc4 lab=n1}
 
 T {trim bit 2, four units} 920 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 500 0 0 {name=C3 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 500 0 0 {name=C3 model=cap_mim_m3_1 W=2.94 L=2.94 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 470 0 1 {name=lc5 lab=t}
 C {lab_pin.sym} 1000 530 0 1 {name=lc6 lab=n2}
 
 T {trim bit 3, eight units} 1170 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 500 0 0 {name=C4 model=cap_mim_m3_1 W=2.4 L=4.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 500 0 0 {name=C4 model=cap_mim_m3_1 W=2.94 L=5.88 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1250 470 0 1 {name=lc7 lab=t}
 C {lab_pin.sym} 1250 530 0 1 {name=lc8 lab=n3}
 
 T {switch, scaled with its cap} 540 795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 750 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 750 0 0 {name=M7 L=0.15 W=0.63 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 720 0 1 {name=l25 lab=n0}
 C {lab_pin.sym} 480 750 0 0 {name=l26 lab=p_trim0}
 C {lab_pin.sym} 520 780 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 520 750 0 1 {name=l28 lab=vss}
 
 T {switch, scaled with its cap} 790 795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 750 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 750 0 0 {name=M8 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 720 0 1 {name=l29 lab=n1}
 C {lab_pin.sym} 730 750 0 0 {name=l30 lab=p_trim1}
 C {lab_pin.sym} 770 780 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 770 750 0 1 {name=l32 lab=vss}
 
 T {switch, scaled with its cap} 1040 795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M9 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M9 L=0.15 W=2.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 720 0 1 {name=l33 lab=n2}
 C {lab_pin.sym} 980 750 0 0 {name=l34 lab=p_trim2}
 C {lab_pin.sym} 1020 780 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1020 750 0 1 {name=l36 lab=vss}
 
 T {switch, scaled with its cap} 1290 795 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 750 0 0 {name=M10 L=0.15 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 750 0 0 {name=M10 L=0.15 W=5.04 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 720 0 1 {name=l37 lab=n3}
 C {lab_pin.sym} 1230 750 0 0 {name=l38 lab=p_trim3}
 C {lab_pin.sym} 1270 780 0 1 {name=l39 lab=vss}
