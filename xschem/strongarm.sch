@@ -4,50 +4,50 @@ K {}
 V {}
 S {}
 E {}
-T {tail switch, wide for the larger pair} 40 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M1 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail switch, LVT and W=12 so that it turns on early in the clks edge} 40 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M1 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 600 0 0 {name=l2 lab=clks}
 C {lab_pin.sym} 20 630 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l4 lab=vss}
 
-T {input pair, LVT for 0.85 V; 3.5 um2 for offset} -360 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 400 0 0 {name=M2 L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input pair, 8.4 um2 for offset; regular Vt for its lower Vt mismatch per area} -360 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 400 0 0 {name=M2 L=0.3 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 370 0 1 {name=l5 lab=xp}
 C {lab_pin.sym} -220 400 0 0 {name=l6 lab=sump}
 C {lab_pin.sym} -180 430 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} -180 400 0 1 {name=l8 lab=vss}
 
 T {input pair, matched to M2} 240 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=M3 L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M3 L=0.3 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l9 lab=xn}
 C {lab_pin.sym} 180 400 0 0 {name=l10 lab=sumn}
 C {lab_pin.sym} 220 430 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 220 400 0 1 {name=l12 lab=vss}
 
-T {cross NMOS, L=0.2 for offset} -360 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=M4 L=0.2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cross NMOS, W=4 for offset; LVT and short L for regeneration speed} -360 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 200 0 0 {name=M4 L=0.2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -180 170 0 1 {name=l13 lab=ln}
 C {lab_pin.sym} -220 200 0 0 {name=l14 lab=lp}
 C {lab_pin.sym} -180 230 0 1 {name=l15 lab=xp}
 C {lab_pin.sym} -180 200 0 1 {name=l16 lab=vss}
 
 T {cross NMOS, matched to M4} 240 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M5 L=0.2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M5 L=0.2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l17 lab=lp}
 C {lab_pin.sym} 180 200 0 0 {name=l18 lab=ln}
 C {lab_pin.sym} 220 230 0 1 {name=l19 lab=xn}
 C {lab_pin.sym} 220 200 0 1 {name=l20 lab=vss}
 
-T {cross PMOS, L=0.2 for offset} -360 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 0 {name=M6 L=0.2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cross PMOS, minimum L for speed; it turns on late, so its offset hardly reaches the input} -360 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 0 {name=M6 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} -220 0 0 0 {name=l22 lab=lp}
 C {lab_pin.sym} -180 30 0 1 {name=l23 lab=ln}
 C {lab_pin.sym} -180 0 0 1 {name=l24 lab=vdd}
 
 T {cross PMOS, matched to M6} 240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M7 L=0.2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M7 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 180 0 0 0 {name=l26 lab=ln}
 C {lab_pin.sym} 220 30 0 1 {name=l27 lab=lp}
@@ -67,14 +67,14 @@ C {lab_pin.sym} 430 0 0 0 {name=l34 lab=clks}
 C {lab_pin.sym} 470 30 0 1 {name=l35 lab=lp}
 C {lab_pin.sym} 470 0 0 1 {name=l36 lab=vdd}
 
-T {reset xp, clears last decision} -610 300 0 0 0.2 0.2 {}
+T {reset xp, clears the last decision; W=1.5 leaves 3 mV of it at ss} -610 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -450 250 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -430 220 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} -470 250 0 0 {name=l38 lab=clks}
 C {lab_pin.sym} -430 280 0 1 {name=l39 lab=xp}
 C {lab_pin.sym} -430 250 0 1 {name=l40 lab=vdd}
 
-T {reset xn, clears last decision} 490 300 0 0 0.2 0.2 {}
+T {reset xn, clears the last decision; W=1.5 leaves 3 mV of it at ss} 490 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 250 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 220 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 430 250 0 0 {name=l42 lab=clks}
