@@ -89,7 +89,9 @@ def main():
     alignment_found = alignment.search(vdd, log=lambda line: print(line, file=sys.stderr))
     codes["p_code"] = alignment_found["code"]
     transient_started = time.time()
-    ngspice.run("whole", whole_circuit_deck(codes, stimulus.TONE_AMPLITUDE), minutes=25 * (WARMUP + CYCLES) / (WARMUP + 256))
+    # The drawn core's extraction made this transient run past a 25-minute guard on a loaded machine (about
+    # 13 jobs on 8 cores), so the guard is wider; the figure does not depend on it.
+    ngspice.run("whole", whole_circuit_deck(codes, stimulus.TONE_AMPLITUDE), minutes=70 * (WARMUP + CYCLES) / (WARMUP + 256))
     transient_minutes = (time.time() - transient_started) / 60
     t, columns = ngspice.table("whole.txt", ["dout", "vtank", "isupply"])
     bits, read = bits_from_dout(t, columns["dout"], vdd)
