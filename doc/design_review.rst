@@ -148,24 +148,27 @@ their figures from a CI run. Its loop was checked with a behavioural numpy loop 
      - The DAC switches moved about 172 ps after the zero of the DAC current at tt and 220 ps at
        ss_1v71_m40, where the current is already a fifth of its peak, and no bench printed that instant.
      - moderate
-     - The sine's peak now lies 175 ps after the clk edge (130 ps later than before), and a fixed MIM on
-       the clock buffer's trim node delays clks by about 90 ps so that p_trim stays mid-range. The sine's
-       phase is an interface requirement in the README's pin table.
+     - Measured now in the loop's own chain. A later sine with a fixed RC delay in clks put the switches
+       within 18 ps of the zero at tt, but the RC spreads too much over the corners for the p_trim range,
+       so it was withdrawn (doc/timing.rst). The sine stays 45 ps after the clk edge, which is an
+       interface requirement in the README's pin table, and the row is open at ss_1v71_m40 until the
+       switch path is faster.
      - response bench (switch_timing, the switch instant less the current's zero, within ±150 ps)
    * - 10
      - The SNDR row holds every tone, and the ideal loop at Q = 50 falls under 40 dB near the band centre;
        the aux weight moves the lowest tone by several dB.
      - serious
      - keiband/idealloop.py (make loop) settles the working Q and the aux weight on the lowest of eight
-       tones spread by a fixed rule (doc/loop.rst). The working Q target is 74; the aux weight measured
-       on transistors is about 0.82 of nominal, inside the flat region from 0.6 to 0.9.
+       tones spread by a fixed rule (doc/loop.rst). The working Q target is 74. The response bench found
+       the aux path at 1.08 of nominal, and R_sum went from 252 to 187 Ohm for 0.8 (doc/long_runs.rst).
      - make loop and tests/test_idealloop.py; trim bench (q_trimmed); response bench (aux_weight); the
        model's sndr row when the model is built
    * - 11
      - The core's degeneration resistors were single instances with m = 7, so each mismatch sample moved
        seven units as one and dac_pn_mismatch read the spread of one unit.
      - moderate
-     - Every degeneration unit is its own instance, as drawn in the layout.
+     - Every degeneration unit is its own instance, as drawn in the layout. The 40 samples now give
+       -1.94 to +2.66 % for mean and 3 sigma, with no added area.
      - dacpulse bench (dac_pn_mismatch, 40 samples)
    * - 12
      - The review cases of the plan had no rows of the project's own, and the StrongARM offset was

@@ -106,13 +106,20 @@ The measured drop caps the target at a working Q of 79.7, and the budgeted 1 % d
 Target
 ------
 
-The working Q target is 78 and the aux weight is 0.8 of nominal. The aux path then adds 0.4u at the
+The working Q target was first set at 78, with the aux weight at 0.8 of nominal. The aux path then adds 0.4u at the
 sampling instant (4 I2 R_sum = 20 mV) instead of 0.5u. Q 78 is the highest round target whose window
 holds at the drop measured today, and the gain from Q 78 to 85 is about 0.5 dB. The aux weight of 0.8
 keeps the whole corner spread (0.71 to 0.89) on the flat part of the curve, below the fall above 1.0.
 It also gives the best near-centre tones of the weights tried.
 
-Lowest tone at the target (``python3 -m keiband.idealloop --corners``, part of ``make loop``):
+The trim runs then moved the target down to 74 (doc/failures/tank-q-target.rst). At a working Q of
+about 72 on transistors (trim bench, schematic core) the small-signal Q with the DAC switching read 85.7,
+93.7 and 82.3 at tt, ss_1v71_m40 and ff_1v89_105, so at 78 the slow corner would pass 100. The ideal
+loop's lowest tone at Q 74 and aux 0.8 is 40.9 dB on 16 384 cycles
+(``python3 -m keiband.idealloop --q 74 --cycles 16384``), between its figures at Q 70 and 80 above. The
+tables below were made at 78 and are kept as they were run.
+
+Lowest tone at the target of 78 (``python3 -m keiband.idealloop --corners``, part of ``make loop``):
 
 =====================  ==========  ==========  ==========
 pair G drop at 0.1 V   aux 0.712   aux 0.8     aux 0.888

@@ -34,10 +34,10 @@ switches are 1.5 times larger (about 10 ps a step at tt), because the drawn core
 What is left
 ------------
 
-With the sine at 45 ps the switches move about 110 ps after the current's zero at tt and about 200 ps at
-ss_1v71_m40 (estimates from the first circuit's lag and the drawn core's extra 20 ps), against the
-project's own ±150 ps row and its ±60 ps goal. The figures of the current circuit are the response
-bench's switch_zero_ps at every corner in the CI run. The remedy is a switch path (L4 and the switch
+With the sine at 45 ps the response bench reads the switches 113.5 ps after the current's zero at tt,
+152.5 ps at ss_1v71_m40 and 84.1 ps at ff_1v89_105 (signoff sim at commit 5cf5a37, drawn core), against
+the project's own ±150 ps row and its ±60 ps goal, so the row is open at the slow corner. At the crossing
+ss_1v71_105 it read 196.9 ps (doc/crossings.rst). The remedy is a switch path (L4 and the switch
 driver) that is faster and moves less over the corners: it takes 284 ps at tt and 357 ps at ss_1v71_m40
 after its clock edge. The ideal loop shows no loss from a late switch at the working Q of 74: its lowest
 tone reads 40.9, 41.5 and 42.4 dB for switches 0, 110 and 200 ps after the zero

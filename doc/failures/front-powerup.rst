@@ -18,3 +18,17 @@ read as a DAC output resistance of 34 kOhm at tt, and the pair's gates still set
 because the core's 20 uA bias input has to charge their coupling MIMs through the 27 kOhm lift resistor.
 The tank common mode therefore still needs about 0.9 us (powerup bench, tt). That stays open as a power-up
 time, and the modulator bench allows 1 us after the ramp before its 64 warm-up cycles.
+
+Power-up pulse on the pair's gate bias
+--------------------------------------
+
+A power-up pulse generator (leaf por: a 28 um MIM from vdd and a 270 kOhm res_high_po to vss, squared by two
+inverters, about 300 ns long after a 10 ns ramp) now closes a transmission gate across each of the pair's
+gate resistors, and the q_trim mirror has units of a quarter of the gate area. In the powerup bench at tt
+(schematic core) the coil centre tap peaked at 1.24 V instead of 1.68 V and settled within 10 mV after
+719 ns instead of 799 ns, and the bias outputs after 882 ns instead of 979 ns. The pair's gate, recorded
+now too, settled within 5 mV only after 1.1 us. While the pulse is on, the gates follow ibias_q, but the
+tank common mode is still falling and drags ibias_q about 0.1 V below its final level. When the pulse
+ends the gates are 0.14 V low and recover through the 270 kOhm resistors again. A shorter pulse (20 um MIM,
+about 150 ns) gave 1.2 us. The open item stays, with the 200 ns aim not reached: the gates need a bias
+node that the falling common mode cannot pull, or the common mode must settle within the pulse.

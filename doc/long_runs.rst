@@ -1,0 +1,138 @@
+Long records and the loop's sampled response
+============================================
+
+The 256-cycle modulator bench shows the function at every corner, but it cannot show the in-band noise of
+a single tone. A 4096-cycle whole-circuit run of the first circuit at tt had given 45.0 dB SNDR for the
+bench's tone (433 MHz, 1 MHz from the band centre after folding) and 29.7 dB for a tone near the centre,
+where the ideal loop gives about 36 dB on the same record length. This note records the runs made to find
+the effect behind that gap.
+
+Long runs
+---------
+
+``make sim CORNER=C CYCLES=4096 TONE=F`` runs the modulator bench (trim searches, 1 us of power-up, 64
+warm-up cycles, then CYCLES cycles) at the input frequency F and writes the bitstream and its spectrum to
+build/. It prints sndr_db beside tone_dbfs. The near-centre tone is 432.25 MHz, which folds to
+143.75 MHz: it is one of the two lowest tones of the ideal loop's eight (doc/loop.rst). Each run takes
+about 45 minutes of one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - circuit
+     - corner
+     - tone
+     - SNDR
+     - tone power
+   * - first circuit (commit a6d6540, schematic core, working Q about 50, aux weight about 1.08)
+     - tt
+     - 433 MHz
+     - 42.3 dB
+     - -6.36 dBFS
+   * - first circuit (same)
+     - tt
+     - 432.25 MHz
+     - 30.3 dB
+     - -6.38 dBFS
+
+Both runs used the first circuit's own modulator bench with its record length and tone set from the same
+environment variables that make sim now sets. They finished their transients, and their plot step then
+failed for want of matplotlib on this machine, so the bitstreams were read from the runs' waveform files
+with keiband/modulator.py's own bits_from_dout and keiband/spectrum.py.
+
+The same two runs and one at ss_1v71_m40 on the changed circuit (working Q 74, aux weight 0.8, drawn core)
+were started but not finished in this round: the machine was shared by the CI run and the crossings, and
+they were stopped to let the CI run through. They are still to be made, and the model's agreement on the
+worst tone depends on them.
+
+Sampled response to one decision
+--------------------------------
+
+The response bench (keiband/response.py) measures the loop's response to one decision on transistors. It
+builds the front on its coil with the comparator and its first latch on the sum nodes, as in the loop, and
+a second clock buffer, comparator, four latches and switch driver whose decisions are forced from the bench.
+One run holds every forced decision at -1, a second flips decision 24 to +1, and half the difference of
+the two is the response to one decision. Both chains run at the p_trim code that the p search finds, so the
+DAC switches and the comparator samples as they do in the loop.
+
+From the tank voltage and the sum-node voltage at the sampling instants after the flipped decision the
+bench reads:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - figure
+     - meaning
+   * - ring_mv
+     - amplitude of the tank's ringing after the pulse, extrapolated back to the pulse centre
+   * - sample_gain
+     - the sum-node voltage at the sampling instants after the pulse against the tank's; the comparator's
+       own sampling takes charge through R_sum, so it reads both paths scaled alike
+   * - aux_weight
+     - the aux path at the first sampling instant (read before that gain) against half the ringing, which
+       is its nominal value in the FIRDAC table
+   * - ring_phase_ps
+     - the phase of the sampled ringing as a time: positive when the comparator samples later than a
+       pulse centred on the sampling instant would ring
+   * - switch_zero_ps
+     - the switch drive's crossing less the zero of the DAC current, half a period before the pulse centre
+       that the dacpulse deck measures
+   * - f11_eff, f21_eff
+     - ring_mv and the aux path in units of the plan's comparator unit u = 50 mV, times 0.309 and 1/4
+
+Suspects
+--------
+
+The first version of the response bench at tt (drawn core, first p_trim search) read a ringing amplitude of
+40.1 mV, an aux weight of 0.82 and a ringing phase of -48 ps. Two further runs of the same pair of decks,
+one with the observing comparator clocked and one with its clock held low, were made outside the bench at
+tt to rule suspects in or out (a private driver around keiband/response.py, codes f 29, q 20, p 10):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - comparator clocked
+     - comparator held
+     - reading
+   * - ring_mv
+     - 39.9
+     - 39.9
+     - the comparator does not disturb the tank
+   * - ring_phase_ps
+     - -52
+     - -48
+     - not the comparator's kickback
+   * - sum node against tank, even samples after the pulse
+     - 0.89
+     - 1.00
+     - the comparator's sampling scales what it reads
+   * - aux path at the first sample, read after that scaling, as a weight
+     - 1.08
+     - 1.07
+     - the aux path was 1.08 of nominal
+
+So the comparator's own sampling takes about 11 % of the sum-node voltage through R_sum, alike for the tank
+and the aux path, which a 1-bit quantizer does not see. Read without that correction the aux path looked
+like 0.82 of nominal, but it was 1.08. That is close to the review's estimate of 1.1 from the bench figures,
+and well short of the 1.4 that reproduces the whole 6 dB gap in the ideal loop. In the ideal loop at a
+working Q of 74, an aux weight of 1.08 costs about 0.4 dB on the lowest tone against 0.8, and 1.2 (the
+aux weight at a corner where R_sum runs 11 % high) about 2.4 dB (``python3 -m keiband.idealloop --q 74
+--cycles 16384 --aux A``: 40.5, 40.9 and 38.5 dB for A = 1.08, 0.8 and 1.2).
+R_sum is now 187 Ohm (res_high_po W = 5, L = 1.6 um) instead of 252 Ohm, and the response bench reads an aux
+weight of 0.80 at tt with the correction in place.
+
+The ringing phase of about -48 ps means that the tank rings as if the comparator sampled 48 ps before
+the centre of a symmetric pulse, although the p search puts the sampling instant within 1 ps of the charge
+centroid that the dacpulse deck measures. The P and N halves of the DAC pulse have centroids 122 ps apart
+(dacpulse deck at tt, drawn core: +81 and -41 ps), as they had in the first circuit (+61 and -64 ps), so
+each half is off the sampling instant although their sum is centred. In the ideal loop a sampling instant
+0.027 T early costs nothing on the lowest tone at Q 74 (42.1 dB with it, 40.9 dB without, aux 0.8, with
+``--sample-offset -0.027``). The
+switch instant (the response bench's switch_zero_ps) is the other timing suspect (doc/timing.rst).
+
+Still to be done: the model must be held against these long runs on the same stimulus, within 3 dB on the
+worst tone, before it signs the SNDR row. That comes with the model.

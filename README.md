@@ -3,7 +3,7 @@
 keiband is a SKY130 IP block that digitises the 432 MHz input of a sub-GHz radio directly. It is a
 second-order LC bandpass sigma-delta modulator sampled at 576 MHz, so the carrier at 3fs/4 folds to fs/4,
 and it gives a 1-bit stream. An off-core 20 nH coil (Q 8) and an on-chip MIM bank form the tank, a
-cross-coupled pair lifts its Q to about 50, and a cascoded sinusoidal DAC feeds each decision back as a
+cross-coupled pair lifts its working Q to 74, and a cascoded sinusoidal DAC feeds each decision back as a
 raised-cosine current pulse. The DAC's measured output resistance and capacitance are taken out of the
 pair's Gm and the tank capacitor, following the method of "Sinusoidal RF DACs for Undersampled LC
 Bandpass Sigma-Delta Modulators" (Section III).
@@ -11,15 +11,20 @@ Bandpass Sigma-Delta Modulators" (Section III).
 ```
  inp,inn --> gm_in ------------------+---- lp,ln ---- coil (off core, centre tap lct)
                                      |      |-- captrim (f_trim[5:0])
- sinp,sinn --> dacbias --> core: DAC main --+-- Q-enhancement pair (q_trim[5:0])
+ sinp,sinn --> dacbias --> core: DAC main --+-- Q-enhancement pair <-- qtrim (q_trim[5:0])
                            core: DAC aux ---+-- tankcm (holds lct at vdd/2)
                                  |          |
-                                sum <-R_sum-+
+                                sum <-R_sum-+          por --> pair gate bias at power-up
                                  |
  clk --> clkbuf --(p_trim[3:0])--> strongarm --> L1 --> L2 --> L3 --> L4 --> swdrv --> DAC switches
             |                                           |
             +-- clkout                                  +--> outbuf --> dout
 ```
+
+The cell core (DAC switching core, R_sum and the Q-enhancement pair) is drawn in Magic
+(doc/layout.rst); every bench that holds it simulates its extraction, capacitance only.
+
+![core layout](doc/core_layout.png)
 
 ## Features
 
@@ -27,62 +32,117 @@ Bandpass Sigma-Delta Modulators" (Section III).
 - Sine-shaped feedback with one period of excess loop delay: f1,1 = 15/(16 sqrt 2) at fs/4 (0.309 at
   3fs/4) into the tank and f2,1 = 1/4 just before sampling, from "Using Finite Impulse Response Feedback
   DACs to design Sigma-Delta modulators based on LC filters" (Section III.B, Table II)
+- Working Q and aux weight settled on the lowest of eight tones by an ideal loop (doc/loop.rst)
 - Cascoded, degenerated sinusoidal DAC with its own reference; P and N amplitudes track by construction
-- Trim pins: 6-bit tank capacitance (f_trim), 6-bit Q-enhancement tail (q_trim), 4-bit sampling delay
-  (p_trim), found by the searches in keiband/searches.py and keiband/alignment.py
+- Trim pins: 6-bit tank capacitance (f_trim), 6-bit Q-enhancement tail in 10 uA steps (q_trim), 4-bit
+  sampling delay (p_trim), found by the searches in keiband/searches.py and keiband/alignment.py
 - 1.71 to 1.89 V, -40 to 105 C
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| inp, inn | input | RF input at 432 MHz, AC-coupled inside, 50 Ohm source; -6 dBFS is 64 mV peak differential |
+| lp, ln, lct | analog | the off-core 20 nH coil (Q 8) and its centre tap |
+| clk | input | 576 MHz CMOS clock from the system PLL; the sampling instant follows its rising edge |
+| sinp, sinn | input | 576 MHz DAC sine, 0.3 V peak each side about vdd/2, 50 Ohm source, phase below |
+| f_trim[5:0] | input | tank capacitance; more code is more capacitance, lower f0 |
+| q_trim[5:0] | input | Q-enhancement tail above a 1.04 mA fixed part, 10 uA a step |
+| p_trim[3:0] | input | delay of the comparator clock, about 10 ps a step at tt |
+| dout | output | bitstream, CMOS, one decision a clock period |
+| clkout | output | clock for the deserializer |
+
+The DAC sine comes from the system with the clock, so its phase against clk is an interface requirement:
+the peak of v(sinp) - v(sinn) must lie 45 ps after the mid-edge of each rising clk edge (both from 50 Ohm
+sources with 50 ps edges, as in the benches). The p_trim search then puts the sampling instant on the DAC
+pulse's centre at every corner with codes inside 1 to 14. The switch instant against the DAC current's zero
+that this phase gives is in the results below, and doc/timing.rst explains why the sine is not later.
 
 ## Results
 
 Every figure below comes from one `signoff run` of the whole configuration in a fresh clone (CI's
-`.ci/run`, 2026-12-20), on the schematic netlists with junction areas and estimated wire loads. No layout is
-drawn yet, and no row is judged on the model yet. "min" and "max" are over the three corners tt,
-ss_1v71_m40 (1.71 V, -40 C, slow, res and cap high) and ff_1v89_105 (1.89 V, 105 C, fast, res and cap low).
+`.ci/run`, 2026-12-20, commit 5cf5a37), unless its bench says otherwise. The core is simulated from its
+extraction (C only) in every bench that holds it, and the other blocks from their schematics with junction
+areas and estimated wire loads; no row is judged on the model yet. "min" and "max" are over the three
+corners tt, ss_1v71_m40 (1.71 V, -40 C, slow, res and cap high) and ff_1v89_105 (1.89 V, 105 C, fast, res
+and cap low).
 
 | figure | bench | view | min | tt | max | limit |
 |---|---|---|---|---|---|---|
-| in-band tone for a -6 dBFS input, 256 cycles | modulator | schematic | -6.48 dBFS (ss) | -6.44 dBFS | -6.40 dBFS (ff) | -7.5 to -4.5 at tt, -9 to -3 at every corner |
-| supply power | modulator | schematic | 4.88 mW (ss) | 7.17 mW | 10.66 mW (ff) | 10 mW at tt |
-| centre frequency error after trim | trim | schematic | -0.081 % (ff) | -0.068 % | +0.101 % (ss) | within 0.15 % |
-| centre frequency error before trim (code 32) | trim | schematic | -6.35 % (ss) | -0.73 % | +5.44 % (ff) | quoted only |
-| loaded Q near 0.1 V, DAC switching 1010 | trim | schematic | 46.9 (ff) | 50.2 | 50.2 (tt) | 40 to 100 |
-| ring-down decay over 100 ns | trim | schematic | 22.0 dB (tt) | 22.0 dB | 23.9 dB (ff) | at least 3 dB |
-| sampling instant less DAC pulse centre after p_trim | trim | schematic | -2.6 ps (ff) | +2.5 ps | +2.5 ps (tt) | within 15 ps (plan) |
-| DAC differential output resistance at 432 MHz | size | schematic | | | 242 kOhm (ss) | at least 150 kOhm at ss_1v71_m40 |
-| DAC P/N amplitude mismatch, mean and 3 sigma, 40 samples | dacpulse | schematic | -3.08 % | | +2.07 % | within 3 %: **not met** |
-| CM loop phase margin, q_trim codes 0 and 63 | cmloop | schematic | 76.2 deg (tt) | 76.2 deg | 100.6 deg (ff) | at least 45 deg |
-| main and DAC reference after a supply ramp | startup | schematic | 100 % | 100 % | 100 % | at least 95 % |
+| centre frequency error after trim | trim | extracted | -0.033 % (ss) | -0.024 % | +0.022 % (ff) | within 0.15 % |
+| centre frequency error before trim (code 32) | trim | extracted | -6.23 % (ss) | -0.67 % | +5.42 % (ff) | quoted only |
+| trim codes f_trim, q_trim, p_trim | trim | extracted | 4, 51, 4 (ss) | 29, 28, 6 | 59, 45, 10 (ff) | searches end inside the range |
+| loaded Q, 140 to 65 mV, DAC switching 1010 | trim | extracted | 74.6 (ff) | 76.2 | 78.6 (ss) | 40 to 100 |
+| small-signal Q, 45 to 20 mV | trim | extracted | 87.5 (tt) | 87.5 | 96.2 (ss) | 40 to 100 (own row) |
+| Q from full scale down to 85 mV | trim | extracted | 59.1 (ff) | 59.4 | 59.7 (ss) | 40 to 100 (own row) |
+| working Q change for one q_trim step | trim | extracted | 3.2 % (ss) | 3.8 % | 4.4 % (ff) | under 5 % (own row) |
+| ring-down decay over 100 ns | trim | extracted | 15.6 dB (ss) | 16.7 dB | 16.7 dB (tt) | at least 3 dB |
+| ring-down frequency error | trim | extracted | -0.005 % (ss) | +0.009 % | +0.070 % (ff) | within 0.15 % (own row) |
+| sampling instant less DAC pulse centre | trim | extracted | -6.7 ps (ss) | +1.4 ps | +1.4 ps (tt) | within 15 ps (own row) |
+| DAC differential output resistance at 432 MHz | size | extracted | | | 246 kOhm (ss) | at least 150 kOhm at ss_1v71_m40 |
+| DAC P/N amplitude mismatch, mean and 3 sigma, 40 samples | dacpulse | extracted | -1.94 % | +0.36 % mean | +2.66 % | within 3 % |
+| StrongARM input offset, mean and 3 sigma, 40 samples | offset | schematic | -5.55 mV | +0.25 mV mean | +6.04 mV | within 10 mV (own row, at tt) |
+| DAC switch instant less the current's zero | response | extracted | +84.1 ps (ff) | +113.5 ps | +152.5 ps (ss) | within 150 ps (own row): **not met at ss** |
+| aux path against its nominal weight | response | extracted | 0.707 (ff) | 0.810 | 0.969 (ss) | 0.6 to 0.95 (own row): **not met at ss** |
+| phase of the sampled ringing, as a time | response | extracted | -92 ps (ss) | -64 ps | -39 ps (ff) | quoted only |
+| in-band tone for a -6 dBFS input, 256 cycles, and supply power | modulator | extracted | | | | not measured in a finished run yet: see below |
 | SNDR in 4 MHz at -6 dBFS | model | model | | | | not built yet |
 
-The whole-circuit transient (228 MOSFETs, 1 us of power-up and 320 clock cycles, one thread) took
-6.7 to 7.5 minutes a corner in that run, and the whole modulator bench with its trim searches 12.6 to 15.4
-minutes. The CI run took about 20 minutes on 8 cores. The spectrum of the tt run is below (doc/modulator_tt.png,
-written by the modulator bench, keiband/modulator.py).
+Schematic against extracted core, at the rows that the specification judges on the extraction:
 
-![bitstream spectrum at tt](doc/modulator_tt.png)
+| figure | bench | corner | schematic core | extracted core |
+|---|---|---|---|---|
+| DAC differential output resistance at 432 MHz | size (dacac deck) | ss_1v71_m40 | 242 kOhm | 246 kOhm |
+| the same, core alone with bench bias through 10 kOhm | core configuration (coreac deck) | ss_1v71_m40 | 241 kOhm | 224 kOhm |
 
-Open items, each with its reason, are in signoff/pending, which CI prints.
+The schematic figures come from `signoff sim` runs of the same decks on the schematic core during the
+work (the first before R_sum changed from 252 to 187 Ohm, which does not enter Rout), and the core-alone
+pair from doc/layout.rst. The trim rows on the schematic core were not rerun on the final circuit.
+
+A whole CI run of this circuit was not finished in this round. The run of `.ci/run` in a fresh clone at
+commit 5cf5a37 shared the machine with the crossed-corner runs (a load of 11 to 18 on 8 cores), and its
+three whole-circuit transients ran past the modulator bench's own 25-minute guard, which is now 70
+minutes. Its trim, size and dacpulse figures above had finished by then. So the figures of the modulator
+bench (function_typical, function_corners, power) and the CI run's wall and CPU time are not recorded for
+this circuit yet; the first circuit's CI run took about 20 minutes on 8 cores. The response figures come
+from `signoff sim ... response --corner C` at the same commit, and the offset figure from
+`signoff sim ... offset --samples 40` on the StrongARM as it is now. The StrongARM was redesigned for
+offset after that commit; it samples 10 to 25 ps later, which the p_trim search takes up, and the trim and
+response figures above were not rerun with it.
+
+Open items, each with its reason, are in signoff/pending, which CI prints. The crossed corners are in
+doc/crossings.rst, the switch timing in doc/timing.rst, and the long records in doc/long_runs.rst.
 
 ## Use
 
 The main job, the whole modulator on transistors at one corner (trim searches, then 64 + 256 clock
-cycles with a -6 dBFS tone; the spectrum is written to build/modulator_CORNER.png):
+cycles with a -6 dBFS tone at 433 MHz; the spectrum is written to build/modulator_CORNER.png):
 
     make sim CORNER=tt
+
+Longer records and other tones (about 45 minutes of one core for 4096 cycles), as in doc/long_runs.rst:
+
+    make sim CORNER=tt CYCLES=4096 TONE=432.25e6
 
 Every test and the whole sign-off:
 
     make test
 
-`make size CORNER=ss_1v71_m40` prints the DAC's Rout and Cout and the pair's Gm and the tank's Cp
-from them. `make layout`, `make model` and `make datasheet` are not built yet and say so.
+| command | what it does |
+|---|---|
+| `make size CORNER=ss_1v71_m40` | the DAC's Rout and Cout, and the pair's Gm and the tank's Cp from them |
+| `make loop` | the ideal loop's sweep of working Q and aux weight, and the Q step it asks for (doc/loop.rst) |
+| `make layout` | the core in Magic, then `signoff run signoff/core.toml` (DRC, LVS, C-only extraction, the core's own Rout row and the layout fault) and doc/core_layout.png |
+| `make crossings` | each block's short bench at the five crossed corners, outside CI (doc/crossings.rst) |
+| `make model`, `make datasheet` | not built yet, and say so |
 
 ## Required tools
 
 - signoff, the project's sign-off command. `make test` runs `signoff run` on each configuration in
   signoff/. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
   everything that failed is listed in signoff/pending, which CI prints.
-- ngspice 45, xschem and the SKY130 PDK under $PDK_ROOT.
+- ngspice 45, xschem, Magic, netgen, KLayout and the SKY130 PDK under $PDK_ROOT.
 - Python 3.11 with numpy, scipy, matplotlib and pytest.
 
 ## Layout of the tree
@@ -91,8 +151,10 @@ from them. `make layout`, `make model` and `make datasheet` are not built yet an
 |---|---|
 | xschem/ | leaf cells, one block a file |
 | spice/ | the hand-written top level (keiband.spice) and the off-core coil (coil.spice) |
+| layout/ | the core in Magic Tcl (core.tcl) and its plot script |
 | benches/ | ngspice decks of the block benches |
-| keiband/ | sizing, FIRDAC coefficient solver, spectra, ring-down, trim searches and the command benches |
-| signoff/ | the configuration, the copy of the locked limits, and the open items |
+| keiband/ | sizing, FIRDAC coefficient solver, ideal loop, spectra, ring-down, trim searches and the command benches |
+| signoff/ | the configurations, the copy of the locked limits, and the open items |
+| crossings/ | the crossed-corner configuration and its driver |
 | tests/ | pytest cases, planted faults (tests/faults/) |
-| doc/ | design review, design failures met and fixed |
+| doc/ | design review, loop, timing, layout, long runs, crossings, design failures met and fixed |
