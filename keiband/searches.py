@@ -80,7 +80,7 @@ def tank_codes(log=print):
             "q_ac": q_ac, "q_step_ac": q_step, "f_step_pct": step / F0 * 100, "f_span_mhz": span / 1e6}
 
 
-BURST = (5e-9, 65e-9)  # input burst at f0 that rings the tank up to about 0.18 V
+BURST = (5e-9, 65e-9)  # input burst at f0 that rings the tank up to 0.21 to 0.25 V (trim bench, three corners)
 BURST_AMPLITUDE = 0.3
 RING = 200e-9  # recorded after the burst
 # Q is fitted near the working 0.1 V swing, from full scale down, and at the small swing of an idle loop
