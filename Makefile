@@ -23,12 +23,13 @@ build/xschem/%.spice: xschem/%.sch
 size: netlist build/layout/core.gds
 	signoff sim $(CONFIG) size --corner $(CORNER)
 
-# Longer records and other tones: make sim CYCLES=4096 TONE=432.25e6
+# Longer records and other tones: make sim CYCLES=4096 TONE=432.25e6; SCHEMATIC=1 simulates the core from
+# its schematic, which a 4096-cycle record needs to end inside the bench's 120 minutes
 CYCLES ?= 256
 TONE ?= 433e6
 
 sim: netlist build/layout/core.gds
-	KEIBAND_CYCLES=$(CYCLES) KEIBAND_TONE_HZ=$(TONE) signoff sim $(CONFIG) modulator --corner $(CORNER) --out build/sim_$(CORNER)_$(CYCLES)_$(TONE)
+	KEIBAND_CYCLES=$(CYCLES) KEIBAND_TONE_HZ=$(TONE) signoff sim $(CONFIG) modulator --corner $(CORNER) $(if $(SCHEMATIC),--schematic) --out build/sim_$(CORNER)_$(CYCLES)_$(TONE)$(if $(SCHEMATIC),_schematic)
 
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -52,7 +52,8 @@ xd4 ibias_l4 ibias_l4 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.
 
 .control
 save v(lct) v(xfront.vcn) v(xfront.vcp) v(xfront.vgn) v(xfront.vgp) v(xfront.ibias_gm) v(xfront.ibias_q) v(xfront.xcore.qg1)
-tran 20p 1.2u 0 50p
+* 2 us, so that a drift as slow as the pair gate resistors (about 0.8 us) does not end inside the last 100 ns
+tran 20p 2u 0 50p
 linearize v(lct) v(xfront.vcn) v(xfront.vcp) v(xfront.vgn) v(xfront.vgp) v(xfront.ibias_gm) v(xfront.ibias_q) v(xfront.xcore.qg1)
 wrdata powerup.txt v(lct) v(xfront.vcn) v(xfront.vcp) v(xfront.vgn) v(xfront.vgp) v(xfront.ibias_gm) v(xfront.ibias_q) v(xfront.xcore.qg1)
 .endc

@@ -151,8 +151,9 @@ their figures from a CI run. Its loop was checked with a behavioural numpy loop 
      - Measured now in the loop's own chain. A later sine with a fixed RC delay in clks put the switches
        within 18 ps of the zero at tt, but the RC spreads too much over the corners for the p_trim range,
        so it was withdrawn (doc/timing.rst). The sine stays 45 ps after the clk edge, which is an
-       interface requirement in the README's pin table, and the row is open at ss_1v71_m40 until the
-       switch path is faster.
+       interface requirement in the README's pin table. A faster switch driver now puts the switches
+       80.7 to 97.3 ps after the zero over the three corners, inside the ±150 ps row and outside the
+       ±60 ps goal.
      - response bench (switch_timing, the switch instant less the current's zero, within ±150 ps)
    * - 10
      - The SNDR row holds every tone, and the ideal loop at Q = 50 falls under 40 dB near the band centre;
@@ -160,7 +161,8 @@ their figures from a CI run. Its loop was checked with a behavioural numpy loop 
      - serious
      - keiband/idealloop.py (make loop) settles the working Q and the aux weight on the lowest of eight
        tones spread by a fixed rule (doc/loop.rst). The working Q target is 74. The response bench found
-       the aux path at 1.08 of nominal, and R_sum went from 252 to 187 Ohm for 0.8 (doc/long_runs.rst).
+       the aux path at 1.08 of nominal, and R_sum went from 252 to 187 and then 181 Ohm, for an aux weight
+       of 0.67 to 0.91 over the corners (doc/long_runs.rst).
      - make loop and tests/test_idealloop.py; trim bench (q_trimmed); response bench (aux_weight); the
        model's sndr row when the model is built
    * - 11

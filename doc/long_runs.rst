@@ -122,8 +122,11 @@ and well short of the 1.4 that reproduces the whole 6 dB gap in the ideal loop. 
 working Q of 74, an aux weight of 1.08 costs about 0.4 dB on the lowest tone against 0.8, and 1.2 (the
 aux weight at a corner where R_sum runs 11 % high) about 2.4 dB (``python3 -m keiband.idealloop --q 74
 --cycles 16384 --aux A``: 40.5, 40.9 and 38.5 dB for A = 1.08, 0.8 and 1.2).
-R_sum is now 187 Ohm (res_high_po W = 5, L = 1.6 um) instead of 252 Ohm, and the response bench reads an aux
-weight of 0.80 at tt with the correction in place.
+R_sum went from 252 to 187 Ohm (res_high_po W = 5, L = 1.6 um), for an aux weight of 0.80 at tt with the
+correction in place. With the redesigned StrongARM the aux weight at ss_1v71_m40 read 0.945 (response
+bench, 187 Ohm), at the edge of the 0.6 to 0.95 row, so R_sum is now 181 Ohm (L = 1.5 um), which centres
+the spread in the row: 0.770 at tt, 0.912 at ss_1v71_m40 and 0.669 at ff_1v89_105 (``signoff sim
+signoff/keiband.toml response --corner C``, drawn core, new switch driver).
 
 The ringing phase of about -48 ps means that the tank rings as if the comparator sampled 48 ps before
 the centre of a symmetric pulse, although the p search puts the sampling instant within 1 ps of the charge

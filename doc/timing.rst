@@ -16,7 +16,7 @@ Attempt: a later sine and a fixed delay in clks
 -----------------------------------------------
 
 The first circuit's switches moved 129 ps after the current's zero at tt (response bench, schematic core,
-sine peak 45 ps after the clock edge). We moved the sine 130 ps later and put a fixed MIM on the clock
+sine peak 45 ps after the clock edge). The sine was moved 130 ps later, with a fixed MIM on the clock
 buffer's trim node to delay clks by as much, so that p_trim would stay mid-range. At tt this worked: the
 response bench read switch_zero_ps = -17.7 and the p search took code 8 (drawn core). At ff_1v89_105 the p
 search then ran past code 15.
@@ -31,16 +31,37 @@ The fixed MIM is gone and the sine is back at 45 ps after the clock edge. The p_
 switches are 1.5 times larger (about 10 ps a step at tt), because the drawn core's DAC current lags about
 20 ps more than the schematic's and the fast corner needed a code past 15 even so.
 
+A faster switch driver
+----------------------
+
+With the sine at 45 ps the response bench read the switches 113.5 ps after the current's zero at tt,
+152.5 ps at ss_1v71_m40 and 84.1 ps at ff_1v89_105 (signoff sim at commit 5cf5a37, drawn core), so the
+row was open at the slow corner, and the crossing ss_1v71_105 read 196.9 ps (doc/crossings.rst). The
+switch path after L4 took 378 ps at tt and 422 ps at ss_1v71_m40 from L4's output crossing to the later
+of the two switch-gate crossings, read on the chain deck's circuit with its latch and switch loads (a
+one-off ngspice run of the deck that ``signoff sim ... chain`` wrote, cut to its last transient). Of that,
+the level-shifting comparator's output y took 127 ps at ss and the small inverter behind it another 128
+ps: the comparator ran on 120 uA from a 7-square tail resistor, and its 2/1 inverter switched slowly on
+y's partial swing.
+
+The tail resistor is now 2 squares (about 290 uA at tt), the pair and the mirror 3 um instead of 4 (a
+wider pair or mirror only loaded the mirror's gate node more, and was slower), and the inverter on y
+4/2 instead of 2/1. The same cut run reads 315, 338 and 313 ps from L4 to the switches at tt, ss_1v71_m40
+and ff_1v89_105. Taking one inverter out of the path (dnb and dp from r1, with the inputs swapped) gained
+only 5 ps more at ss, because r1 then carries all the load, and was not kept. The supply current of the
+chain rises by 78 uA at tt.
+
+The response bench (``signoff sim signoff/keiband.toml response --corner C``, drawn core, the new
+StrongARM, R_sum 181 Ohm) now reads switch_zero_ps of 82.7 ps at tt, 97.3 ps at ss_1v71_m40 and 80.7 ps
+at ff_1v89_105. The switch_timing row (±150 ps) is met at every corner; the ±60 ps goal is not.
+
 What is left
 ------------
 
-With the sine at 45 ps the response bench reads the switches 113.5 ps after the current's zero at tt,
-152.5 ps at ss_1v71_m40 and 84.1 ps at ff_1v89_105 (signoff sim at commit 5cf5a37, drawn core), against
-the project's own ±150 ps row and its ±60 ps goal, so the row is open at the slow corner. At the crossing
-ss_1v71_105 it read 196.9 ps (doc/crossings.rst). The remedy is a switch path (L4 and the switch
-driver) that is faster and moves less over the corners: it takes 284 ps at tt and 357 ps at ss_1v71_m40
-after its clock edge. The ideal loop shows no loss from a late switch at the working Q of 74: its lowest
-tone reads 40.9, 41.5 and 42.4 dB for switches 0, 110 and 200 ps after the zero
-(``python3 -m keiband.idealloop --q 74 --aux 0.8 --cycles 16384 --switch-offset 0.063``, and 0 and 0.115).
-The script holds no clock jitter and no switching glitch, which are what a late switch lets into the
-charge, so the row is left open rather than bought with the p_trim range.
+The switches still move 80 to 97 ps after the current's zero, against the ±60 ps goal. The rest of the
+path is L4's own clock-to-output time (81 ps at ss_1v71_m40, chain bench) and the swdrv's three
+inverter stages into the 18 um NMOS and 54 um PMOS switch gates. The ideal loop shows no loss from a
+late switch at the working Q of 74: its lowest tone reads 40.9, 41.5 and 42.4 dB for switches 0, 110 and
+200 ps after the zero (``python3 -m keiband.idealloop --q 74 --aux 0.8 --cycles 16384 --switch-offset
+0.063``, and 0 and 0.115). The script holds no clock jitter and no switching glitch, which are what a late
+switch lets into the charge.

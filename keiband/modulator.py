@@ -14,7 +14,7 @@ CYCLES = int(os.environ.get("KEIBAND_CYCLES", 256))
 F_INPUT = float(os.environ.get("KEIBAND_TONE_HZ", 433e6))  # 433 MHz folds to 143 MHz, 1 MHz below fs/4
 STEP = 20e-12
 SUPPLY_RAMP = 10e-9
-POWER_UP = 1000e-9  # the tank common mode settles about 0.9 us after the ramp (powerup bench)
+POWER_UP = 500e-9  # the front settles 222 ns after the ramp at tt and 410 ns at ss_1v71_m40 (powerup bench)
 # 64 warm-up cycles after power-up, then the 256 that are read
 WARMUP = 64 + math.ceil((POWER_UP - stimulus.CLOCK_DELAY) / stimulus.PERIOD)
 
@@ -99,13 +99,19 @@ def main():
     window = t >= stimulus.CLOCK_DELAY + WARMUP * stimulus.PERIOD
     figures = {
         "tone_dbfs": spectrum.tone_dbfs(bits, stimulus.FS, f_tone),
-        "sndr_db": spectrum.sndr_db(bits, stimulus.FS, f_tone),
         "power_mw": float(np.mean(columns["isupply"][window]) * vdd * 1e3),
         "align_ps": alignment_found["offset"] * 1e12,
         "tank_peak_v": float(np.max(np.abs(columns["vtank"][window]))),
         "f_code": codes["f_code"], "q_code": codes["q_code"], "p_code": codes["p_code"],
         "transient_minutes": transient_minutes, "bench_minutes": (time.time() - started) / 60,
     }
+    # 256 cycles resolve the 4 MHz band in about two bins, all inside the tone's lobe; longer records
+    # (make sim CYCLES=4096) also give the SNDR
+    spare = spectrum.noise_bins(len(bits), stimulus.FS, f_tone)
+    if spare >= spectrum.MIN_NOISE_BINS:
+        figures["sndr_db"] = spectrum.sndr_db(bits, stimulus.FS, f_tone)
+    else:
+        print(f"# sndr_db not printed: {len(bits)} cycles leave {spare} band bins outside the tone", file=sys.stderr)
     build = ngspice.ROOT / "build"
     build.mkdir(exist_ok=True)
     np.savetxt(build / f"modulator_{corner}_bits.txt", bits, fmt="%d")

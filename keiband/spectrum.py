@@ -38,6 +38,15 @@ def _band_bins(n, fs, centre, band):
     return np.flatnonzero(np.abs(frequencies - centre) <= band / 2)
 
 
+MIN_NOISE_BINS = 4  # band bins outside the tone's lobe that an SNDR needs
+
+
+def noise_bins(n, fs, f_tone, band=4e6, centre=None):
+    """How many bins of the band lie outside the tone's lobe for a record of n samples."""
+    centre = fs / 4 if centre is None else centre
+    return len(np.setdiff1d(_band_bins(n, fs, centre, band), _tone_bins(n, fs, f_tone)))
+
+
 def tone_dbfs(bits, fs, f_tone, band=4e6, centre=None):
     """Power of the tone at f_tone (after sampling) against a full-scale sine, whose amplitude is the +/-1 levels.
 

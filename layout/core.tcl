@@ -395,7 +395,7 @@ ring p -$ringx $ringr_bot $ringx $ringr_top
 # ---------------------------------------------------------------- band
 # R_sum on each side, lying across the tp/tn and sump/sumn tracks
 foreach m {-1 1} side {P N} {
-    device RSUM$side sky130_fd_pr__res_high_po_5p73 {w 5 l 1.6 guard 0 wmin 0.35 wmax 0} [expr {$m * 16.0}] 0.0 90
+    device RSUM$side sky130_fd_pr__res_high_po_5p73 {w 5 l 1.5 guard 0 wmin 0.35 wmax 0} [expr {$m * 16.0}] 0.0 90
     via12 [expr {$m * 18.3}] $ytp
     via12 [expr {$m * 13.7}] $ysum
 }

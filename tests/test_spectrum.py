@@ -63,3 +63,11 @@ def test_bitstream_of_a_bandpass_loop():
 def test_garbled_record_fails(bits):
     with pytest.raises(ValueError):
         spectrum.tone_dbfs(bits, FS, 144.5e6)
+
+
+def test_bench_record_is_too_short_for_an_sndr_and_a_long_one_is_not():
+    f = spectrum.alias(433e6, FS)
+    assert spectrum.noise_bins(256, FS, f) < spectrum.MIN_NOISE_BINS
+    assert spectrum.noise_bins(4096, FS, f) >= spectrum.MIN_NOISE_BINS
+    with pytest.raises(ValueError):
+        spectrum.sndr_db(tone(0.5, f, n=256), FS, f)

@@ -49,12 +49,12 @@ C {lab_pin.sym} 2280 100 0 1 {name=l21 lab=pg}
 C {lab_pin.sym} 2320 70 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 2320 100 0 0 {name=l23 lab=vdd}
 T {20 uA output, copy of M3} 2240 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 360 0 0 {name=M11 L=0.75 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 360 0 0 {name=M11 L=0.75 W=18 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 390 0 0 {name=l24 lab=ibias_q}
 C {lab_pin.sym} 180 360 0 1 {name=l25 lab=pg}
 C {lab_pin.sym} 220 330 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 220 360 0 0 {name=l27 lab=vdd}
-T {20 uA output, copy of M3} 140 415 0 0 0.2 0.2 {}
+T {160 uA output, eight copies of M3: 20 uA for q_trim, 140 uA for the replica} 140 415 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 360 0 0 {name=M12 L=0.75 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 390 0 0 {name=l28 lab=ibias_cm}
 C {lab_pin.sym} 600 360 0 1 {name=l29 lab=pg}
@@ -107,3 +107,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 620 0 0 {name=C1 model=cap_mim_m3_1 W=8 L
 C {lab_pin.sym} 1460 590 0 0 {name=l60 lab=vdd}
 C {lab_pin.sym} 1460 650 0 0 {name=l61 lab=su}
 T {lifts su with a fast supply ramp} 1400 675 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 880 0 0 {name=RQR W=1 L=82 model=res_high_po spiceprefix=X mult=7}
+C {lab_pin.sym} 200 850 0 0 {name=l62 lab=ibias_q}
+C {lab_pin.sym} 200 910 0 0 {name=l63 lab=qrep}
+C {lab_pin.sym} 180 880 0 0 {name=l64 lab=vss}
+T {seven q_trim lift units, so ibias_q sees 3.3 kOhm and charges the pair gates within the power-up pulse} 140 935 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 880 0 0 {name=MQR L=0.25 W=1 nf=1 mult=70 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 850 0 0 {name=l65 lab=qrep}
+C {lab_pin.sym} 600 880 0 1 {name=l66 lab=qrep}
+C {lab_pin.sym} 640 910 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 640 880 0 0 {name=l68 lab=vss}
+T {seven times the q_trim diode, same units} 560 935 0 0 0.2 0.2 {}

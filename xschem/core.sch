@@ -338,16 +338,16 @@ C {lab_pin.sym} 1860 1840 0 0 {name=l216 lab=dpb}
 C {lab_pin.sym} 1900 1870 0 0 {name=l217 lab=sumn}
 C {lab_pin.sym} 1900 1840 0 0 {name=l218 lab=vdd}
 T {aux switch} 1950 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 2040 0 0 {name=RSUMP W=5 L=1.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 2040 0 0 {name=RSUMP W=5 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 2010 0 0 {name=l219 lab=tp}
 C {lab_pin.sym} 200 2070 0 0 {name=l220 lab=sump}
 C {lab_pin.sym} 180 2040 0 0 {name=l221 lab=vss}
-T {R_sum, 187 Ohm: aux weight 0.8 of nominal} 270 2080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 760 2040 0 0 {name=RSUMN W=5 L=1.6 model=res_high_po spiceprefix=X mult=1}
+T {R_sum, 181 Ohm: aux weight 0.78 at tt, 0.91 at ss} 270 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 760 2040 0 0 {name=RSUMN W=5 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 760 2010 0 0 {name=l222 lab=tn}
 C {lab_pin.sym} 760 2070 0 0 {name=l223 lab=sumn}
 C {lab_pin.sym} 740 2040 0 0 {name=l224 lab=vss}
-T {R_sum, 187 Ohm: aux weight 0.8 of nominal} 830 2080 0 0 0.2 0.2 {}
+T {R_sum, 181 Ohm: aux weight 0.78 at tt, 0.91 at ss} 830 2080 0 0 0.2 0.2 {}
 T {Q-enhancement pair and dump} 0 2120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2240 0 0 {name=CQ1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 2210 0 0 {name=l225 lab=tn}

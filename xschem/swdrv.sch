@@ -40,50 +40,50 @@ C {lab_pin.sym} -350 -30 0 1 {name=l15 lab=db}
 C {lab_pin.sym} -350 30 0 1 {name=l16 lab=ab}
 
 T {comparator} -100 -100 0 0 0.3 0.3 {}
-T {LVT pair, works at the divided level} -260 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 400 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {LVT pair at the divided level, narrow for the a/ab load} -260 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 400 0 0 {name=M1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 370 0 1 {name=l17 lab=m}
 C {lab_pin.sym} -120 400 0 0 {name=l18 lab=a}
 C {lab_pin.sym} -80 430 0 1 {name=l19 lab=s}
 C {lab_pin.sym} -80 400 0 1 {name=l20 lab=vss}
 
 T {LVT pair, matched to M1} 140 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=M2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l21 lab=y}
 C {lab_pin.sym} 180 400 0 0 {name=l22 lab=ab}
 C {lab_pin.sym} 220 430 0 1 {name=l23 lab=s}
 C {lab_pin.sym} 220 400 0 1 {name=l24 lab=vss}
 
-T {tail, about 120 uA at tt} 100 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 50 600 0 0 {name=R5 W=1 L=7 model=res_high_po spiceprefix=X mult=1}
+T {tail, about 290 uA at tt: y's edge sets the switch instant} 100 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 50 600 0 0 {name=R5 W=1 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 50 570 0 1 {name=l25 lab=s}
 C {lab_pin.sym} 50 630 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 30 600 0 0 {name=l27 lab=vss}
 
-T {mirror diode, wide for the weak PMOS at ss} -260 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 200 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror diode, narrow: its gates make the mirror pole} -260 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 200 0 0 {name=M3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 170 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} -120 200 0 0 {name=l29 lab=m}
 C {lab_pin.sym} -80 230 0 1 {name=l30 lab=m}
 C {lab_pin.sym} -80 200 0 1 {name=l31 lab=vdd}
 
 T {mirror output, pulls y to vdd} 140 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M4 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 180 200 0 0 {name=l33 lab=m}
 C {lab_pin.sym} 220 230 0 1 {name=l34 lab=y}
 C {lab_pin.sym} 220 200 0 1 {name=l35 lab=vdd}
 
 T {drivers} 500 -100 0 0 0.3 0.3 {}
-T {small, the only load on y} 540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {the only load on y, 4/2 for a fast r1 at ss} 540 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M5 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 30 0 1 {name=l101 lab=r1}
 C {lab_pin.sym} 480 0 0 0 {name=l102 lab=y}
 C {lab_pin.sym} 520 -30 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 520 0 0 1 {name=l104 lab=vdd}
 
 T {first buffer NMOS} 540 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l105 lab=r1}
 C {lab_pin.sym} 480 200 0 0 {name=l106 lab=y}
 C {lab_pin.sym} 520 230 0 1 {name=l107 lab=vss}

@@ -32,3 +32,43 @@ tank common mode is still falling and drags ibias_q about 0.1 V below its final 
 ends the gates are 0.14 V low and recover through the 270 kOhm resistors again. A shorter pulse (20 um MIM,
 about 150 ns) gave 1.2 us. The open item stays, with the 200 ns aim not reached: the gates need a bias
 node that the falling common mode cannot pull, or the common mode must settle within the pulse.
+
+Where the time went
+-------------------
+
+A one-off 3 us run of the powerup deck at tt (schematic leaves, drawn core, ngspice outside signoff) showed that the 1.1 us figure was too kind. The pair's gates were still 87 mV low at 1.2 us and reached their operating point of 1.230 V only after
+about 3 us, with a time constant of about 0.8 us (270 kOhm against their 1.8 pF MIMs). The bench takes its final
+value from the last 100 ns of a 1.2 us run, so a drift that slow reads as settled. Everything else followed
+the pair: a low gate leaves the tail node of the q_trim mirror low, the tail current with it, and the tank
+common mode and ibias_q drifted for as long as the gates did. The bias outputs themselves (ibias_gm) settled
+within 80 ns.
+
+During the pulse the gates hang on ibias_q, whose source resistance is the 27 kOhm lift resistor in q_trim.
+With about 5 pF on the node (both coupling MIMs through the switches and the core's decoupling MIM) that is a
+time constant near 150 ns, and the falling common mode pulled 4 to 5 uA out of it.
+
+Stiff ibias_q
+-------------
+
+ibias_q is now eight times stiffer, at the same voltage. The ibias_q output of the bias block is now
+eight copies of the mirror unit (160 uA), and 140 uA of it sinks in seven copies of the q_trim lift resistor
+and diode, placed in the bias block. The node sees about 3.3 kOhm, and its operating point stays at 1.2302 V, as
+does the pair's tail node (operating point of the powerup deck at tt, supply held at 1.8 V). The supply
+current rises by 0.136 mA there, from 2.780 to 2.916 mA.
+
+The first version put the eight-fold diode and lift into q_trim itself. It settled at 149 ns at tt
+(powerup bench), but it changed what q_trim expects at its bias pin, and the dacac bench, which feeds that
+pin from an ideal 20 uA source, read a pair compression of 9.1 % against 2 %. With the replica in the bias
+block q_trim is unchanged, dacac reads 1.67 % at tt, and the powerup bench reads 222 ns at tt. The gap
+against the first version has not been traced; the likely cause is the q_trim mirror gate, which again
+charges through the 27 kOhm resistor.
+
+Pulse length
+------------
+
+With the pair's gates settled inside the pulse, the end of the pulse no longer shows at tt, but the core's
+transmission gates conduct poorly at mid-rail at ss_1v71_m40 (the gates trail ibias_q by 30 mV after 260 ns).
+A 23 um pulse capacitor (about 270 ns) left the slow corner at 931 ns, so the capacitor is now 32 um
+(about 430 ns, scaled from the 300 ns of the 28 um capacitor). With the replica in the bias block the
+powerup bench reads 222 ns at tt, 410 ns at ss_1v71_m40 and 177 ns at ff_1v89_105 (schematic leaves, drawn core). The 200 ns aim at tt stays open by
+about 20 ns.
