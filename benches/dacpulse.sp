@@ -58,7 +58,9 @@ vpub pub 0 {vdd}
 .control
 save i(vtp) i(vsump) i(vsupb) v(vgn) v(vgp)
 let per = 1.7361111e-9
-tran 1p 295n 287n 10p
+* vgn settles from the operating point with a time constant of about 35 ns (tt); 200 ns leave it within
+* 0.05 mV of its final level
+tran 1p 208n 200n 10p
 linearize i(vtp) i(vsump) i(vsupb)
 let w0 = 2 * pi * 432e6
 let q = vector(4)
@@ -67,9 +69,9 @@ let pk = vector(4)
 let tc = vector(4)
 let fw = vector(4)
 
-* pulses centred on 166T to 169T; odd ones are negative at tp
+* pulses centred on 116T to 119T; odd ones are negative at tp
 foreach k 0 1 2 3
-  let n = 166 + $k
+  let n = 116 + $k
   let sgn = 1 - 2 * ($k % 2)
   let win = (time ge (n - 0.5) * per) * (time lt (n + 0.5) * per)
   let ip = -sgn * i(vtp) * win

@@ -14,7 +14,7 @@ CYCLES = int(os.environ.get("KEIBAND_CYCLES", 256))
 F_INPUT = float(os.environ.get("KEIBAND_TONE_HZ", 433e6))  # 433 MHz folds to 143 MHz, 1 MHz below fs/4
 STEP = 20e-12
 SUPPLY_RAMP = 10e-9
-POWER_UP = 500e-9  # the front settles 222 ns after the ramp at tt and 410 ns at ss_1v71_m40 (powerup bench)
+POWER_UP = 500e-9  # the front settles 222 ns after the ramp at tt and 413 ns at ss_1v71_m40 (powerup bench, 2 us run)
 # 64 warm-up cycles after power-up, then the 256 that are read
 WARMUP = 64 + math.ceil((POWER_UP - stimulus.CLOCK_DELAY) / stimulus.PERIOD)
 
@@ -91,7 +91,8 @@ def main():
     transient_started = time.time()
     # The drawn core's extraction made this transient run past a 25-minute guard on a loaded machine (about
     # 13 jobs on 8 cores), so the guard is wider; the figure does not depend on it.
-    ngspice.run("whole", whole_circuit_deck(codes, stimulus.TONE_AMPLITUDE), minutes=70 * (WARMUP + CYCLES) / (WARMUP + 256))
+    ngspice.run("whole", whole_circuit_deck(codes, stimulus.TONE_AMPLITUDE), minutes=70 * (WARMUP + CYCLES) / (WARMUP + 256),
+                share=False)
     transient_minutes = (time.time() - transient_started) / 60
     t, columns = ngspice.table("whole.txt", ["dout", "vtank", "isupply"])
     bits, read = bits_from_dout(t, columns["dout"], vdd)

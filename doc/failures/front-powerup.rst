@@ -70,5 +70,7 @@ With the pair's gates settled inside the pulse, the end of the pulse no longer s
 transmission gates conduct poorly at mid-rail at ss_1v71_m40 (the gates trail ibias_q by 30 mV after 260 ns).
 A 23 um pulse capacitor (about 270 ns) left the slow corner at 931 ns, so the capacitor is now 32 um
 (about 430 ns, scaled from the 300 ns of the 28 um capacitor). With the replica in the bias block the
-powerup bench reads 222 ns at tt, 410 ns at ss_1v71_m40 and 177 ns at ff_1v89_105 (schematic leaves, drawn core). The 200 ns aim at tt stays open by
+powerup bench reads 222 ns at tt, 410 ns at ss_1v71_m40 and 177 ns at ff_1v89_105 (schematic leaves, drawn core;
+the bench now runs 2 us, so that a drift as slow as the 0.8 us one above shows, and reads 222.2 ns at tt and
+413.2 ns at ss_1v71_m40). The 200 ns aim at tt stays open by
 about 20 ns.
