@@ -58,8 +58,62 @@ full values are in each run's log. "(none)" means not printed. A row line is sig
 corner (MISSED, or NOT MEASURED when the bench gave no value). "minutes" is the wall time of the run on a loaded
 machine.
 
-The run of 2026-12-20
+The run of 2026-12-21
 ---------------------
+
+``make crossings JOBS=4`` ran the twelve benches at the five crossings on commit a2750e7 with a clean
+working tree, and every run saw the same netlists (the driver's hashes differ nowhere). That commit has the
+faster switch driver, R_sum of 181 Ohm, the stiff pair bias and the longer power-up pulse, and the trim,
+response and modulator benches share their identical search runs at a corner (keiband/ngspice.py). The
+60 runs took 30.1 minutes of wall time and 114.2 CPU minutes, beside three long modulator runs on the
+same machine. The tables further down are those of the earlier run and its circuit; this run's full
+tables are in build/crossings/tables.rst after ``make crossings``, and its main figures are these:
+
+================  ===========  ===========  ===========  ===============  ================
+figure            ss_1v71_105  ff_1v71_105  ff_1v89_m40  ss_1v71_m40_low  ff_1v89_105_high
+================  ===========  ===========  ===========  ===============  ================
+trim              ran          Q search     ran          Q search         Q search
+                               at code 63                at code 0        at code 63
+f0 error          -0.105 %                  -0.034 %
+q_loaded          70.6                      77.4
+q_small           91.6                      96.1
+q_fullscale       56.5                      58.4
+Q step            3.12 %                    3.82 %
+codes f, q, p     28, 57, 1                 29, 47, 9
+switch_zero_ps    150.97                    29.7
+aux_weight        0.799                     0.755
+pair G drop       1.57 %       1.87 %       1.75 %       2.39 %           1.51 %
+DAC Rout          90.6 kOhm    58.1 kOhm    144.8 kOhm   224.9 kOhm       66.5 kOhm
+t_powerup_ns      236.1        232.6        218.8        (oscillates)     246.5
+sa_resolve_ps     279.3        199.4        190.4        295.2            186.8
+================  ===========  ===========  ===========  ===============  ================
+
+What failed there:
+
+- The Q trim's range. At ff_1v71_105 and ff_1v89_105_high the Q search ends on q_trim code 63 short of
+  the working Q, and at ss_1v71_m40_low it ends on code 0, where the tank is already close to zero net
+  loss; trim and response stop with "no code beside the Q answer" and print nothing. The powerup deck,
+  which holds q_trim at code 33, finds the tank oscillating at ss_1v71_m40_low (the pair's gate swings
+  0.29 V peak to peak to the end of its 2 us), so its 1997 ns there is not a settling time. A Q trim that
+  covers these crossings needs a pair tail under the 1.04 mA of code 0 at the cold slow crossing and over
+  the 1.67 mA of code 63 at the hot fast ones: a seventh bit at the same 10 uA step with a lower fixed
+  part, or a bank that tracks the pair's Gm. Neither is built yet.
+- switch_timing at ss_1v71_105: 150.97 ps against 150 ps, down from 196.9 ps in the earlier run. Three
+  attempts are recorded in the timing document (a later sine with an RC delay in clks, the faster switch
+  driver, one inverter fewer); on the chain deck's circuit at ss_1v71_105 (a one-off ngspice run), wider
+  buffers behind r1 (8/4 in place of 6/3) gain 5 ps more and were not taken in this round.
+- pair_compression at ss_1v71_m40_low: 2.39 % against 2 %, as in the earlier run; the pair was not changed.
+
+The specification states dac_rout at 1.71 V, -40 C and the slow corner alone, where it is met (246 kOhm at
+ss_1v71_m40, and 224.9 kOhm at ss_1v71_m40_low). At the hot and fast crossings the DAC's Rout falls to
+58 to 145 kOhm, which the size bench prints as missed because ``signoff sim --corner`` judges every row at
+the corner it is given; it is not a row of the specification there, and the model takes the measured
+Rout at each corner.
+
+Every other row was met wherever its bench ran.
+
+The run of 2026-12-20 (earlier circuit)
+---------------------------------------
 
 The first run (``make crossings LOCKED=1``) started at 20:04 UTC on commit a6d6540 with 20 files
 changed in the working tree, the circuits among them (xschem/captrim.sch, xschem/clkbuf.sch,

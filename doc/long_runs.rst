@@ -10,11 +10,13 @@ the effect behind that gap.
 Long runs
 ---------
 
-``make sim CORNER=C CYCLES=4096 TONE=F`` runs the modulator bench (trim searches, 1 us of power-up, 64
+``make sim CORNER=C CYCLES=4096 TONE=F`` runs the modulator bench (trim searches, 0.5 us of power-up, 64
 warm-up cycles, then CYCLES cycles) at the input frequency F and writes the bitstream and its spectrum to
 build/. It prints sndr_db beside tone_dbfs. The near-centre tone is 432.25 MHz, which folds to
-143.75 MHz: it is one of the two lowest tones of the ideal loop's eight (doc/loop.rst). Each run takes
-about 45 minutes of one core.
+143.75 MHz: it is one of the two lowest tones of the ideal loop's eight (doc/loop.rst). With the drawn
+core's extraction a 4096-cycle record would run past the bench's 120 minutes, so ``SCHEMATIC=1``
+simulates the core from its schematic (without the extraction's wiring capacitance); such a run takes
+about 55 minutes of one core.
 
 .. list-table::
    :header-rows: 1
@@ -35,16 +37,41 @@ about 45 minutes of one core.
      - 432.25 MHz
      - 30.3 dB
      - -6.38 dBFS
+   * - changed circuit (commit 3c319e1, schematic core, working Q 74, aux weight 0.77 at tt, faster switch
+       driver; codes f 31, q 25, p 3)
+     - tt
+     - 433 MHz
+     - 41.1 dB
+     - -5.88 dBFS
+   * - changed circuit (same)
+     - tt
+     - 432.25 MHz
+     - 37.4 dB
+     - -5.94 dBFS
+   * - changed circuit (same; codes f 5, q 48, p 2)
+     - ss_1v71_m40
+     - 432.25 MHz
+     - 36.8 dB
+     - -5.51 dBFS
 
 Both runs used the first circuit's own modulator bench with its record length and tone set from the same
 environment variables that make sim now sets. They finished their transients, and their plot step then
 failed for want of matplotlib on this machine, so the bitstreams were read from the runs' waveform files
 with keiband/modulator.py's own bits_from_dout and keiband/spectrum.py.
 
-The same two runs and one at ss_1v71_m40 on the changed circuit (working Q 74, aux weight 0.8, drawn core)
-were started but not finished in this round: the machine was shared by the CI run and the crossings, and
-they were stopped to let the CI run through. They are still to be made, and the model's agreement on the
-worst tone depends on them.
+The changed circuit's three runs are ``make sim CORNER=C CYCLES=4096 TONE=F SCHEMATIC=1`` in fresh clones
+of commit 3c319e1, whose circuit is that of a2750e7 (the later commit changed benches only). They
+printed sndr_db and tone_dbfs as above, and function_typical, function_corners and power met (7.66 and
+7.68 mW at tt, 5.15 mW at ss_1v71_m40). doc/spectrum_tt_432p25.png is the 432.25 MHz run's spectrum,
+written by that run's modulator bench.
+
+The ideal loop on the same record length and tones (a one-off call of keiband.idealloop.run with
+Setting(q=74, aux=0.77), 4096 cycles, its default seed) gives 37.0 dB at 432.25 MHz and 42.2 dB at 433 MHz,
+and 36.8 dB at 432.25 MHz with aux 0.91, the ss_1v71_m40 weight. The transistor runs are now within 1.1 dB
+of it on both tones, where the first circuit lost about 6 dB near the band centre. What closed the gap in
+this round: the aux weight from 1.08 to 0.77 of nominal (R_sum), the working Q from about 50 to 74, and
+the switches from 172 to 83 ps after the current's zero at tt. These runs do not say which of the three
+mattered most.
 
 Sampled response to one decision
 --------------------------------
