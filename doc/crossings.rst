@@ -98,10 +98,11 @@ What failed there:
   covers these crossings needs a pair tail under the 1.04 mA of code 0 at the cold slow crossing and over
   the 1.67 mA of code 63 at the hot fast ones: a seventh bit at the same 10 uA step with a lower fixed
   part, or a bank that tracks the pair's Gm. Neither is built yet.
-- switch_timing at ss_1v71_105: 150.97 ps against 150 ps, down from 196.9 ps in the earlier run. Three
-  attempts are recorded in the timing document (a later sine with an RC delay in clks, the faster switch
-  driver, one inverter fewer); on the chain deck's circuit at ss_1v71_105 (a one-off ngspice run), wider
-  buffers behind r1 (8/4 in place of 6/3) gain 5 ps more and were not taken in this round.
+- switch_timing at ss_1v71_105: 150.97 ps against 150 ps, down from 196.9 ps in the earlier run. Wider
+  buffers behind r1 in the switch driver (8/4 in place of 6/3, timing document) were then taken, and the
+  response bench alone at this crossing reads 144.6 ps with them (``signoff sim -j 1
+  crossings/crossings.toml response --corner ss_1v71_105 --samples 0``); the other crossings were not
+  run again with that change.
 - pair_compression at ss_1v71_m40_low: 2.39 % against 2 %, as in the earlier run; the pair was not changed.
 
 The specification states dac_rout at 1.71 V, -40 C and the slow corner alone, where it is met (246 kOhm at

@@ -58,12 +58,14 @@ at ff_1v89_105. The switch_timing row (±150 ps) is met at every corner; the ±6
 What is left
 ------------
 
-The switches still move 80 to 97 ps after the current's zero, against the ±60 ps goal, and 150.97 ps at
-the crossing ss_1v71_105 (make crossings at commit a2750e7), just outside the row, which is listed in
-signoff/pending. On the chain deck's circuit at ss_1v71_105 (the same one-off cut run), buffers of 8/4
-in place of 6/3 behind r1 gain 5 ps more and other sizings less; they were not taken in this round. A
-larger step needs a complementary level shifter, so that dn and dnb come from paths of equal depth and r3
-leaves the path. The rest of the
+The switches still move 80 to 97 ps after the current's zero, against the ±60 ps goal. At the crossing
+ss_1v71_105 they moved 150.97 ps after it (make crossings at commit a2750e7), just outside the row. On
+the chain deck's circuit (the same one-off cut run) buffers of 8/4 in place of 6/3 behind r1 (M7 to M10)
+gain 3.5, 6.5 and 0 ps at tt, ss_1v71_m40 and ff_1v89_105, and 5 ps at ss_1v71_105, where other sizings
+gained less; they are now in the switch driver, and the response bench at ss_1v71_105 reads 144.6 ps
+(``signoff sim -j 1 crossings/crossings.toml response --corner ss_1v71_105 --samples 0``). A larger step
+needs a complementary level shifter, so that dn and dnb come from paths of equal depth and r3 leaves the
+path. The rest of the
 path is L4's own clock-to-output time (81 ps at ss_1v71_m40, chain bench) and the swdrv's three
 inverter stages into the 18 um NMOS and 54 um PMOS switch gates. The ideal loop shows no loss from a
 late switch at the working Q of 74: its lowest tone reads 40.9, 41.5 and 42.4 dB for switches 0, 110 and

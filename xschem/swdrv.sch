@@ -89,29 +89,29 @@ C {lab_pin.sym} 480 200 0 0 {name=l106 lab=y}
 C {lab_pin.sym} 520 230 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 520 200 0 1 {name=l108 lab=vss}
 
-T {taper x3, drives dnb, dp and M9} 790 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 0 0 0 {name=M7 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {8/4 (taper x2 from r1): drives dnb, dp and M9; wider than 6/3 for 6 ps at ss_1v71_105} 790 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 750 0 0 0 {name=M7 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 30 0 1 {name=l109 lab=r2}
 C {lab_pin.sym} 730 0 0 0 {name=l110 lab=r1}
 C {lab_pin.sym} 770 -30 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 770 0 0 1 {name=l112 lab=vdd}
 
 T {second buffer NMOS} 790 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 200 0 0 {name=M8 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 200 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 170 0 1 {name=l113 lab=r2}
 C {lab_pin.sym} 730 200 0 0 {name=l114 lab=r1}
 C {lab_pin.sym} 770 230 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 770 200 0 1 {name=l116 lab=vss}
 
-T {third buffer, drives dn and dpb} 1040 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M9 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {third buffer 8/4, drives dn and dpb} 1040 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M9 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 1 {name=l117 lab=r3}
 C {lab_pin.sym} 980 0 0 0 {name=l118 lab=r2}
 C {lab_pin.sym} 1020 -30 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} 1020 0 0 1 {name=l120 lab=vdd}
 
 T {third buffer NMOS} 1040 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M10 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M10 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l121 lab=r3}
 C {lab_pin.sym} 980 200 0 0 {name=l122 lab=r2}
 C {lab_pin.sym} 1020 230 0 1 {name=l123 lab=vss}
