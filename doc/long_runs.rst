@@ -60,7 +60,9 @@ failed for want of matplotlib on this machine, so the bitstreams were read from 
 with keiband/modulator.py's own bits_from_dout and keiband/spectrum.py.
 
 The changed circuit's three runs are ``make sim CORNER=C CYCLES=4096 TONE=F SCHEMATIC=1`` in fresh clones
-of commit 3c319e1, whose circuit is that of a2750e7 (the later commit changed benches only). They
+of commit 3c319e1, whose circuit is that of a2750e7 (the later commit changed benches only); the switch
+driver's buffers behind r1 were widened after these runs (commit 8c70edc), which moves its switch
+instant by 0 to 6.5 ps over the corners (doc/timing.rst). They
 printed sndr_db and tone_dbfs as above, and function_typical, function_corners and power met (7.66 and
 7.68 mW at tt, 5.15 mW at ss_1v71_m40). doc/spectrum_tt_432p25.png is the 432.25 MHz run's spectrum,
 written by that run's modulator bench.

@@ -116,14 +116,16 @@ doc/crossings.rst, the switch timing in doc/timing.rst, and the long records in 
 
 ## Use
 
-The main job, the whole modulator on transistors at one corner (trim searches, then 64 + 256 clock
-cycles with a -6 dBFS tone at 433 MHz; the spectrum is written to build/modulator_CORNER.png):
+The main job, the whole modulator on transistors at one corner (trim searches, 0.5 us of power-up, then
+64 + 256 clock cycles with a -6 dBFS tone at 433 MHz; the spectrum is written to
+build/modulator_CORNER.png):
 
     make sim CORNER=tt
 
-Longer records and other tones (about 45 minutes of one core for 4096 cycles), as in doc/long_runs.rst:
+Longer records and other tones, as in doc/long_runs.rst. A 4096-cycle record needs the core from its
+schematic to end inside the bench's 120 minutes, and takes about 55 minutes of one core:
 
-    make sim CORNER=tt CYCLES=4096 TONE=432.25e6
+    make sim CORNER=tt CYCLES=4096 TONE=432.25e6 SCHEMATIC=1
 
 Every test and the whole sign-off:
 
