@@ -60,7 +60,7 @@ save i(vtp) i(vsump) i(vsupb) v(vgn) v(vgp)
 let per = 1.7361111e-9
 * vgn settles from the operating point with a time constant of about 35 ns (tt); 200 ns leave it within
 * 0.05 mV of its final level. A 20 ps step limit (86 points a period) moved one mismatch sample's
-* pn_mismatch_pct by 0.05 % against 10 ps, less than moving the four read periods does (about 0.2 %).
+* pn_mismatch_pct by 0.05 % against 10 ps, less than moving the four read periods does (up to 0.37 %).
 tran 1p 208n 200n 20p
 linearize i(vtp) i(vsump) i(vsupb)
 let w0 = 2 * pi * 432e6

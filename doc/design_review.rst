@@ -152,8 +152,8 @@ their figures from a CI run. Its loop was checked with a behavioural numpy loop 
        within 18 ps of the zero at tt, but the RC spreads too much over the corners for the p_trim range,
        so it was withdrawn (doc/timing.rst). The sine stays 45 ps after the clk edge, which is an
        interface requirement in the README's pin table. A faster switch driver now puts the switches
-       80.7 to 97.3 ps after the zero over the three corners, inside the ±150 ps row and outside the
-       ±60 ps goal.
+       78.4 to 89.2 ps after the zero over the three corners (CI run of commit 881bdf4), inside the
+       ±150 ps row and outside the ±60 ps goal.
      - response bench (switch_timing, the switch instant less the current's zero, within ±150 ps)
    * - 10
      - The SNDR row holds every tone, and the ideal loop at Q = 50 falls under 40 dB near the band centre;

@@ -151,3 +151,9 @@ The pair's currents run about 45 % high at ff_1v89_105. If the step follows the 
 be under 7.76 µS (0.38 % of the pair's G) at tt. The first circuit's step of 1.5 % of the tail is about
 four times too coarse. For the same pair G at every corner, the tail must span about 0.69 to 1.82 of
 its nominal value, which is about 300 steps of that size. A plain binary tail would need 9 bits.
+
+The Q step as built: q_trim steps the pair's tail by 10 uA above a fixed 1.04 mA, and the trim bench
+reads one step at the chosen code as 3.7 % of the working Q at tt, 3.1 % at ss_1v71_m40 and 4.5 % at
+ff_1v89_105 (CI run of commit 881bdf4, drawn core), for a working Q of 76.3, 78.5 and 76.8 against the
+target of 74.
+

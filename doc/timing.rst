@@ -52,13 +52,14 @@ only 5 ps more at ss, because r1 then carries all the load, and was not kept. Th
 chain rises by 78 uA at tt.
 
 The response bench (``signoff sim signoff/keiband.toml response --corner C``, drawn core, the new
-StrongARM, R_sum 181 Ohm) now reads switch_zero_ps of 82.7 ps at tt, 97.3 ps at ss_1v71_m40 and 80.7 ps
-at ff_1v89_105. The switch_timing row (±150 ps) is met at every corner; the ±60 ps goal is not.
+StrongARM, R_sum 181 Ohm) then read switch_zero_ps of 82.7 ps at tt, 97.3 ps at ss_1v71_m40 and 80.7 ps
+at ff_1v89_105, and with the wider buffers below, in the CI run of commit 881bdf4, 78.4, 89.2 and 79.8 ps.
+The switch_timing row (±150 ps) is met at every corner; the ±60 ps goal is not.
 
 What is left
 ------------
 
-The switches still move 80 to 97 ps after the current's zero, against the ±60 ps goal. At the crossing
+The switches still move 78 to 89 ps after the current's zero, against the ±60 ps goal. At the crossing
 ss_1v71_105 they moved 150.97 ps after it (make crossings at commit a2750e7), just outside the row. On
 the chain deck's circuit (the same one-off cut run) buffers of 8/4 in place of 6/3 behind r1 (M7 to M10)
 gain 3.5, 6.5 and 0 ps at tt, ss_1v71_m40 and ff_1v89_105, and 5 ps at ss_1v71_105, where other sizings

@@ -51,3 +51,15 @@ gives all copies of one instance a single mismatch draw, so each sample moved se
 every unit its own instance, as the core is drawn, the 40 samples give mean less 3 sigma of -1.94 % and
 mean plus 3 sigma of +2.66 %, inside the 3 % limit with no added area. The margin on the positive side is
 about 0.3 %.
+
+Read-window sensitivity
+-----------------------
+
+The dacpulse deck reads four pulses after its settling time. One mismatch sample (tt, drawn core) read
+1.334, 1.506, 1.252 and 1.618 % with the four pulses at periods 64, 96, 116 and 166 (one-off runs of the
+deck that signoff wrote, with its stop time changed), although the DAC's gate bias had settled within
+0.15 mV by period 100. So a sample's figure carries up to about 0.37 % from where it is read, which is
+close to the margin of the 40-sample statistic (2.67 % against 3 %, CI run at commit 8c70edc). The deck
+now reads periods 116 to 119 with a 20 ps step limit, to keep CI's CPU time down; the same sample read
+1.252 % with a 10 ps limit and 1.206 % with 20 ps. The cause of the window sensitivity is not found yet.
+

@@ -62,7 +62,7 @@ that this phase gives is in the results below, and doc/timing.rst explains why t
 ## Results
 
 Every figure below comes from one `signoff run` of the whole configuration in a fresh clone (CI's
-`.ci/run`, 2026-12-20, commit 5cf5a37), unless its bench says otherwise. The core is simulated from its
+`.ci/run`, 2026-12-21, commit 881bdf4), unless its line says otherwise. The core is simulated from its
 extraction (C only) in every bench that holds it, and the other blocks from their schematics with junction
 areas and estimated wire loads; no row is judged on the model yet. "min" and "max" are over the three
 corners tt, ss_1v71_m40 (1.71 V, -40 C, slow, res and cap high) and ff_1v89_105 (1.89 V, 105 C, fast, res
@@ -70,46 +70,67 @@ and cap low).
 
 | figure | bench | view | min | tt | max | limit |
 |---|---|---|---|---|---|---|
-| centre frequency error after trim | trim | extracted | -0.033 % (ss) | -0.024 % | +0.022 % (ff) | within 0.15 % |
-| centre frequency error before trim (code 32) | trim | extracted | -6.23 % (ss) | -0.67 % | +5.42 % (ff) | quoted only |
-| trim codes f_trim, q_trim, p_trim | trim | extracted | 4, 51, 4 (ss) | 29, 28, 6 | 59, 45, 10 (ff) | searches end inside the range |
-| loaded Q, 140 to 65 mV, DAC switching 1010 | trim | extracted | 74.6 (ff) | 76.2 | 78.6 (ss) | 40 to 100 |
-| small-signal Q, 45 to 20 mV | trim | extracted | 87.5 (tt) | 87.5 | 96.2 (ss) | 40 to 100 (own row) |
-| Q from full scale down to 85 mV | trim | extracted | 59.1 (ff) | 59.4 | 59.7 (ss) | 40 to 100 (own row) |
-| working Q change for one q_trim step | trim | extracted | 3.2 % (ss) | 3.8 % | 4.4 % (ff) | under 5 % (own row) |
+| in-band tone for a -6 dBFS input, 256 cycles | modulator | extracted | -6.12 dBFS (ff) | -6.03 dBFS | -5.74 dBFS (ss) | -7.5 to -4.5 dBFS at tt, -9 to -3 at every corner |
+| supply power, whole modulator | modulator | extracted | 5.16 mW (ss) | 7.72 mW | 11.61 mW (ff) | at most 10 mW at tt |
+| centre frequency error after trim | trim | extracted | -0.099 % (ss) | -0.092 % | -0.059 % (ff) | within 0.15 % |
+| centre frequency error before trim (code 32) | trim | extracted | -6.28 % (ss) | -0.73 % | +5.32 % (ff) | quoted only |
+| trim codes f_trim, q_trim, p_trim | trim | extracted | 4, 52, 3 (ss) | 29, 29, 5 | 59, 47, 9 (ff) | searches end inside the range |
+| loaded Q, 140 to 65 mV, DAC switching 1010 | trim | extracted | 76.3 (tt) | 76.3 | 78.5 (ss) | 40 to 100 |
+| small-signal Q, 45 to 20 mV | trim | extracted | 87.6 (tt) | 87.6 | 96.2 (ss) | 40 to 100 (own row) |
+| Q from full scale down to 85 mV | trim | extracted | 59.4 (tt) | 59.4 | 60.4 (ff) | 40 to 100 (own row) |
+| working Q change for one q_trim step | trim | extracted | 3.1 % (ss) | 3.7 % | 4.5 % (ff) | under 5 % (own row) |
 | ring-down decay over 100 ns | trim | extracted | 15.6 dB (ss) | 16.7 dB | 16.7 dB (tt) | at least 3 dB |
-| ring-down frequency error | trim | extracted | -0.005 % (ss) | +0.009 % | +0.070 % (ff) | within 0.15 % (own row) |
-| sampling instant less DAC pulse centre | trim | extracted | -6.7 ps (ss) | +1.4 ps | +1.4 ps (tt) | within 15 ps (own row) |
-| DAC differential output resistance at 432 MHz | size | extracted | | | 246 kOhm (ss) | at least 150 kOhm at ss_1v71_m40 |
-| DAC P/N amplitude mismatch, mean and 3 sigma, 40 samples | dacpulse | extracted | -1.94 % | +0.36 % mean | +2.66 % | within 3 % |
+| ring-down frequency error | trim | extracted | -0.074 % (ss) | -0.068 % | -0.012 % (ff) | within 0.15 % (own row) |
+| sampling instant less DAC pulse centre | trim | extracted | -0.4 ps (ff) | +5.8 ps | +5.8 ps (tt) | within 15 ps (own row) |
+| DAC differential output resistance at 432 MHz | size | extracted | | | 247 kOhm (ss) | at least 150 kOhm at ss_1v71_m40 |
+| DAC P/N amplitude mismatch, mean and 3 sigma, 40 samples | dacpulse | extracted | -1.96 % | +0.34 % mean | +2.64 % | within 3 % |
 | StrongARM input offset, mean and 3 sigma, 40 samples | offset | schematic | -5.55 mV | +0.25 mV mean | +6.04 mV | within 10 mV (own row, at tt) |
-| DAC switch instant less the current's zero | response | extracted | +84.1 ps (ff) | +113.5 ps | +152.5 ps (ss) | within 150 ps (own row): **not met at ss** |
-| aux path against its nominal weight | response | extracted | 0.707 (ff) | 0.810 | 0.969 (ss) | 0.6 to 0.95 (own row): **not met at ss** |
-| phase of the sampled ringing, as a time | response | extracted | -92 ps (ss) | -64 ps | -39 ps (ff) | quoted only |
-| in-band tone for a -6 dBFS input, 256 cycles, and supply power | modulator | extracted | | | | not measured in a finished run yet: see below |
+| DAC switch instant less the current's zero | response | extracted | +78.4 ps (tt) | +78.4 ps | +89.2 ps (ss) | within 150 ps (own row; goal 60 ps, not met) |
+| aux path against its nominal weight | response | extracted | 0.669 (ff) | 0.771 | 0.912 (ss) | 0.6 to 0.95 (own row) |
+| pair's G drop at 0.1 V | dacac | extracted | 1.58 % (ff) | 1.67 % | 1.68 % (ss) | at most 2 % (own row) |
+| phase of the sampled ringing, as a time | response | extracted | -95 ps (ss) | -75 ps | -49 ps (ff) | quoted only |
+| StrongARM decision on 1 mV | chain | schematic | 187 ps (ff) | 226 ps | 295 ps (ss) | at most 400 ps (own row) |
 | SNDR in 4 MHz at -6 dBFS | model | model | | | | not built yet |
+
+Long records, outside CI (`make sim CORNER=C CYCLES=4096 TONE=F SCHEMATIC=1`, commit 3c319e1, core from
+its schematic; doc/long_runs.rst). The ideal loop gives 37.0 and 42.2 dB on the same tones and length.
+
+| tone | corner | SNDR in 4 MHz | tone power |
+|---|---|---|---|
+| 433 MHz (143 MHz after folding) | tt | 41.1 dB | -5.88 dBFS |
+| 432.25 MHz (143.75 MHz, one of the ideal loop's two lowest tones) | tt | 37.4 dB | -5.94 dBFS |
+| 432.25 MHz | ss_1v71_m40 | 36.8 dB | -5.51 dBFS |
+
+These are 4096-cycle records of one tone each; the specification's 40 dB row is judged on the model's
+65 536 cycles at the lowest of eight tones, which is not built yet.
+
+![spectrum, tt, 432.25 MHz, 4096 cycles](doc/spectrum_tt_432p25.png)
+
+Power-up: after a 10 ns supply ramp the front settles in 222 ns at tt, 413 ns at ss_1v71_m40 and 177 ns at
+ff_1v89_105 (powerup bench, `signoff sim ... powerup --corner C`, schematic leaves, drawn core, at commits
+3c319e1 and a2750e7; the lct, DAC level, bias and pair-gate nodes within 5 to 10 mV). The aim was 200 ns at
+tt; it stays open in signoff/pending. The modulator bench allows 0.5 us.
 
 Schematic against extracted core, at the rows that the specification judges on the extraction:
 
 | figure | bench | corner | schematic core | extracted core |
 |---|---|---|---|---|
-| DAC differential output resistance at 432 MHz | size (dacac deck) | ss_1v71_m40 | 242 kOhm | 246 kOhm |
+| DAC differential output resistance at 432 MHz | size (dacac deck) | ss_1v71_m40 | 242 kOhm | 247 kOhm |
 | the same, core alone with bench bias through 10 kOhm | core configuration (coreac deck) | ss_1v71_m40 | 241 kOhm | 224 kOhm |
 
-The schematic figures come from `signoff sim` runs of the same decks on the schematic core during the
-work (the first before R_sum changed from 252 to 187 Ohm, which does not enter Rout), and the core-alone
-pair from doc/layout.rst. The trim rows on the schematic core were not rerun on the final circuit.
+The schematic figures come from `signoff sim` runs of the same decks on the schematic core (commit
+5cf5a37), and the core-alone pair from doc/layout.rst; the extracted core-alone figure is that of `make
+layout`'s signoff run, which is also part of CI. The trim rows on the schematic core were not rerun on the
+final circuit.
 
-A whole CI run of this circuit was not finished in this round. The run of `.ci/run` in a fresh clone at
-commit 5cf5a37 shared the machine with the crossed-corner runs (a load of 11 to 18 on 8 cores), and its
-three whole-circuit transients ran past the modulator bench's own 25-minute guard, which is now 70
-minutes. Its trim, size and dacpulse figures above had finished by then. So the figures of the modulator
-bench (function_typical, function_corners, power) and the CI run's wall and CPU time are not recorded for
-this circuit yet; the first circuit's CI run took about 20 minutes on 8 cores. The response figures come
-from `signoff sim ... response --corner C` at the same commit, and the offset figure from
-`signoff sim ... offset --samples 40` on the StrongARM as it is now. The StrongARM was redesigned for
-offset after that commit; it samples 10 to 25 ps later, which the p_trim search takes up, and the trim and
-response figures above were not rerun with it.
+CI time: the `.ci/run` of commit 881bdf4 in a fresh clone took 34.7 minutes of wall time on this 8-core
+machine and 189 CPU minutes (user plus system, `/usr/bin/time` around it), with nothing else running. It ended SIGNOFF PASS on
+signoff/core.toml and SIGNOFF OPEN on signoff/keiband.toml, with 23 of 30 rows passed and the other seven
+the model's, the agreement's, the logic's and the flow's, all in signoff/pending.
+The 40 dacpulse mismatch samples and the three whole-circuit transients take about a fifth of the CPU
+time each (43 minutes each), and the 40 offset samples about a tenth. The trim, modulator and response benches run their identical search decks once a corner
+(build/shared_runs, keiband/ngspice.py). On a 2-core machine the same CPU time would take at least 95 minutes of the 120 that CI has; the CPU
+time is about 5 % over the 3 hours that it aims at.
 
 Open items, each with its reason, are in signoff/pending, which CI prints. The crossed corners are in
 doc/crossings.rst, the switch timing in doc/timing.rst, and the long records in doc/long_runs.rst.
