@@ -101,8 +101,12 @@ What failed there:
 - switch_timing at ss_1v71_105: 150.97 ps against 150 ps, down from 196.9 ps in the earlier run. Wider
   buffers behind r1 in the switch driver (8/4 in place of 6/3, timing document) were then taken, and the
   response bench alone at this crossing reads 144.6 ps with them (``signoff sim -j 1
-  crossings/crossings.toml response --corner ss_1v71_105 --samples 0``); the other crossings were not
-  run again with that change.
+  crossings/crossings.toml response --corner ss_1v71_105 --samples 0``). With that change, at commit
+  0c2f4e4, the response bench at ff_1v89_m40 reads 26.2 ps (29.7 before) and aux_weight 0.755, and the
+  chain bench at all five crossings (``signoff sim -j 2 crossings/crossings.toml chain --corner ...
+  --samples 0``) reads drive_ps 3 to 7 ps lower than in the table above (229.4, 199.5, 166.9, 238.3 and
+  177.1 ps in the table's order), with the NMOS switch gates crossing at 1.08 to 1.44 V and the PMOS ones
+  at 0.35 to 0.44 V, and comparator_speed met. The other benches do not hold the switch driver.
 - pair_compression at ss_1v71_m40_low: 2.39 % against 2 %, as in the earlier run; the pair was not changed.
 
 The specification states dac_rout at 1.71 V, -40 C and the slow corner alone, where it is met (246 kOhm at
