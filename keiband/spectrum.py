@@ -38,13 +38,18 @@ def _band_bins(n, fs, centre, band):
     return np.flatnonzero(np.abs(frequencies - centre) <= band / 2)
 
 
+def _noise_band(n, fs, f_tone, band, centre):
+    """The bins of the band outside the tone's lobe, which an SNDR counts as noise and distortion."""
+    return np.setdiff1d(_band_bins(n, fs, centre, band), _tone_bins(n, fs, f_tone))
+
+
 MIN_NOISE_BINS = 4  # band bins outside the tone's lobe that an SNDR needs
 
 
 def noise_bins(n, fs, f_tone, band=4e6, centre=None):
     """How many bins of the band lie outside the tone's lobe for a record of n samples."""
     centre = fs / 4 if centre is None else centre
-    return len(np.setdiff1d(_band_bins(n, fs, centre, band), _tone_bins(n, fs, f_tone)))
+    return len(_noise_band(n, fs, f_tone, band, centre))
 
 
 def tone_dbfs(bits, fs, f_tone, band=4e6, centre=None):
@@ -70,7 +75,7 @@ def sndr_db(bits, fs, f_tone, band=4e6, centre=None):
     band_bins = _band_bins(len(bits), fs, centre, band)
     if not set(tone_bins) & set(band_bins):
         raise ValueError(f"the tone at {f_tone / 1e6:.3f} MHz lies outside the band")
-    noise = power[np.setdiff1d(band_bins, tone_bins)].sum()
+    noise = power[_noise_band(len(bits), fs, f_tone, band, centre)].sum()
     if noise <= 0:
         raise ValueError("the band holds no noise, so the record is too short or not a bitstream")
     return 10 * np.log10(power[tone_bins].sum() / noise)
