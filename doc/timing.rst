@@ -39,7 +39,8 @@ With the sine at 45 ps the response bench read the switches 113.5 ps after the c
 row was open at the slow corner, and the crossing ss_1v71_105 read 196.9 ps (doc/crossings.rst). The
 switch path after L4 took 378 ps at tt and 422 ps at ss_1v71_m40 from L4's output crossing to the later
 of the two switch-gate crossings, read on the chain deck's circuit with its latch and switch loads (a
-one-off ngspice run of the deck that ``signoff sim ... chain`` wrote, cut to its last transient). Of that,
+one-off ngspice run of the deck that ``signoff sim ... chain`` wrote, cut to its last transient; all its
+cells schematic). Of that,
 the level-shifting comparator's output y took 127 ps at ss and the small inverter behind it another 128
 ps: the comparator ran on 120 uA from a 7-square tail resistor, and its 2/1 inverter switched slowly on
 y's partial swing.
@@ -66,8 +67,7 @@ gain 3.5, 6.5 and 0 ps at tt, ss_1v71_m40 and ff_1v89_105, and 5 ps at ss_1v71_1
 gained less; they are now in the switch driver, and the response bench at ss_1v71_105 reads 144.6 ps
 (``signoff sim -j 1 crossings/crossings.toml response --corner ss_1v71_105 --samples 0``). A larger step
 needs a complementary level shifter, so that dn and dnb come from paths of equal depth and r3 leaves the
-path. The rest of the
-path is L4's own clock-to-output time (81 ps at ss_1v71_m40, chain bench) and the swdrv's three
+path. The rest of the path is L4's own clock-to-output time (81 ps at ss_1v71_m40, chain bench) and the swdrv's three
 inverter stages into the 18 um NMOS and 54 um PMOS switch gates. The ideal loop shows no loss from a
 late switch at the working Q of 74: its lowest tone reads 40.9, 41.5 and 42.4 dB for switches 0, 110 and
 200 ps after the zero (``python3 -m keiband.idealloop --q 74 --aux 0.8 --cycles 16384 --switch-offset
