@@ -55,14 +55,16 @@ vq2 q2_s 0 0
 vq3 q3_s 0 0
 vq4 q4_s 0 0
 vq5 q5_s 0 0
+vq6 q6_s 0 0
 rq0 q0_s q_trim0 100
 rq1 q1_s q_trim1 100
 rq2 q2_s q_trim2 100
 rq3 q3_s q_trim3 100
 rq4 q4_s q_trim4 100
 rq5 q5_s q_trim5 100
+rq6 q6_s q_trim6 100
 xcore tp tn sump sumn vgn vgp vcn vcp dn dnb dp dpb tail dump pu pub ibq vdd 0 core
-xqtrim tail dump q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 ibq vdd 0 qtrim
+xqtrim tail dump q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 q_trim6 ibq vdd 0 qtrim
 * power-up switches open, as after the power-up pulse
 vpu pu 0 0
 vpub pub 0 {vdd}
@@ -81,14 +83,15 @@ set noaskquit
 op
 let vh = v(vdd)
 set vh = $&vh
-foreach code 0 63
-  if $code = 63
+foreach code 0 127
+  if $code = 127
     alter vq0 dc=$vh
     alter vq1 dc=$vh
     alter vq2 dc=$vh
     alter vq3 dc=$vh
     alter vq4 dc=$vh
     alter vq5 dc=$vh
+    alter vq6 dc=$vh
   end
   op
   let vcm_v = (v(tp) + v(tn))/2

@@ -39,18 +39,19 @@ rdnb dnb0 dnb 20
 rdp dp0 dp 20
 rdpb dpb0 dpb 20
 
-* Q pair unbiased and trim at code 33
+* Q pair unbiased and trim at code 49, the tt working code
 iib vdd ibias 0
 rib ibias 0 1g
 vq0 q_trim0 0 {vdd}
 vq1 q_trim1 0 0
 vq2 q_trim2 0 0
 vq3 q_trim3 0 0
-vq4 q_trim4 0 0
+vq4 q_trim4 0 {vdd}
 vq5 q_trim5 0 {vdd}
+vq6 q_trim6 0 0
 
 xcore tp tn sump sumn vgn vgp vcn vcp dn dnb dp dpb tail dump pu pub ibias vdd 0 core
-xqtrim tail dump q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 ibias vdd 0 qtrim
+xqtrim tail dump q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 q_trim6 ibias vdd 0 qtrim
 * power-up switches open, as after the power-up pulse
 vpu pu 0 0
 vpub pub 0 {vdd}

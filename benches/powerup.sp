@@ -32,15 +32,16 @@ vq0 q_trim0 0 pwl(0 0 10n {vdd})
 vq1 q_trim1 0 0
 vq2 q_trim2 0 0
 vq3 q_trim3 0 0
-vq4 q_trim4 0 0
+vq4 q_trim4 0 pwl(0 0 10n {vdd})
 vq5 q_trim5 0 pwl(0 0 10n {vdd})
+vq6 q_trim6 0 0
 vdn dn 0 pwl(0 0 10n {vdd})
 vdnb dnb 0 0
 vdp dp 0 0
 vdpb dpb 0 pwl(0 0 10n {vdd})
 
 xfront vdd vss inp inn lp ln lct sinp sinn sump sumn dn dnb dp dpb
-+ f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5
++ f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 q_trim6
 + ibias_l1 ibias_l2 ibias_l3 ibias_l4 keiband_front
 xcoil lp ln lct coil
 

@@ -1,7 +1,8 @@
 """The trim searches on the simulated circuit: frequency, Q, and frequency again.
 
-Each search takes a coarse look at every eighth code in one ngspice run, then a fine look at the codes
-between the two coarse codes that enclose the answer, in a second run.
+The frequency search takes a coarse look at every eighth code in one ngspice run, then a fine look at the
+codes between the two coarse codes that enclose the answer, in a second run. The Q search looks at every
+16th of its 128 codes, then at seven codes around the answer interpolated between the two that enclose it.
 """
 
 import os
@@ -9,8 +10,11 @@ import os
 from . import ngspice, ringdown, stimulus, tankac, trim
 from .tank import F0, Q_WORKING
 
-Q_START = 33  # nominal pair tail while the frequency is searched first
+Q_START = 49  # the tt working code's pair tail (1.37 mA) while the frequency is searched first
 COARSE_CODES = list(range(0, 64, 8)) + [63]
+Q_TOP = 2 ** trim.Q_BITS - 1
+Q_COARSE = list(range(0, Q_TOP, 16)) + [Q_TOP]
+Q_WINDOW = 3  # fine codes either side of the interpolated answer
 
 
 def corner_vdd():
@@ -33,15 +37,30 @@ def frequency(q_code, name):
 
 
 def quality(f_code, name, target=Q_WORKING):
+    """Q search: every 16th code, then the codes around the answer interpolated between the two coarse
+    codes that enclose it, widened by further runs while the answer lies on the edge of what was swept."""
     vdd = corner_vdd()
-    coarse = tankac.sweep_codes(f"{name}c", "q_trim", COARSE_CODES, f_code, 0, vdd)
+    coarse = tankac.sweep_codes(f"{name}c", "q_trim", Q_COARSE, f_code, 0, vdd)
     stop = trim.climb_stop({code: (found["re_z"], found["q"]) for code, found in coarse.items()}, target)
+    position = Q_COARSE.index(stop)
     if coarse[stop]["q"] >= target:
-        fine_codes = list(range(max([code for code in COARSE_CODES if code < stop] or [0]), stop + 1))
+        low, high = Q_COARSE[max(position - 1, 0)], stop
     else:
-        fine_codes = list(range(stop, min([code for code in COARSE_CODES if code > stop] or [64])))
-    table = tankac.sweep_codes(f"{name}f", "q_trim", fine_codes, f_code, 0, vdd)
+        low, high = stop, Q_COARSE[min(position + 1, len(Q_COARSE) - 1)]
+    guess = trim.q_guess(*[(code, coarse[code]["re_z"], coarse[code]["q"]) for code in (low, high)], target)
+    codes = range(max(guess - Q_WINDOW, 0), min(guess + Q_WINDOW, Q_TOP) + 1)
+    table = tankac.sweep_codes(f"{name}f", "q_trim", codes, f_code, 0, vdd)
+    for more in range(3):
+        code, q = trim.q_code({code: (found["re_z"], found["q"]) for code, found in table.items()}, target)
+        if code == min(table) and code > 0:
+            codes = range(max(code - 2 * Q_WINDOW, 0), code)
+        elif code == max(table) and code < Q_TOP:
+            codes = range(code + 1, min(code + 2 * Q_WINDOW, Q_TOP) + 1)
+        else:
+            break
+        table.update(tankac.sweep_codes(f"{name}f{more + 2}", "q_trim", codes, f_code, 0, vdd))
     code, q = trim.q_code({code: (found["re_z"], found["q"]) for code, found in table.items()}, target)
+    trim.q_range_check(code, q, target)
     steps = [abs(table[other]["q"] / q - 1) for other in (code - 1, code + 1) if other in table]
     if not steps:
         raise ValueError(f"no code beside the Q answer {code} was simulated")
@@ -56,26 +75,43 @@ def ac_target(q_ac, q_ring, working=Q_WORKING):
     return 1 / (1 / working - added)
 
 
+def ac_at(f_code, name, code):
+    """AC Q at one code and the larger relative change to either neighbour."""
+    codes = range(max(code - 1, 0), min(code + 1, Q_TOP) + 1)
+    table = tankac.sweep_codes(name, "q_trim", codes, f_code, 0, corner_vdd())
+    q = table[code]["q"]
+    return q, max(abs(table[other]["q"] / q - 1) for other in codes if other != code)
+
+
 def tank_codes(log=print):
     """f, then Q, then f again; returns the codes and the frequency figures of the last f search.
 
     The tank works at a lower Q than a small-signal sweep shows, because the pair compresses at 0.1 V and
     the DAC switches. So the Q found by AC is checked by a ring-down at working amplitude, and the AC target
-    is raised by the conductance that the ring-down adds (1/Q_ring - 1/Q_ac, about constant over the codes)
-    before the Q search is repeated.
+    is raised by the conductance that the ring-down adds (1/Q_ring - 1/Q_ac) before the Q search is
+    repeated. That added conductance shrinks as the tail grows, so a second ring-down at the new code
+    and a line through the two working Qs give the code that is taken.
     """
     f_code, error, _, _, coarse = frequency(Q_START, "fsearch1")
     untrimmed = coarse[32]["f0"] / F0 - 1
     q_code, q_ac, q_step = quality(f_code, "qsearch1")
-    # this first ring-down only needs the working band, so it stops early
+    # these ring-downs only need the working band, so they stop early
     working = {"q_loaded": Q_BANDS["q_loaded"]}
-    q_ring = ring({"f_code": f_code, "q_code": q_code}, F0 * (1 + error), "ring1", working, 125e-9)["q_loaded"]
+    rings = [(q_code, ring({"f_code": f_code, "q_code": q_code}, F0 * (1 + error), "ring1", working, 125e-9)["q_loaded"])]
     # A tank that grows at this code keeps it; the final ring-down then reports the growth.
-    if q_ring > 0:
-        q_code, q_ac, q_step = quality(f_code, "qsearch2", ac_target(q_ac, q_ring))
+    if rings[0][1] > 0:
+        q_code, q_ac, q_step = quality(f_code, "qsearch2", ac_target(q_ac, rings[0][1]))
+        if q_code != rings[0][0]:
+            rings.append((q_code, ring({"f_code": f_code, "q_code": q_code}, F0 * (1 + error), "ring2", working,
+                                       125e-9)["q_loaded"]))
+            line = trim.ring_code(rings[0], rings[1], Q_WORKING)
+            if line != q_code:
+                q_code = line
+                q_ac, q_step = ac_at(f_code, "qsearch3", q_code)
     f_code, error, step, span, _ = frequency(q_code, "fsearch2")
-    log(f"# f search: code {f_code}, Q search: code {q_code} (AC Q {q_ac:.1f} for a working Q of {Q_WORKING:g}, "
-        f"first ring-down Q {q_ring:.1f}); span {span / 1e6:.1f} MHz, largest step {step / F0 * 100:.3f} % of f0")
+    log(f"# f search: code {f_code}, Q search: code {q_code} (AC Q {q_ac:.1f}; working Q "
+        + ", ".join(f"{q:.1f} at code {code}" for code, q in rings)
+        + f" for a target of {Q_WORKING:g}); span {span / 1e6:.1f} MHz, largest step {step / F0 * 100:.3f} % of f0")
     return {"f_code": f_code, "q_code": q_code, "f0_error_pct": error * 100, "f0_untrimmed_pct": untrimmed * 100,
             "q_ac": q_ac, "q_step_ac": q_step, "f_step_pct": step / F0 * 100, "f_span_mhz": span / 1e6}
 
@@ -96,7 +132,7 @@ def ringdown_deck(codes, name="ring", ring=RING):
 {stimulus.supply()}
 {stimulus.sine(stimulus.SINE_AMPLITUDE, stimulus.SINE_PEAK)}
 {stimulus.tone(BURST_AMPLITUDE, F0, start=BURST[0], stop=BURST[1])}
-{stimulus.pins('f_trim', codes['f_code'], 6)}{stimulus.pins('q_trim', codes['q_code'], 6)}
+{stimulus.pins('f_trim', codes['f_code'], stimulus.BITS['f_trim'])}{stimulus.pins('q_trim', codes['q_code'], stimulus.BITS['q_trim'])}
 {tankac.FRONT}* DAC switching 1010 through its driver, from CML levels with 40 ps edges
 vd d_src 0 pulse({high} {low} {switch:.6g} 40p 40p {stimulus.PERIOD - 40e-12:.6g} {2 * stimulus.PERIOD:.6g})
 vdb db_src 0 pulse({low} {high} {switch:.6g} 40p 40p {stimulus.PERIOD - 40e-12:.6g} {2 * stimulus.PERIOD:.6g})

@@ -61,6 +61,10 @@ def tone(amplitude_diff, frequency, start=0.0, stop=None, common=None):
     return "\n".join(lines) + "\n"
 
 
+# widths of the trim words, as in the README's pin table
+BITS = {"f_trim": 6, "q_trim": 7, "p_trim": 4}
+
+
 def pins(prefix, code, bits):
     """CMOS trim pins held at a code, bit 0 the LSB, from sources that can be altered by name."""
     return "".join(f"v{prefix}{bit} {prefix}{bit} 0 dc {'{vdd}' if code >> bit & 1 else 0}\n" for bit in range(bits))

@@ -12,7 +12,7 @@ FINE_SPAN, FINE_STEP = 40e6, 100e3
 
 # The analog front on the coil, with the comparator held in reset and the latches as its loads
 FRONT = """xfront vdd vss inp inn lp ln lct sinp sinn sump sumn dn dnb dp dpb
-+ f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5
++ f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 q_trim6
 + ibias_l1 ibias_l2 ibias_l3 ibias_l4 keiband_front
 xcoil lp ln lct coil
 * the comparator, held in reset, and the latches load the front as in the loop
@@ -35,7 +35,7 @@ vinp inp_src 0 0
 rinp inp_src inp 50
 vinn inn_src 0 0
 rinn inn_src inn 50
-{stimulus.pins('f_trim', f_code, 6)}{stimulus.pins('q_trim', q_code, 6)}
+{stimulus.pins('f_trim', f_code, stimulus.BITS['f_trim'])}{stimulus.pins('q_trim', q_code, stimulus.BITS['q_trim'])}
 {FRONT}* DAC held at d = 1
 vdn dn 0 {{vdd}}
 vdnb dnb 0 0
@@ -54,7 +54,7 @@ def sweep_codes(name, which, codes, f_code, q_code, vdd, sweep=COARSE):
     """One ngspice run that sweeps AC at each code of one trim word, the other word held."""
     lines = [".control"]
     for code in codes:
-        lines.append(stimulus.alter_pins(which, code, 6, vdd).strip())
+        lines.append(stimulus.alter_pins(which, code, stimulus.BITS[which], vdd).strip())
         lines.append(f"ac lin {sweep[2]} {sweep[0]:.6g} {sweep[1]:.6g}")
         lines.append("let zr = real(v(lp) - v(ln))")
         lines.append("let zi = imag(v(lp) - v(ln))")

@@ -45,7 +45,50 @@ def bracket(values_by_code, target, falling=True):
     return ends[0], ends[0]
 
 
-def q_code(points_by_code, target=50.0, bits=6):
+Q_BITS = 7  # q_trim[6:0]
+
+
+def q_guess(low, high, target):
+    """The code between two simulated codes where the Q reaches the target, from (code, re_z, q) of each.
+
+    The net conductance, and so 1/Q with the sign of Re Z(f0), is close to linear in the pair's tail
+    code, so it is interpolated linearly; the answer is only a guess for the fine sweep around it.
+    """
+    (c0, re0, q0), (c1, re1, q1) = low, high
+    g0, g1, g = math.copysign(1 / q0, re0), math.copysign(1 / q1, re1), 1 / target
+    if c1 == c0 or g0 == g1:
+        return c0
+    return round(min(max(c0 + (g0 - g) / (g0 - g1) * (c1 - c0), c0), c1))
+
+
+def q_range_check(code, q, target, bits=Q_BITS):
+    """An answer on the first code with the Q still above the target, or on the last code with it still
+    below, lies beyond the trim range, so it fails rather than being taken."""
+    if code == 0 and q > target:
+        raise ValueError(f"the Q search ends on code 0 with Q {q:.1f} above the target {target:.1f}: "
+                         "the q_trim range ends short of it")
+    if code == 2 ** bits - 1 and q < target:
+        raise ValueError(f"the Q search ends on code {code} with Q {q:.1f} under the target {target:.1f}: "
+                         "the q_trim range ends short of it")
+
+
+def ring_code(first, second, target, bits=Q_BITS):
+    """The code whose working Q meets the target, from the ring-down Q at two codes, each (code, q).
+
+    1/Q is interpolated (or extrapolated) linearly in the code; a growing tank's negative Q fits the same
+    line. An answer outside the code range fails.
+    """
+    (c0, q0), (c1, q1) = first, second
+    if c0 == c1 or q0 == 0 or q1 == 0 or 1 / q0 == 1 / q1:
+        return c1
+    code = round(c1 + (1 / target - 1 / q1) / (1 / q1 - 1 / q0) * (c1 - c0))
+    if not 0 <= code < 2 ** bits:
+        raise ValueError(f"the ring-downs at codes {c0} and {c1} put the working Q {target:g} at code {code}, "
+                         "outside the q_trim range")
+    return code
+
+
+def q_code(points_by_code, target=50.0, bits=Q_BITS):
     """Climb from code 0 and take the code nearest the target Q, refusing negative Re Z(f0).
 
     Each entry is (re_z_at_f0, q), for the simulated codes in rising order. Past zero net conductance an

@@ -3,12 +3,12 @@
 * so these are plain capacitors to vss; the values are estimates for the planned floorplan.
 
 .subckt keiband_front vdd vss inp inn lp ln lct sinp sinn sump sumn dn dnb dp dpb
-+ f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5
++ f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 q_trim6
 + ibias_l1 ibias_l2 ibias_l3 ibias_l4
 xbias ibias_gm ibias_q ibias_cm ibias_l1 ibias_l2 ibias_l3 ibias_l4 vdd vss bias
 xgm inp inn lp ln ibias_gm vdd vss gm_in
 xcore lp ln sump sumn vgn vgp vcn vcp dn dnb dp dpb tail dump pu pub ibias_q vdd vss core
-xqtrim tail dump q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 ibias_q vdd vss qtrim
+xqtrim tail dump q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 q_trim6 ibias_q vdd vss qtrim
 xpor pu pub vdd vss por
 xdacbias sinp sinn vgn vgp vcn vcp vdd vss dacbias
 xcap lp ln f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 vdd vss captrim
@@ -69,10 +69,10 @@ cwbl4 ibias_l4 vss 10f
 .ends keiband_loop
 
 .subckt keiband vdd vss inp inn lp ln lct clk sinp sinn
-+ f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5
++ f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 q_trim6
 + p_trim0 p_trim1 p_trim2 p_trim3 dout clkout
 xfront vdd vss inp inn lp ln lct sinp sinn sump sumn dn dnb dp dpb
-+ f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5
++ f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 q_trim6
 + ibias_l1 ibias_l2 ibias_l3 ibias_l4 keiband_front
 xloop vdd vss clk p_trim0 p_trim1 p_trim2 p_trim3 sump sumn dn dnb dp dpb
 + ibias_l1 ibias_l2 ibias_l3 ibias_l4 dout clkout keiband_loop

@@ -116,3 +116,37 @@ def test_ac_target_fails_without_an_answer(q_ac, q_ring):
     from keiband.searches import ac_target
     with pytest.raises(ValueError):
         ac_target(q_ac, q_ring, 40.0)
+
+
+def test_q_guess_then_window_finds_the_full_search_answer():
+    # the coarse codes of the 7-bit search, then the interpolated guess and three codes either side
+    full = points(range(128))
+    top = max(c for c, (re_z, _) in full.items() if re_z > 0)
+    coarse = {c: full[c] for c in list(range(0, 127, 16)) + [127]}
+    stop = trim.climb_stop(coarse)
+    codes = sorted(coarse)
+    low, high = (codes[codes.index(stop) - 1], stop) if coarse[stop][1] >= 50 else (stop, codes[codes.index(stop) + 1])
+    guess = trim.q_guess((low, *full[low]), (high, *full[high]), 50.0)
+    answer, _ = trim.q_code(full)
+    assert answer < top
+    assert abs(guess - answer) <= 3
+
+
+def test_q_search_fails_at_either_end_of_the_range():
+    with pytest.raises(ValueError):
+        trim.q_range_check(0, 62.0, 50.0)
+    with pytest.raises(ValueError):
+        trim.q_range_check(127, 41.0, 50.0)
+    trim.q_range_check(0, 48.0, 50.0)
+    trim.q_range_check(127, 52.0, 50.0)
+    trim.q_range_check(64, 40.0, 50.0)
+
+
+def test_ring_code_meets_the_working_q_on_a_line_through_two_ring_downs():
+    # 1/Q falls by 0.000451 a code: Q 56.3 at code 63 and 81.0 at code 75 put Q 74 at code 72
+    assert trim.ring_code((63, 56.3), (75, 81.0), 74.0) == 72
+    assert trim.ring_code((63, 56.3), (75, 81.0), 81.0) == 75
+    # a growing tank (negative Q) on the far side still gives a code between
+    assert 63 < trim.ring_code((63, 60.0), (90, -400.0), 74.0) < 90
+    with pytest.raises(ValueError):
+        trim.ring_code((120, 40.0), (124, 41.0), 74.0)

@@ -12,6 +12,7 @@ C {ipin.sym} -400 160 0 0 {name=p5 lab=q_trim2}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=q_trim3}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=q_trim4}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=q_trim5}
+C {ipin.sym} -400 300 0 0 {name=p12 lab=q_trim6}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=ibias}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=vss}
@@ -27,18 +28,18 @@ C {lab_pin.sym} 740 120 0 0 {name=l5 lab=nmir}
 C {lab_pin.sym} 780 150 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 780 120 0 0 {name=l7 lab=vss}
 T {20 uA diode, short units for a light gate node} 830 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 120 0 0 {name=MTF L=0.25 W=1 nf=1 mult=520 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 120 0 0 {name=MTF L=0.25 W=1 nf=1 mult=440 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 90 0 0 {name=l8 lab=tail}
 C {lab_pin.sym} 1300 120 0 0 {name=l9 lab=nmir}
 C {lab_pin.sym} 1340 150 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 1340 120 0 0 {name=l11 lab=vss}
-T {fixed 1.04 mA, code 0 tail} 1390 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 120 0 0 {name=MDF L=0.25 W=1 nf=1 mult=65 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fixed 0.88 mA, code 0 tail: codes 0 to 127 span the crossed corners} 1390 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 120 0 0 {name=MDF L=0.25 W=1 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 90 0 0 {name=l12 lab=dump}
 C {lab_pin.sym} 1860 120 0 0 {name=l13 lab=nmir}
 C {lab_pin.sym} 1900 150 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 1900 120 0 0 {name=l15 lab=vss}
-T {fixed dump, keeps the tank current} 1950 160 0 0 0.2 0.2 {}
+T {fixed 20 uA dump, keeps the dump pair on at code 127} 1950 160 0 0 0.2 0.2 {}
 T {Binary bank, 10 uA LSB: one step is about 10 uS of pair conductance} 0 240 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MB0 L=0.25 W=1 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 290 0 0 {name=l16 lab=bit0}
@@ -214,3 +215,32 @@ C {lab_pin.sym} 2460 1290 0 0 {name=l132 lab=qb5}
 C {lab_pin.sym} 2420 1320 0 0 {name=l133 lab=q_trim5}
 C {lab_pin.sym} 2460 1350 0 0 {name=l134 lab=vss}
 C {lab_pin.sym} 2460 1320 0 0 {name=l135 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1520 0 0 {name=MB6 L=0.25 W=1 nf=1 mult=320 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1490 0 0 {name=l136 lab=bit6}
+C {lab_pin.sym} 180 1520 0 0 {name=l137 lab=nmir}
+C {lab_pin.sym} 220 1550 0 0 {name=l138 lab=vss}
+C {lab_pin.sym} 220 1520 0 0 {name=l139 lab=vss}
+T {bit 6, 640 uA} 270 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 1520 0 0 {name=MT6 L=0.15 W=19.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 1490 0 0 {name=l140 lab=tail}
+C {lab_pin.sym} 740 1520 0 0 {name=l141 lab=q_trim6}
+C {lab_pin.sym} 780 1550 0 0 {name=l142 lab=bit6}
+C {lab_pin.sym} 780 1520 0 0 {name=l143 lab=vss}
+T {steer to tail} 830 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 1520 0 0 {name=MD6 L=0.15 W=19.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 1490 0 0 {name=l144 lab=dump}
+C {lab_pin.sym} 1300 1520 0 0 {name=l145 lab=qb6}
+C {lab_pin.sym} 1340 1550 0 0 {name=l146 lab=bit6}
+C {lab_pin.sym} 1340 1520 0 0 {name=l147 lab=vss}
+T {steer to dump} 1390 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1520 0 0 {name=MIP6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1490 0 0 {name=l148 lab=vdd}
+C {lab_pin.sym} 1860 1520 0 0 {name=l149 lab=q_trim6}
+C {lab_pin.sym} 1900 1550 0 0 {name=l150 lab=qb6}
+C {lab_pin.sym} 1900 1520 0 0 {name=l151 lab=vdd}
+T {bit complement} 1950 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 1520 0 0 {name=MIN6 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2460 1490 0 0 {name=l152 lab=qb6}
+C {lab_pin.sym} 2420 1520 0 0 {name=l153 lab=q_trim6}
+C {lab_pin.sym} 2460 1550 0 0 {name=l154 lab=vss}
+C {lab_pin.sym} 2460 1520 0 0 {name=l155 lab=vss}

@@ -35,18 +35,18 @@ C {lab_pin.sym} 1440 100 0 1 {name=l14 lab=pfix}
 C {lab_pin.sym} 1480 70 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1480 100 0 0 {name=l16 lab=vdd}
 T {fixed-load diode, 20 uA} 1400 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 100 0 0 {name=M5 L=0.5 W=200 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 100 0 0 {name=M5 L=0.5 W=235 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 130 0 0 {name=l17 lab=tp}
 C {lab_pin.sym} 1860 100 0 1 {name=l18 lab=pfix}
 C {lab_pin.sym} 1900 70 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1900 100 0 0 {name=l20 lab=vdd}
-T {fixed load 0.9 mA, three quarters} 1820 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 100 0 0 {name=M6 L=0.5 W=200 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fixed load 1.05 mA, three quarters of the tank current with the 7-bit Q trim} 1820 155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 100 0 0 {name=M6 L=0.5 W=235 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 130 0 0 {name=l21 lab=tn}
 C {lab_pin.sym} 2280 100 0 1 {name=l22 lab=pfix}
 C {lab_pin.sym} 2320 70 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 2320 100 0 0 {name=l24 lab=vdd}
-T {fixed load 0.9 mA, three quarters} 2240 155 0 0 0.2 0.2 {}
+T {fixed load 1.05 mA, three quarters of the tank current with the 7-bit Q trim} 2240 155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 360 0 0 {name=M7 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 330 0 0 {name=l25 lab=dummy}
 C {lab_pin.sym} 180 360 0 1 {name=l26 lab=lct}

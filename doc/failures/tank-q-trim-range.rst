@@ -17,3 +17,34 @@ The bank now has a 1.04 mA fixed tail and a 10 uA LSB. The dacac bench reads ste
 and the trim bench (schematic core) chose codes 22, 45 and 37 at tt, ss_1v71_m40 and ff_1v89_105, with
 one step moving the working Q by 3.7, 2.9 and 3.8 %. A fixed 65-unit dump keeps the tank current within
 1 % of the first circuit's.
+
+Out of range at the crossed corners
+-----------------------------------
+
+The crossed corners of doc/crossings.rst took the six-bit bank past both of its ends (``make crossings`` at
+commit a2750e7). At ff_1v71_105 and ff_1v89_105_high the Q search ended on code 63 short of the working Q,
+and at ss_1v71_m40_low it ended on code 0 with the tank near zero net loss; trim and response printed
+nothing there. Read from the first Q search's AC sweeps of that run, the tank needed a pair tail of
+about 0.9 mA at ss_1v71_m40_low and about 1.9 mA at ff_1v89_105_high, against the bank's 1.04 to 1.67 mA.
+
+The cause is the pair's conductance per unit of tail current, not the bias. The dacac bench's tank
+current at code 0 moves by only -14 to -1 % from its nominal over the eight corners, but the pair's G at a
+fixed code is 2.37 mS at ss_1v71_m40_low and 1.59 mS at ff_1v89_105_high (dacac, drawn core). Cold and
+low resistance raise it, heat and high resistance lower it, so the tail that gives one working Q spans
+more than a factor of two. A step of 10 uA is as coarse as the 5 % Q-step row allows at ff_1v89_105, so
+no six-bit bank covers that span.
+
+The bank now has seven bits (q_trim[6:0], where the plan had six) at the same 10 uA step, above a fixed
+0.88 mA tail: 0.88 to 2.15 mA. The fixed dump is 20 uA (10 units, from 65), only to keep the dump pair
+on at code 127. The tank current at code 0 rises from 1.80 to 2.17 mA (nominal), so the fixed PMOS loads
+of tankcm grow from W = 200 to 235 um, which holds the tank common mode within -4.4 to +6.2 mV at tt and
+-19.5 to -6.0 mV at ff_1v89_105_high over both ends of the Q trim (cmloop bench). The benches that hold a
+Q code without a search (dacac, dacpulse, powerup) use code 49, the 1.37 mA that the six-bit bank gave
+at its code 33. The Q search looks at every 16th code, interpolates 1/Q between the two codes that
+enclose the target and sweeps three codes either side, widening while the answer lies on the edge; it
+fails when it ends on code 0 with Q still above the target or on code 127 with Q still below it
+(keiband/trim.py, tests/test_trim.py).
+
+A first try at a 0.78 mA fixed tail ended the second Q search on codes 124 and 125 at ff_1v71_105 and
+ff_1v89_105_high. With 0.88 mA the trim bench (drawn core, ``signoff sim -j 1 crossings/crossings.toml
+trim --corner C --samples 0`` before the commit that brought it) chose:

@@ -11,7 +11,7 @@ Bandpass Sigma-Delta Modulators" (Section III).
 ```
  inp,inn --> gm_in ------------------+---- lp,ln ---- coil (off core, centre tap lct)
                                      |      |-- captrim (f_trim[5:0])
- sinp,sinn --> dacbias --> core: DAC main --+-- Q-enhancement pair <-- qtrim (q_trim[5:0])
+ sinp,sinn --> dacbias --> core: DAC main --+-- Q-enhancement pair <-- qtrim (q_trim[6:0])
                            core: DAC aux ---+-- tankcm (holds lct at vdd/2)
                                  |          |
                                 sum <-R_sum-+          por --> pair gate bias at power-up
@@ -34,7 +34,7 @@ The cell core (DAC switching core, R_sum and the Q-enhancement pair) is drawn in
   DACs to design Sigma-Delta modulators based on LC filters" (Section III.B, Table II)
 - Working Q and aux weight settled on the lowest of eight tones by an ideal loop (doc/loop.rst)
 - Cascoded, degenerated sinusoidal DAC with its own reference; P and N amplitudes track by construction
-- Trim pins: 6-bit tank capacitance (f_trim), 6-bit Q-enhancement tail in 10 uA steps (q_trim), 4-bit
+- Trim pins: 6-bit tank capacitance (f_trim), 7-bit Q-enhancement tail in 10 uA steps (q_trim), 4-bit
   sampling delay (p_trim), found by the searches in keiband/searches.py and keiband/alignment.py
 - 1.71 to 1.89 V, -40 to 105 C
 
@@ -48,7 +48,7 @@ The cell core (DAC switching core, R_sum and the Q-enhancement pair) is drawn in
 | clk | input | 576 MHz CMOS clock from the system PLL; the sampling instant follows its rising edge |
 | sinp, sinn | input | 576 MHz DAC sine, 0.3 V peak each side about vdd/2, 50 Ohm source, phase below |
 | f_trim[5:0] | input | tank capacitance; more code is more capacitance, lower f0 |
-| q_trim[5:0] | input | Q-enhancement tail above a 1.04 mA fixed part, 10 uA a step |
+| q_trim[6:0] | input | Q-enhancement tail above a 0.78 mA fixed part, 10 uA a step (seven bits, where the plan had six: doc/failures/tank-q-trim-range.rst) |
 | p_trim[3:0] | input | delay of the comparator clock, about 10 ps a step at tt |
 | dout | output | bitstream, CMOS, one decision a clock period |
 | clkout | output | clock for the deserializer |
