@@ -119,7 +119,7 @@ circuit or in the code as it stands.
      - serious
      - Fixed in the core: each q_trim bit steers its current either into the pair's tail or into a dump
        drawn equally from both tank nodes, so the tank current moves by -1.0% from code 0 to 63.
-     - dacac bench (itank_delta_pct); cmloop bench (pm_deg and vcm_v at codes 0 and 63)
+     - dacac bench (itank_delta_pct); cmloop bench (pm_deg and vcm_v at codes 0 and 127)
    * - 5
      - The zero-phase frequency of the tank lies 0.11% below its pole, where the impedance peaks and the
        tank rings, so a trim to zero phase can leave the true centre 0.24% off.
@@ -206,7 +206,8 @@ their figures from a CI run. Its loop was checked with a behavioural numpy loop 
    * - 16
      - A 1.5 % tail step moved the working Q by 12 to 18 % at a high target.
      - moderate
-     - The q_trim bank is its own leaf (qtrim) with a 10 uA step above a 1.04 mA fixed tail.
+     - The q_trim bank is its own leaf (qtrim) with a 10 uA step, now seven bits above a 0.88 mA fixed
+       tail so that the crossed corners also lie inside its range (doc/failures/tank-q-trim-range.rst).
      - trim bench (q_step, within 5 %)
    * - 17
      - A p_trim search that reached code 0 or 15 silently took the end code.

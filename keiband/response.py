@@ -137,8 +137,9 @@ def figures(t, sum_difference, tank_difference, centre, f0):
 def main():
     vdd = searches.corner_vdd()
     log = lambda line: print(line, file=sys.stderr)
-    f_code, error, _, _, _ = searches.frequency(searches.Q_START, "fsearch")
-    q_code, _, _ = searches.quality(f_code, "qsearch")
+    # the trim bench's own searches, so the response is read at the working codes and the runs are shared
+    tank = searches.tank_codes(log=log)
+    f_code, q_code, error = tank["f_code"], tank["q_code"], tank["f0_error_pct"] / 100
     found = alignment.search(vdd, log=log)
     p_code = found["code"]
     codes = {"f_code": f_code, "q_code": q_code, "p_code": p_code}

@@ -54,7 +54,7 @@ The cell core (DAC switching core, R_sum and the Q-enhancement pair) is drawn in
 | clkout | output | clock for the deserializer |
 
 The DAC sine comes from the system with the clock, so its phase against clk is an interface requirement:
-the peak of v(sinp) - v(sinn) must lie 45 ps after the mid-edge of each rising clk edge (both from 50 Ohm
+the peak of v(sinp) - v(sinn) must lie 70 ps after the mid-edge of each rising clk edge (both from 50 Ohm
 sources with 50 ps edges, as in the benches). The p_trim search then puts the sampling instant on the DAC
 pulse's centre at every corner with codes inside 1 to 14. The switch instant against the DAC current's zero
 that this phase gives is in the results below, and doc/timing.rst explains why the sine is not later.
