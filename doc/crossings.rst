@@ -58,8 +58,81 @@ full values are in each run's log. "(none)" means not printed. A row line is sig
 corner (MISSED, or NOT MEASURED when the bench gave no value). "minutes" is the wall time of the run on a loaded
 machine.
 
-The run of 2026-12-21
----------------------
+The run of 2026-12-21 with the seven-bit Q trim
+-----------------------------------------------
+
+``make crossings LOCKED=1 JOBS=6`` ran the twelve benches at the five crossings and the three locked
+corners on commit ff172d1 with a clean working tree at its start and its end, and every run saw the same
+netlists. That commit has the seven-bit Q trim above a 0.88 mA fixed tail, the larger tankcm loads and
+the Q search that takes the working code on a line through two ring-downs
+(doc/failures/tank-q-trim-range.rst). The 96 runs took 49.5 minutes of wall time and 267.1 CPU minutes,
+with three schematic-core trim runs beside them for part of the time. Its full tables are in
+build/crossings/tables.rst after the same command; the main figures are these:
+
+=============  ===============  =================  ==============  ===============  ================  ==============  ==============  ================
+figure         ss_1v71_105      ff_1v71_105        ff_1v89_m40     ss_1v71_m40_low  ff_1v89_105_high  tt              ss_1v71_m40     ff_1v89_105
+=============  ===============  =================  ==============  ===============  ================  ==============  ==============  ================
+f0 error       +0.083 %         +0.051 %           -0.059 %        +0.049 %         -0.002 %          +0.093 %        +0.115 %        -0.085 %
+codes f, q, p  27, 88, 1        27, 119, 6         29, 72, 9       60, 11, 1        3, 120, 8         28, 50, 5       3, 74, 3        59, 80, 9
+q_loaded       77.9             76.5               74.6            74.6             76.9              74.9            79.3            74.1
+q_small        96.6             91.2               90.1            108.5            81.3              85.5            98.0            90.0
+q_fullscale    57.7             61.8               57.3            57.1             66.4              58.9            63.3            55.8
+Q step         2.88 %           3.36 %             3.44 %          5.38 %           3.25 %            3.31 %          2.83 %          3.56 %
+pair G drop    1.62 %           1.95 %             1.82 %          2.45 %           1.58 %            1.72 %          1.73 %          1.64 %
+tank CM error  -13.0 to 0.0 mV  -26.4 to -12.1 mV  2.1 to 10.9 mV  4.1 to 13.0 mV   -19.5 to -6.0 mV  -4.4 to 6.2 mV  3.9 to 11.5 mV  -22.5 to -7.0 mV
+DAC Rout       90.6 kOhm        58.1 kOhm          144.8 kOhm      224.9 kOhm       66.5 kOhm         125.6 kOhm      247.4 kOhm      66.1 kOhm
+t_powerup_ns   229.2            222.2              281.2           1997             236.1             166.7           381.9           159.7
+sa_resolve_ps  279.3            199.4              190.4           295.2            186.8             226.5           295.1           186.8
+=============  ===============  =================  ==============  ===============  ================  ==============  ==============  ================
+
+What failed there:
+
+- At ss_1v71_m40_low the trim bench reads a small-signal Q of 108.5 (row at most 100) and a Q step of
+  5.38 % (row at most 5 %), and the dacac bench a pair G drop of 2.45 % (row at most 2 %). All three
+  are the pair's compression at the cold, low-resistance crossing; four changes to the pair were tried
+  and are recorded in doc/failures/tank-pair-compression-cold.rst. They stay in signoff/pending.
+- At ss_1v71_m40_low the response bench read the switches 158.3 ps after the DAC current's zero (row
+  ±150 ps), with the sine's peak 45 ps after the clock edge: with res and cap low the DAC current lags
+  the sine by 64 ps less than at ss_1v71_m40, while the switch path is as slow. The sine is now 25 ps
+  later, and the run below reads 133.0 ps there.
+- The powerup deck holds q_trim at code 49, where the tank oscillates at ss_1v71_m40_low (its working
+  code is 11), so 1997 ns there is not a settling time.
+- The size bench prints dac_rout as missed wherever it runs away from ss_1v71_m40; the specification
+  states that row at ss_1v71_m40 alone (below).
+
+Every Q search ended inside the range, at codes 11 to 120 of 127, so the Q trim's range is no longer
+open. Every other row was met wherever its bench ran.
+
+The trim and response benches again, with the sine 25 ps later
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit 6dbc338 puts the sine's peak 70 ps after the clock edge and makes the response bench read the loop
+at the trim bench's working codes (doc/timing.rst). Only those two benches use the sine's phase, so they
+were run again at all eight corners, ``python3 crossings/run.py --jobs 6 --locked --bench trim`` and then
+``--bench response --out build/crossings_resp``, in a clean copy of that commit (42.4 and 31.8 minutes of
+wall time, 125.1 and 60.4 CPU minutes; the response runs take the trim runs' searches from
+build/shared_runs). Every netlist was the same in all runs.
+
+=============================  ===========  ===========  ===========  ===============  ================  ========  ===========  ===========
+figure                         ss_1v71_105  ff_1v71_105  ff_1v89_m40  ss_1v71_m40_low  ff_1v89_105_high  tt        ss_1v71_m40  ff_1v89_105
+=============================  ===========  ===========  ===========  ===============  ================  ========  ===========  ===========
+switch_zero_ps, sine at 45 ps  145.0        72.9         26.2         158.3            18.3              78.4      89.2         79.8
+switch_zero_ps, sine at 70 ps  119.8        47.5         1.1          133.0            -7.0              53.2      64.2         54.4
+p_trim code, 45 ps             1            6            9            1                8                 5         3            9
+p_trim code, 70 ps             2            9            12           3                10                7         4            12
+align_ps, 70 ps                -6.5         +1.9         +2.2         +5.8             -2.1              +6.2      -7.3         -2.3
+aux_weight, 70 ps              0.795        0.785        0.758        0.656            0.924             0.763     0.911        0.667
+q_code, q_loaded, 70 ps        88, 77.9     119, 76.4    72, 74.6     11, 74.6         120, 76.8         50, 74.9  74, 79.4     80, 74.0
+q_small, 70 ps                 96.6         91.1         90.2         108.6            81.2              85.6      98.1         89.9
+Q step, 70 ps                  2.88 %       3.35 %       3.44 %       5.38 %           3.25 %            3.32 %    2.84 %       3.56 %
+=============================  ===========  ===========  ===========  ===============  ================  ========  ===========  ===========
+
+The switch_timing row is met at every corner, ss_1v71_m40_low included (133.0 ps). At ss_1v71_m40_low the
+trim bench still misses q_small (108.6) and q_step (5.38 %), as above. Every other row of the two benches
+was met.
+
+The run of 2026-12-21 at commit a2750e7
+---------------------------------------
 
 ``make crossings JOBS=4`` ran the twelve benches at the five crossings on commit a2750e7 with a clean
 working tree, and every run saw the same netlists (the driver's hashes differ nowhere). That commit has the

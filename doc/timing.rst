@@ -57,11 +57,49 @@ StrongARM, R_sum 181 Ohm) then read switch_zero_ps of 82.7 ps at tt, 97.3 ps at 
 at ff_1v89_105, and with the wider buffers below, in the CI run of commit 881bdf4, 78.4, 89.2 and 79.8 ps.
 The switch_timing row (±150 ps) is met at every corner; the ±60 ps goal is not.
 
+The sine 25 ps later
+--------------------
+
+At the crossing ss_1v71_m40_low the response bench read the switches 158.3 ps after the current's zero
+(``make crossings LOCKED=1`` at commit ff172d1). There res and cap are low, so the DAC current lags the
+sine by 273 ps where ss_1v71_m40 gives 338 ps, while the switch path is as slow as at ss_1v71_m40
+(switch_after_flip_ps 3080.7 and 3075.9 ps). Every corner read between 18.3 and 158.3 ps, so the whole
+spread lay on the late side of the zero, and the p_trim search ended on code 1 at ss_1v71_m40_low and
+ss_1v71_105 and on code 9 at the fast corners.
+
+The sine's peak now lies 70 ps after the clock edge instead of 45 ps (keiband/stimulus.py, README pin
+table). That moves the current's zero and the DAC pulse's centre 25 ps later at every corner, so the
+switches read 25 ps nearer the zero and p_trim takes two to three codes more, as the earlier, 130 ps
+attempt above did without running off the range. The trim and response benches at all eight corners
+(``python3 crossings/run.py --locked --bench trim`` and ``--bench response``, commit 6dbc338, drawn core)
+read:
+
+=============================  ===========  ===========  ===========  ===============  ================  ========  ===========  ===========
+figure                         ss_1v71_105  ff_1v71_105  ff_1v89_m40  ss_1v71_m40_low  ff_1v89_105_high  tt        ss_1v71_m40  ff_1v89_105
+=============================  ===========  ===========  ===========  ===============  ================  ========  ===========  ===========
+switch_zero_ps, sine at 45 ps  145.0        72.9         26.2         158.3            18.3              78.4      89.2         79.8
+switch_zero_ps, sine at 70 ps  119.8        47.5         1.1          133.0            -7.0              53.2      64.2         54.4
+p_trim code, 45 ps             1            6            9            1                8                 5         3            9
+p_trim code, 70 ps             2            9            12           3                10                7         4            12
+align_ps, 70 ps                -6.5         +1.9         +2.2         +5.8             -2.1              +6.2      -7.3         -2.3
+aux_weight, 70 ps              0.795        0.785        0.758        0.656            0.924             0.763     0.911        0.667
+q_code, q_loaded, 70 ps        88, 77.9     119, 76.4    72, 74.6     11, 74.6         120, 76.8         50, 74.9  74, 79.4     80, 74.0
+q_small, 70 ps                 96.6         91.1         90.2         108.6            81.2              85.6      98.1         89.9
+Q step, 70 ps                  2.88 %       3.35 %       3.44 %       5.38 %           3.25 %            3.32 %    2.84 %       3.56 %
+=============================  ===========  ===========  ===========  ===============  ================  ========  ===========  ===========
+
+The 45 ps lines come from ``make crossings LOCKED=1`` at ff172d1, whose response bench still read the loop
+at the code of the first AC Q search; from 6dbc338 on it reads it at the trim bench's working codes. The
+switch_timing row (±150 ps) is now met at all eight corners, with 133.0 ps at ss_1v71_m40_low the
+largest, and the ±60 ps goal at tt, ff_1v89_105 and four crossings. p_trim runs from code 2 to 12 of its
+1 to 14, so the fast corners keep two codes in hand.
+
 What is left
 ------------
 
-The switches still move 78 to 89 ps after the current's zero, against the ±60 ps goal. At the crossing
-ss_1v71_105 they moved 150.97 ps after it (make crossings at commit a2750e7), just outside the row. On
+Before the sine moved, the switches moved 78 to 89 ps after the current's zero at the three corners,
+against the ±60 ps goal. At the crossing ss_1v71_105 they moved 150.97 ps after it (make crossings at
+commit a2750e7), just outside the row. On
 the chain deck's circuit (the same one-off cut run) buffers of 8/4 in place of 6/3 behind r1 (M7 to M10)
 gain 3.5, 6.5 and 0 ps at tt, ss_1v71_m40 and ff_1v89_105, and 5 ps at ss_1v71_105, where other sizings
 gained less; they are now in the switch driver, and the response bench at ss_1v71_105 reads 144.6 ps

@@ -74,3 +74,13 @@ powerup bench reads 222 ns at tt, 410 ns at ss_1v71_m40 and 177 ns at ff_1v89_10
 the bench now runs 2 us, so that a drift as slow as the 0.8 us one above shows, and reads 222.2 ns at tt and
 413.2 ns at ss_1v71_m40). The 200 ns aim at tt stays open by
 about 20 ns.
+
+With the seven-bit Q trim
+-------------------------
+
+The seven-bit bank (doc/failures/tank-q-trim-range.rst) has a smaller fixed tail and more mirror units on
+the q_trim gate node, and the powerup deck now holds code 49, the same 1.37 mA of tail as code 33 before.
+``make crossings LOCKED=1`` at commit ff172d1 reads 166.7 ns at tt, 381.9 ns at ss_1v71_m40 and 159.7 ns
+at ff_1v89_105, with the pair's gate the last node at all three. Which of the changes shortened tt by 55 ns
+was not separated. The 200 ns aim is met at tt and ff_1v89_105 and missed at ss_1v71_m40, so the item
+stays open with that figure.

@@ -7,10 +7,12 @@ locked corner and the other crossings read 1.51 to 1.87 %. There the cold raises
 per unit of current and the low resistance shortens its degeneration, so the tank needs the least tail
 current of any corner while each device is driven hardest against it.
 
-With the seven-bit Q trim (doc/failures/tank-q-trim-range.rst) the trim bench runs at that crossing, and the
-compression shows in its Q rows: the tank works at Q 75 to 85 near 0.1 V but its small-signal Q with the
-input off lies well above 100, and one Q step moves the working Q by more than 5 % near the pole (figures
-in doc/crossings.rst).
+With the seven-bit Q trim (doc/failures/tank-q-trim-range.rst) the dacac bench reads 2.45 % there at the
+same 1.37 mA tail (code 49), and the trim bench runs at that crossing, where the compression shows in its
+Q rows. At code 11, the tail of 0.99 mA that gives the working Q, the tank works at Q 74.6 near 0.1 V and
+57.1 from full scale down, but its small-signal Q with the input off is 108.5 against the 100 of the
+q_small row, and one Q step moves the working Q by 5.38 % against 5 % (``make crossings LOCKED=1`` at
+commit ff172d1, doc/crossings.rst).
 
 Attempts
 --------
@@ -35,7 +37,8 @@ already take the seven-bit bank to code 119 and 120 of 127 (2.0 mA). The dacac b
 bank's two ends gives G rising as about the 0.55th power of the tail at ff_1v89_105_high, so a tenth less G
 needs about 1.2 times the tail there, near 2.4 mA, beyond the bank's 2.15 mA; a coarser step would break
 the 5 % Q-step row at ff_1v89_105. None of the four was therefore taken into the drawn core, and the row
-stays open at this crossing with its best figure on the drawn core, 2.39 %.
+stays open at this crossing with its best figure on the drawn core, 2.39 % (2.45 % with the seven-bit
+bank), and with it the q_small and q_step rows there.
 
 What would close it is a pair whose G per unit of current moves less with temperature and resistance, so
 that the bank's range can pay for more degeneration: a tail that rises with temperature (a PTAT part in

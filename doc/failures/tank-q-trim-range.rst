@@ -46,5 +46,30 @@ fails when it ends on code 0 with Q still above the target or on code 127 with Q
 (keiband/trim.py, tests/test_trim.py).
 
 A first try at a 0.78 mA fixed tail ended the second Q search on codes 124 and 125 at ff_1v71_105 and
-ff_1v89_105_high. With 0.88 mA the trim bench (drawn core, ``signoff sim -j 1 crossings/crossings.toml
-trim --corner C --samples 0`` before the commit that brought it) chose:
+ff_1v89_105_high (``signoff sim -j 1 crossings/crossings.toml trim --corner C --samples 0``, drawn core).
+With 0.88 mA, ``make crossings LOCKED=1`` at commit ff172d1 ran the trim bench at all eight corners, and
+every Q search ended inside the range:
+
+================  ======  ========  ===========  =======  ==========
+corner            q_code  q_loaded  q_small      Q step   q_fullscale
+================  ======  ========  ===========  =======  ==========
+tt                50      74.9      85.5         3.31 %   58.9
+ss_1v71_m40       74      79.3      98.0         2.83 %   63.3
+ff_1v89_105       80      74.1      90.1         3.56 %   55.8
+ss_1v71_105       88      77.9      96.6         2.88 %   57.7
+ff_1v71_105       119     76.5      91.2         3.36 %   61.8
+ff_1v89_m40       72      74.6      90.1         3.44 %   57.3
+ss_1v71_m40_low   11      74.6      108.5        5.38 %   57.1
+ff_1v89_105_high  120     76.9      81.3         3.25 %   66.4
+================  ======  ========  ===========  =======  ==========
+
+The codes run from 11 to 120 of 127. At ss_1v71_m40_low the small-signal Q and the Q step miss their
+rows; that is the pair's compression at that crossing (doc/failures/tank-pair-compression-cold.rst), not
+the range.
+
+The first ring-down, at the code of the first AC search, also gave the working Q poorly: the conductance
+that the ring-down adds to the AC figure shrinks as the tail grows, so the second search landed at a
+working Q of 81 at ss_1v71_m40, with a small-signal Q of 101.5 (trim bench before ff172d1). The searches
+now run a second short ring-down at the second search's code and take the code where a line through the
+two ring-downs' 1/Q meets the target (keiband/searches.py, tests/test_trim.py); the working Qs above lie
+within 74 to 79 for the target of 74.
