@@ -118,7 +118,8 @@ circuit or in the code as it stands.
        loads cannot follow at either end.
      - serious
      - Fixed in the core: each q_trim bit steers its current either into the pair's tail or into a dump
-       drawn equally from both tank nodes, so the tank current moves by -1.0% from code 0 to 63.
+       drawn equally from both tank nodes, so the tank current moves by -2.4 to -3.0 % from code 0 to 127
+       over the eight corners (dacac, make crossings LOCKED=1 at ff172d1).
      - dacac bench (itank_delta_pct); cmloop bench (pm_deg and vcm_v at codes 0 and 127)
    * - 5
      - The zero-phase frequency of the tank lies 0.11% below its pole, where the impedance peaks and the
@@ -150,10 +151,12 @@ their figures from a CI run. Its loop was checked with a behavioural numpy loop 
      - moderate
      - Measured now in the loop's own chain. A later sine with a fixed RC delay in clks put the switches
        within 18 ps of the zero at tt, but the RC spreads too much over the corners for the p_trim range,
-       so it was withdrawn (doc/timing.rst). The sine stays 45 ps after the clk edge, which is an
-       interface requirement in the README's pin table. A faster switch driver now puts the switches
-       78.4 to 89.2 ps after the zero over the three corners (CI run of commit 881bdf4), inside the
-       ±150 ps row and outside the ±60 ps goal.
+       so it was withdrawn (doc/timing.rst). A faster switch driver put the switches 78.4 to 89.2 ps
+       after the zero over the three corners (CI run of commit 881bdf4), and the sine now lies 70 ps
+       after the clk edge instead of 45 ps, an interface requirement in the README's pin table, which
+       puts them 53.2, 64.2 and 54.4 ps after it at tt, ss_1v71_m40 and ff_1v89_105 and 133.0 ps at
+       the latest crossing (trim and response benches at commit 6dbc338, doc/crossings.rst): inside the
+       ±150 ps row everywhere, and inside the ±60 ps goal at tt and ff_1v89_105.
      - response bench (switch_timing, the switch instant less the current's zero, within ±150 ps)
    * - 10
      - The SNDR row holds every tone, and the ideal loop at Q = 50 falls under 40 dB near the band centre;
@@ -201,7 +204,9 @@ their figures from a CI run. Its loop was checked with a behavioural numpy loop 
      - A higher working Q multiplies the pair's compression: a 5 % drop at Q 80 puts the tank at Q 55.
      - serious
      - The trim bench fits Q near the working swing, from full scale down and at small swing, and the
-       pair's drop at 0.1 V is held under 2 %.
+       pair's drop at 0.1 V is held under 2 % at the three corners. At the crossing ss_1v71_m40_low it
+       is 2.45 %, and the small-signal Q there reads 108.5; four changes to the pair are recorded in
+       doc/failures/tank-pair-compression-cold.rst, and the item stays in signoff/pending.
      - trim bench (q_trimmed, q_small, q_fullscale); dacac bench (pair_compression)
    * - 16
      - A 1.5 % tail step moved the working Q by 12 to 18 % at a high target.

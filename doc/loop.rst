@@ -152,8 +152,10 @@ be under 7.76 µS (0.38 % of the pair's G) at tt. The first circuit's step of 1.
 four times too coarse. For the same pair G at every corner, the tail must span about 0.69 to 1.82 of
 its nominal value, which is about 300 steps of that size. A plain binary tail would need 9 bits.
 
-The Q step as built: q_trim steps the pair's tail by 10 uA above a fixed 1.04 mA, and the trim bench
-reads one step at the chosen code as 3.7 % of the working Q at tt, 3.1 % at ss_1v71_m40 and 4.5 % at
-ff_1v89_105 (CI run of commit 881bdf4, drawn core), for a working Q of 76.3, 78.5 and 76.8 against the
-target of 74.
+The Q step as built: q_trim steps the pair's tail by 10 uA, now with seven bits above a fixed 0.88 mA so
+that the crossed corners also lie inside its range (doc/failures/tank-q-trim-range.rst). The trim bench
+reads one step at the chosen code as 3.32 % of the working Q at tt, 2.84 % at ss_1v71_m40 and 3.56 % at
+ff_1v89_105, for a working Q of 74.9, 79.4 and 74.0 against the target of 74 (trim bench at the eight
+corners, commit 6dbc338, drawn core; doc/crossings.rst). The crossing ss_1v71_m40_low reads 5.38 %,
+beside the pole, where the pair compresses most.
 

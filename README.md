@@ -48,21 +48,22 @@ The cell core (DAC switching core, R_sum and the Q-enhancement pair) is drawn in
 | clk | input | 576 MHz CMOS clock from the system PLL; the sampling instant follows its rising edge |
 | sinp, sinn | input | 576 MHz DAC sine, 0.3 V peak each side about vdd/2, 50 Ohm source, phase below |
 | f_trim[5:0] | input | tank capacitance; more code is more capacitance, lower f0 |
-| q_trim[6:0] | input | Q-enhancement tail above a 0.78 mA fixed part, 10 uA a step (seven bits, where the plan had six: doc/failures/tank-q-trim-range.rst) |
-| p_trim[3:0] | input | delay of the comparator clock, about 10 ps a step at tt |
+| q_trim[6:0] | input | Q-enhancement tail above a 0.88 mA fixed part, 10 uA a step (seven bits, where the plan had six: doc/failures/tank-q-trim-range.rst) |
+| p_trim[3:0] | input | delay of the comparator clock, about 12 ps a step at tt (chain bench) |
 | dout | output | bitstream, CMOS, one decision a clock period |
 | clkout | output | clock for the deserializer |
 
 The DAC sine comes from the system with the clock, so its phase against clk is an interface requirement:
 the peak of v(sinp) - v(sinn) must lie 70 ps after the mid-edge of each rising clk edge (both from 50 Ohm
 sources with 50 ps edges, as in the benches). The p_trim search then puts the sampling instant on the DAC
-pulse's centre at every corner with codes inside 1 to 14. The switch instant against the DAC current's zero
-that this phase gives is in the results below, and doc/timing.rst explains why the sine is not later.
+pulse's centre at every corner with codes inside 1 to 14 (2 to 12 over the three corners and the five
+crossings). The switch instant against the DAC current's zero that this phase gives is in the results
+below, and doc/timing.rst explains how far the sine could move.
 
 ## Results
 
 Every figure below comes from one `signoff run` of the whole configuration in a fresh clone (CI's
-`.ci/run`, 2026-12-21, commit 881bdf4), unless its line says otherwise. The core is simulated from its
+`.ci/run`, 2026-12-21, commit f367692), unless its line says otherwise. The core is simulated from its
 extraction (C only) in every bench that holds it, and the other blocks from their schematics with junction
 areas and estimated wire loads; no row is judged on the model yet. "min" and "max" are over the three
 corners tt, ss_1v71_m40 (1.71 V, -40 C, slow, res and cap high) and ff_1v89_105 (1.89 V, 105 C, fast, res
@@ -70,25 +71,25 @@ and cap low).
 
 | figure | bench | view | min | tt | max | limit |
 |---|---|---|---|---|---|---|
-| in-band tone for a -6 dBFS input, 256 cycles | modulator | extracted | -6.12 dBFS (ff) | -6.03 dBFS | -5.74 dBFS (ss) | -7.5 to -4.5 dBFS at tt, -9 to -3 at every corner |
-| supply power, whole modulator | modulator | extracted | 5.16 mW (ss) | 7.72 mW | 11.61 mW (ff) | at most 10 mW at tt |
-| centre frequency error after trim | trim | extracted | -0.099 % (ss) | -0.092 % | -0.059 % (ff) | within 0.15 % |
-| centre frequency error before trim (code 32) | trim | extracted | -6.28 % (ss) | -0.73 % | +5.32 % (ff) | quoted only |
-| trim codes f_trim, q_trim, p_trim | trim | extracted | 4, 52, 3 (ss) | 29, 29, 5 | 59, 47, 9 (ff) | searches end inside the range |
-| loaded Q, 140 to 65 mV, DAC switching 1010 | trim | extracted | 76.3 (tt) | 76.3 | 78.5 (ss) | 40 to 100 |
-| small-signal Q, 45 to 20 mV | trim | extracted | 87.6 (tt) | 87.6 | 96.2 (ss) | 40 to 100 (own row) |
-| Q from full scale down to 85 mV | trim | extracted | 59.4 (tt) | 59.4 | 60.4 (ff) | 40 to 100 (own row) |
-| working Q change for one q_trim step | trim | extracted | 3.1 % (ss) | 3.7 % | 4.5 % (ff) | under 5 % (own row) |
-| ring-down decay over 100 ns | trim | extracted | 15.6 dB (ss) | 16.7 dB | 16.7 dB (tt) | at least 3 dB |
-| ring-down frequency error | trim | extracted | -0.074 % (ss) | -0.068 % | -0.012 % (ff) | within 0.15 % (own row) |
-| sampling instant less DAC pulse centre | trim | extracted | -0.4 ps (ff) | +5.8 ps | +5.8 ps (tt) | within 15 ps (own row) |
+| in-band tone for a -6 dBFS input, 256 cycles | modulator | extracted | -6.21 dBFS (ff) | -6.01 dBFS | -5.56 dBFS (ss) | -7.5 to -4.5 dBFS at tt, -9 to -3 at every corner |
+| supply power, whole modulator | modulator | extracted | 5.54 mW (ss) | 8.30 mW | 12.48 mW (ff) | at most 10 mW at tt |
+| centre frequency error after trim | trim | extracted | -0.085 % (ff) | +0.093 % | +0.115 % (ss) | within 0.15 % |
+| centre frequency error before trim (code 32) | trim | extracted | -6.30 % (ss) | -0.75 % | +5.31 % (ff) | quoted only |
+| trim codes f_trim, q_trim, p_trim | trim | extracted | 3, 74, 4 (ss) | 28, 50, 7 | 59, 80, 12 (ff) | searches end inside the range |
+| loaded Q, 140 to 65 mV, DAC switching 1010 | trim | extracted | 74.0 (ff) | 74.9 | 79.4 (ss) | 40 to 100 |
+| small-signal Q, 45 to 20 mV | trim | extracted | 85.6 (tt) | 85.6 | 98.1 (ss) | 40 to 100 (own row) |
+| Q from full scale down to 85 mV | trim | extracted | 55.8 (ff) | 58.9 | 63.4 (ss) | 40 to 100 (own row) |
+| working Q change for one q_trim step | trim | extracted | 2.84 % (ss) | 3.32 % | 3.56 % (ff) | under 5 % (own row) |
+| ring-down decay over 100 ns | trim | extracted | 15.4 dB (ss) | 17.0 dB | 17.0 dB (tt) | at least 3 dB |
+| ring-down frequency error | trim | extracted | -0.038 % (ff) | +0.118 % | +0.138 % (ss) | within 0.15 % (own row) |
+| sampling instant less DAC pulse centre | trim | extracted | -7.3 ps (ss) | +6.2 ps | +6.2 ps (tt) | within 15 ps (own row) |
 | DAC differential output resistance at 432 MHz | size | extracted | | | 247 kOhm (ss) | at least 150 kOhm at ss_1v71_m40 |
 | DAC P/N amplitude mismatch, mean and 3 sigma, 40 samples | dacpulse | extracted | -1.96 % | +0.34 % mean | +2.64 % | within 3 % |
 | StrongARM input offset, mean and 3 sigma, 40 samples | offset | schematic | -5.55 mV | +0.25 mV mean | +6.04 mV | within 10 mV (own row, at tt) |
-| DAC switch instant less the current's zero | response | extracted | +78.4 ps (tt) | +78.4 ps | +89.2 ps (ss) | within 150 ps (own row; goal 60 ps, not met) |
-| aux path against its nominal weight | response | extracted | 0.669 (ff) | 0.771 | 0.912 (ss) | 0.6 to 0.95 (own row) |
-| pair's G drop at 0.1 V | dacac | extracted | 1.58 % (ff) | 1.67 % | 1.68 % (ss) | at most 2 % (own row) |
-| phase of the sampled ringing, as a time | response | extracted | -95 ps (ss) | -75 ps | -49 ps (ff) | quoted only |
+| DAC switch instant less the current's zero | response | extracted | +53.2 ps (tt) | +53.2 ps | +64.2 ps (ss) | within 150 ps (own row; goal 60 ps, met at tt and ff) |
+| aux path against its nominal weight | response | extracted | 0.667 (ff) | 0.763 | 0.911 (ss) | 0.6 to 0.95 (own row) |
+| pair's G drop at 0.1 V | dacac | extracted | 1.64 % (ff) | 1.72 % | 1.73 % (ss) | at most 2 % (own row) |
+| phase of the sampled ringing, as a time | response | extracted | -90 ps (ss) | -59 ps | -56 ps (ff) | quoted only |
 | StrongARM decision on 1 mV | chain | schematic | 187 ps (ff) | 226 ps | 295 ps (ss) | at most 400 ps (own row) |
 | SNDR in 4 MHz at -6 dBFS | model | model | | | | not built yet |
 
@@ -106,10 +107,10 @@ These are 4096-cycle records of one tone each; the specification's 40 dB row is 
 
 ![spectrum, tt, 432.25 MHz, 4096 cycles](doc/spectrum_tt_432p25.png)
 
-Power-up: after a 10 ns supply ramp the front settles in 222 ns at tt, 413 ns at ss_1v71_m40 and 177 ns at
-ff_1v89_105 (powerup bench, `signoff sim ... powerup --corner C`, schematic leaves, drawn core, at commits
-3c319e1 and a2750e7; the lct, DAC level, bias and pair-gate nodes within 5 to 10 mV). The aim was 200 ns at
-tt; it stays open in signoff/pending. The modulator bench allows 0.5 us.
+Power-up: after a 10 ns supply ramp the front settles in 166.7 ns at tt, 381.9 ns at ss_1v71_m40 and
+159.7 ns at ff_1v89_105 (powerup bench, schematic leaves, drawn core, `make crossings LOCKED=1` at commit
+ff172d1; the lct, DAC level, bias and pair-gate nodes within 5 to 10 mV). The 200 ns aim is met at tt and
+ff_1v89_105 and missed at ss_1v71_m40, which stays open in signoff/pending. The modulator bench allows 0.5 us.
 
 Schematic against extracted core, at the rows that the specification judges on the extraction:
 
@@ -117,23 +118,42 @@ Schematic against extracted core, at the rows that the specification judges on t
 |---|---|---|---|---|
 | DAC differential output resistance at 432 MHz | size (dacac deck) | ss_1v71_m40 | 242 kOhm | 247 kOhm |
 | the same, core alone with bench bias through 10 kOhm | core configuration (coreac deck) | ss_1v71_m40 | 241 kOhm | 224 kOhm |
+| centre frequency error after trim | trim | tt | +0.104 % | +0.093 % |
+| | | ss_1v71_m40 | +0.065 % | +0.115 % |
+| | | ff_1v89_105 | +0.008 % | -0.085 % |
+| loaded Q, DAC switching 1010 | trim | tt | 75.0 | 74.9 |
+| | | ss_1v71_m40 | 70.2 | 79.4 |
+| | | ff_1v89_105 | 73.5 | 74.0 |
+| small-signal Q | trim | tt | 88.9 | 85.6 |
+| | | ss_1v71_m40 | 88.6 | 98.1 |
+| | | ff_1v89_105 | 88.7 | 89.9 |
+| ring-down decay over 100 ns (no oscillation) | trim | tt, ss, ff | 16.6, 16.4, 16.8 dB | 17.0, 15.4, 16.6 dB |
+| q_trim code | trim | tt, ss, ff | 46, 67, 72 | 50, 74, 80 |
 
-The schematic figures come from `signoff sim` runs of the same decks on the schematic core (commit
+The DAC Rout figures on the schematic core come from `signoff sim` runs of the same decks (commit
 5cf5a37), and the core-alone pair from doc/layout.rst; the extracted core-alone figure is that of `make
-layout`'s signoff run, which is also part of CI. The trim rows on the schematic core were not rerun on the
-final circuit.
+layout`'s signoff run, which is also part of CI. The schematic trim figures come from `signoff sim -j 1
+signoff/keiband.toml trim --corner C --samples 0 --schematic` at commit ff172d1, whose sine still peaked
+45 ps after the clock edge (on the drawn core the trim bench's working Q moved by under 0.2 % between the
+two phases, doc/crossings.rst); the extracted ones from the CI
+run above. The extracted core needs 4 to 8 more q_trim codes of tail than the schematic for the same
+working Q.
 
-CI time: the `.ci/run` of commit 881bdf4 in a fresh clone took 34.7 minutes of wall time on this 8-core
-machine and 189 CPU minutes (user plus system, `/usr/bin/time` around it), with nothing else running. It ended SIGNOFF PASS on
-signoff/core.toml and SIGNOFF OPEN on signoff/keiband.toml, with 23 of 30 rows passed and the other seven
-the model's, the agreement's, the logic's and the flow's, all in signoff/pending.
-The 40 dacpulse mismatch samples and the three whole-circuit transients take about a fifth of the CPU
-time each (43 minutes each), and the 40 offset samples about a tenth. The trim, modulator and response benches run their identical search decks once a corner
-(build/shared_runs, keiband/ngspice.py). On a 2-core machine the same CPU time would take at least 95 minutes of the 120 that CI has; the CPU
-time is about 5 % over the 3 hours that it aims at.
+CI time: the `.ci/run` of commit f367692 in a fresh clone took 34.1 minutes of wall time on this 8-core
+machine and 187.6 CPU minutes (user plus system, `/usr/bin/time` around it, empty HOME), with nothing else
+running. It ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on signoff/keiband.toml, with 23 of 30
+rows passed and the other seven the model's, the agreement's, the logic's and the flow's, all in
+signoff/pending. The 40 dacpulse mismatch samples and the three whole-circuit transients take about a
+fifth of the CPU time each, and the 40 offset samples about a tenth. The trim, modulator and response
+benches run their identical search decks once a corner (build/shared_runs, keiband/ngspice.py). On a
+2-core machine the same CPU time would take at least 94 minutes of the 120 that CI has; the CPU time is
+about 4 % over the 3 hours that it aims at.
 
 Open items, each with its reason, are in signoff/pending, which CI prints. The crossed corners are in
-doc/crossings.rst, the switch timing in doc/timing.rst, and the long records in doc/long_runs.rst.
+doc/crossings.rst: every block bench runs at all five, and every row is met there except at
+ss_1v71_m40_low, where the Q pair's compression (2.45 % G drop at 0.1 V) lifts the small-signal Q to 108.5
+and one Q step to 5.38 % (`make crossings LOCKED=1` at commit ff172d1, trim and response again at 6dbc338).
+The switch timing is in doc/timing.rst, and the long records in doc/long_runs.rst.
 
 ## Use
 
