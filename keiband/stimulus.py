@@ -6,6 +6,7 @@ Every signal reaches the circuit through a real source impedance with real edges
 import math
 
 from .tank import Q_WORKING, full_scale_current
+from .trim import Q_BITS
 
 FS = 576e6
 PERIOD = 1 / FS
@@ -62,7 +63,7 @@ def tone(amplitude_diff, frequency, start=0.0, stop=None, common=None):
 
 
 # widths of the trim words, as in the README's pin table
-BITS = {"f_trim": 6, "q_trim": 7, "p_trim": 4}
+BITS = {"f_trim": 6, "q_trim": Q_BITS, "p_trim": 4}
 
 
 def pins(prefix, code, bits):
