@@ -33,9 +33,9 @@ none                                     2.47 %           1.72 %  1.53 %        
 =======================================  ===============  ======  ================  ==========================
 
 Only the second meets the row, and it costs a tenth of the pair's G at every corner. The hot fast crossings
-already take the seven-bit bank to code 119 and 120 of 127 (2.0 mA). The dacac bench's G at the six-bit
-bank's two ends gives G rising as about the 0.55th power of the tail at ff_1v89_105_high, so a tenth less G
-needs about 1.2 times the tail there, near 2.4 mA, beyond the bank's 2.15 mA; a coarser step would break
+already take the seven-bit bank to code 119 and 120 of 127 (2.07 and 2.08 mA). The dacac bench's G at the six-bit
+bank's two ends gives G rising as about the 0.58th power of the tail at ff_1v89_105_high, so a tenth less G
+needs about 1.18 times the tail there, near 2.45 mA, beyond the bank's 2.15 mA; a coarser step would break
 the 5 % Q-step row at ff_1v89_105. None of the four was therefore taken into the drawn core, and the row
 stays open at this crossing with its best figure on the drawn core, 2.39 % (2.45 % with the seven-bit
 bank), and with it the q_small and q_step rows there.

@@ -28,8 +28,9 @@ nothing there. Read from the first Q search's AC sweeps of that run, the tank ne
 about 0.9 mA at ss_1v71_m40_low and about 1.9 mA at ff_1v89_105_high, against the bank's 1.04 to 1.67 mA.
 
 The cause is the pair's conductance per unit of tail current, not the bias. The dacac bench's tank
-current at code 0 moves by only -14 to -1 % from its nominal over the eight corners, but the pair's G at a
-fixed code is 2.37 mS at ss_1v71_m40_low and 1.59 mS at ff_1v89_105_high (dacac, drawn core). Cold and
+current at code 0 moves by only -14 to -1 % from its nominal 1.80 mA over the eight corners, but the
+pair's G at code 0 is 2.37 mS at ss_1v71_m40_low and 1.59 mS at ff_1v89_105_high (dacac bench, drawn
+core, six-bit bank, make crossings at a2750e7). Cold and
 low resistance raise it, heat and high resistance lower it, so the tail that gives one working Q spans
 more than a factor of two. A step of 10 uA is as coarse as the 5 % Q-step row allows at ff_1v89_105, so
 no six-bit bank covers that span.

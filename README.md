@@ -63,7 +63,7 @@ below, and doc/timing.rst explains how far the sine could move.
 ## Results
 
 Every figure below comes from one `signoff run` of the whole configuration in a fresh clone (CI's
-`.ci/run`, 2026-12-21, commit f367692), unless its line says otherwise. The core is simulated from its
+`.ci/run`, 2026-12-21, commit f367692, and the same again at a2447c2), unless its line says otherwise. The core is simulated from its
 extraction (C only) in every bench that holds it, and the other blocks from their schematics with junction
 areas and estimated wire loads; no row is judged on the model yet. "min" and "max" are over the three
 corners tt, ss_1v71_m40 (1.71 V, -40 C, slow, res and cap high) and ff_1v89_105 (1.89 V, 105 C, fast, res
@@ -139,15 +139,18 @@ two phases, doc/crossings.rst); the extracted ones from the CI
 run above. The extracted core needs 4 to 8 more q_trim codes of tail than the schematic for the same
 working Q.
 
-CI time: the `.ci/run` of commit f367692 in a fresh clone took 34.1 minutes of wall time on this 8-core
-machine and 187.6 CPU minutes (user plus system, `/usr/bin/time` around it, empty HOME), with nothing else
+CI time: the `.ci/run` of commit a2447c2 in a fresh clone took 31.1 minutes of wall time on this 8-core
+machine and 163.0 CPU minutes (user plus system, `/usr/bin/time` around it, empty HOME), with nothing else
 running. It ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on signoff/keiband.toml, with 23 of 30
 rows passed and the other seven the model's, the agreement's, the logic's and the flow's, all in
-signoff/pending. The 40 dacpulse mismatch samples and the three whole-circuit transients take about a
-fifth of the CPU time each, and the 40 offset samples about a tenth. The trim, modulator and response
-benches run their identical search decks once a corner (build/shared_runs, keiband/ngspice.py). On a
-2-core machine the same CPU time would take at least 94 minutes of the 120 that CI has; the CPU time is
-about 4 % over the 3 hours that it aims at.
+signoff/pending. The run of commit f367692 before it, whose decks differ in nothing and whose figures
+above are the same to the last digit, took 34.1 minutes and 187.6 CPU minutes; what makes the 15 %
+between the two was not found. The 40 dacpulse mismatch samples and the three whole-circuit transients
+take about a fifth to a quarter of the CPU time each (about 41 minutes each), and the 40 offset samples
+about a tenth. The trim, modulator and
+response benches run their identical search decks once a corner (build/shared_runs, keiband/ngspice.py).
+On a 2-core machine the same CPU time would take at least 82 to 94 minutes of the 120 that CI has; the
+CPU time lies under the 3 hours that it aims at in the last run and 4 % over it in the one before.
 
 Open items, each with its reason, are in signoff/pending, which CI prints. The crossed corners are in
 doc/crossings.rst: every block bench runs at all five, and every row is met there except at
