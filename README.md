@@ -146,9 +146,9 @@ rows passed and the other seven the model's, the agreement's, the logic's and th
 signoff/pending. The run of commit f367692 before it, whose decks differ in nothing and whose figures
 above are the same to the last digit, took 34.1 minutes and 187.6 CPU minutes; what makes the 15 %
 between the two was not found. The 40 dacpulse mismatch samples and the three whole-circuit transients
-take about a fifth to a quarter of the CPU time each (about 41 minutes each), and the 40 offset samples
-about a tenth. The trim, modulator and
-response benches run their identical search decks once a corner (build/shared_runs, keiband/ngspice.py).
+take about a fifth of the CPU time each (34 minutes each in the run of a2447c2, by the times of their
+files), and the 40 offset samples about a ninth (18.5 minutes); the modulator's three transients took 11.1
+to 11.8 minutes each there and 12.4 to 14.7 in the run before. The trim, modulator and response benches run their identical search decks once a corner (build/shared_runs, keiband/ngspice.py).
 On a 2-core machine the same CPU time would take at least 82 to 94 minutes of the 120 that CI has; the
 CPU time lies under the 3 hours that it aims at in the last run and 4 % over it in the one before.
 
