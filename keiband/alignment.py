@@ -16,7 +16,7 @@ def clock_delays(vdd):
     """Delay from the clock source's mid-edge to the clks crossing at vdd/2, for each of the 16 codes."""
     lines = [".control"]
     for code in range(16):
-        lines.append(stimulus.alter_pins("p_trim", code, stimulus.BITS["p_trim"], vdd).strip())
+        lines.append(stimulus.alter_pins("p_trim", code, vdd).strip())
         lines.append(f"tran 2p {stimulus.CLOCK_DELAY + 3 * stimulus.PERIOD:.6g}")
         lines.append(f"meas tran delay{code} when v(clks)={vdd / 2:.6g} rise=1 td={stimulus.CLOCK_DELAY + 1.0 * stimulus.PERIOD - 0.2 * stimulus.PERIOD:.6g}")
         lines.append(f"print delay{code}")
@@ -25,7 +25,7 @@ def clock_delays(vdd):
     body = f"""
 {stimulus.supply()}
 {stimulus.clock()}
-{stimulus.pins('p_trim', 0, stimulus.BITS['p_trim'])}
+{stimulus.pins('p_trim', 0)}
 xclk clk p_trim0 p_trim1 p_trim2 p_trim3 clks clkl clklb clkout vdd vss clkbuf
 * next stages: the StrongARM on clks and four latches on clkl and clklb
 vcm cm 0 {{vdd/2}}

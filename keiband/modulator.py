@@ -26,7 +26,7 @@ def whole_circuit_deck(codes, tone_amplitude):
 {stimulus.clock()}
 {stimulus.sine(stimulus.SINE_AMPLITUDE, stimulus.SINE_PEAK)}
 {stimulus.tone(tone_amplitude, F_INPUT)}
-{stimulus.pins('f_trim', codes['f_code'], stimulus.BITS['f_trim'])}{stimulus.pins('q_trim', codes['q_code'], stimulus.BITS['q_trim'])}{stimulus.pins('p_trim', codes['p_code'], stimulus.BITS['p_trim'])}
+{stimulus.pins('f_trim', codes['f_code'])}{stimulus.pins('q_trim', codes['q_code'])}{stimulus.pins('p_trim', codes['p_code'])}
 xdut vdd vss inp inn lp ln lct clk sinp sinn
 + f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 q_trim6
 + p_trim0 p_trim1 p_trim2 p_trim3 dout clkout keiband

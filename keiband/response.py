@@ -35,7 +35,7 @@ def response_deck(codes, flip, name):
 {stimulus.sine(stimulus.SINE_AMPLITUDE, stimulus.SINE_PEAK)}
 rinp inp 0 50
 rinn inn 0 50
-{stimulus.pins('f_trim', codes['f_code'], stimulus.BITS['f_trim'])}{stimulus.pins('q_trim', codes['q_code'], stimulus.BITS['q_trim'])}{stimulus.pins('p_trim', codes['p_code'], stimulus.BITS['p_trim'])}
+{stimulus.pins('f_trim', codes['f_code'])}{stimulus.pins('q_trim', codes['q_code'])}{stimulus.pins('p_trim', codes['p_code'])}
 xfront vdd vss inp inn lp ln lct sinp sinn sump sumn dn dnb dp dpb
 + f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 q_trim6
 + ibias_l1 ibias_l2 ibias_l3 ibias_l4 keiband_front

@@ -61,10 +61,15 @@ def quality(f_code, name, target=Q_WORKING):
         table.update(tankac.sweep_codes(f"{name}f{more + 2}", "q_trim", codes, f_code, 0, vdd))
     code, q = trim.q_code({code: (found["re_z"], found["q"]) for code, found in table.items()}, target)
     trim.q_range_check(code, q, target)
-    steps = [abs(table[other]["q"] / q - 1) for other in (code - 1, code + 1) if other in table]
+    return code, q, q_step(table, code)
+
+
+def q_step(table, code):
+    """The larger relative change of the AC Q from a code to either simulated neighbour."""
+    steps = [abs(table[other]["q"] / table[code]["q"] - 1) for other in (code - 1, code + 1) if other in table]
     if not steps:
         raise ValueError(f"no code beside the Q answer {code} was simulated")
-    return code, q, max(steps)
+    return max(steps)
 
 
 def ac_target(q_ac, q_ring, working=Q_WORKING):
@@ -79,8 +84,7 @@ def ac_at(f_code, name, code):
     """AC Q at one code and the larger relative change to either neighbour."""
     codes = range(max(code - 1, 0), min(code + 1, Q_TOP) + 1)
     table = tankac.sweep_codes(name, "q_trim", codes, f_code, 0, corner_vdd())
-    q = table[code]["q"]
-    return q, max(abs(table[other]["q"] / q - 1) for other in codes if other != code)
+    return table[code]["q"], q_step(table, code)
 
 
 def tank_codes(log=print):
@@ -132,7 +136,7 @@ def ringdown_deck(codes, name="ring", ring=RING):
 {stimulus.supply()}
 {stimulus.sine(stimulus.SINE_AMPLITUDE, stimulus.SINE_PEAK)}
 {stimulus.tone(BURST_AMPLITUDE, F0, start=BURST[0], stop=BURST[1])}
-{stimulus.pins('f_trim', codes['f_code'], stimulus.BITS['f_trim'])}{stimulus.pins('q_trim', codes['q_code'], stimulus.BITS['q_trim'])}
+{stimulus.pins('f_trim', codes['f_code'])}{stimulus.pins('q_trim', codes['q_code'])}
 {tankac.FRONT}* DAC switching 1010 through its driver, from CML levels with 40 ps edges
 vd d_src 0 pulse({high} {low} {switch:.6g} 40p 40p {stimulus.PERIOD - 40e-12:.6g} {2 * stimulus.PERIOD:.6g})
 vdb db_src 0 pulse({low} {high} {switch:.6g} 40p 40p {stimulus.PERIOD - 40e-12:.6g} {2 * stimulus.PERIOD:.6g})

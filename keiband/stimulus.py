@@ -66,13 +66,14 @@ def tone(amplitude_diff, frequency, start=0.0, stop=None, common=None):
 BITS = {"f_trim": 6, "q_trim": Q_BITS, "p_trim": 4}
 
 
-def pins(prefix, code, bits):
+def pins(prefix, code):
     """CMOS trim pins held at a code, bit 0 the LSB, from sources that can be altered by name."""
-    return "".join(f"v{prefix}{bit} {prefix}{bit} 0 dc {'{vdd}' if code >> bit & 1 else 0}\n" for bit in range(bits))
+    return "".join(f"v{prefix}{bit} {prefix}{bit} 0 dc {'{vdd}' if code >> bit & 1 else 0}\n"
+                   for bit in range(BITS[prefix]))
 
 
-def alter_pins(prefix, code, bits, vdd):
-    return "".join(f"alter v{prefix}{bit} dc = {vdd if code >> bit & 1 else 0}\n" for bit in range(bits))
+def alter_pins(prefix, code, vdd):
+    return "".join(f"alter v{prefix}{bit} dc = {vdd if code >> bit & 1 else 0}\n" for bit in range(BITS[prefix]))
 
 
 def digital_loads(net):

@@ -35,7 +35,7 @@ vinp inp_src 0 0
 rinp inp_src inp 50
 vinn inn_src 0 0
 rinn inn_src inn 50
-{stimulus.pins('f_trim', f_code, stimulus.BITS['f_trim'])}{stimulus.pins('q_trim', q_code, stimulus.BITS['q_trim'])}
+{stimulus.pins('f_trim', f_code)}{stimulus.pins('q_trim', q_code)}
 {FRONT}* DAC held at d = 1
 vdn dn 0 {{vdd}}
 vdnb dnb 0 0
@@ -54,7 +54,7 @@ def sweep_codes(name, which, codes, f_code, q_code, vdd, sweep=COARSE):
     """One ngspice run that sweeps AC at each code of one trim word, the other word held."""
     lines = [".control"]
     for code in codes:
-        lines.append(stimulus.alter_pins(which, code, stimulus.BITS[which], vdd).strip())
+        lines.append(stimulus.alter_pins(which, code, vdd).strip())
         lines.append(f"ac lin {sweep[2]} {sweep[0]:.6g} {sweep[1]:.6g}")
         lines.append("let zr = real(v(lp) - v(ln))")
         lines.append("let zi = imag(v(lp) - v(ln))")
