@@ -38,13 +38,19 @@ no six-bit bank covers that span.
 The bank now has seven bits (q_trim[6:0], where the plan had six) at the same 10 uA step, above a fixed
 0.88 mA tail: 0.88 to 2.15 mA. The fixed dump is 20 uA (10 units, from 65), only to keep the dump pair
 on at code 127. The tank current at code 0 rises from 1.80 to 2.17 mA (nominal), so the fixed PMOS loads
-of tankcm grow from W = 200 to 235 um, which holds the tank common mode within -4.4 to +6.2 mV at tt and
+of tankcm grow from W = 200 to 235 um. With the 0.78 mA first try below and the loads left at 200 um, the
+cmloop bench read the tank common mode 50.8 mV under vdd/2 at tt (row ±50 mV), because the CM loop's
+steered loads could not supply the extra current. The larger loads hold the tank common mode within -4.4 to +6.2 mV at tt and
 -19.5 to -6.0 mV at ff_1v89_105_high over both ends of the Q trim (cmloop bench). The benches that hold a
 Q code without a search (dacac, dacpulse, powerup) use code 49, the 1.37 mA that the six-bit bank gave
 at its code 33. The Q search looks at every 16th code, interpolates 1/Q between the two codes that
 enclose the target and sweeps three codes either side, widening while the answer lies on the edge; it
 fails when it ends on code 0 with Q still above the target or on code 127 with Q still below it
 (keiband/trim.py, tests/test_trim.py).
+
+The first Q sweeps of the seven-bit bank showed code 64 equal to code 0: the AC sweep altered only six
+trim pins per code, a width written into tankac.py. The trim words' widths now live in one table
+(keiband/stimulus.py, BITS), which every deck and sweep reads.
 
 A first try at a 0.78 mA fixed tail ended the second Q search on codes 124 and 125 at ff_1v71_105 and
 ff_1v89_105_high (``signoff sim -j 1 crossings/crossings.toml trim --corner C --samples 0``, drawn core).
