@@ -150,7 +150,9 @@ take about a fifth of the CPU time each (34 minutes each in the run of a2447c2, 
 files), and the 40 offset samples about a ninth (18.5 minutes); the modulator's three transients took 11.1
 to 11.8 minutes each there and 12.4 to 14.7 in the run before. The trim, modulator and response benches run their identical search decks once a corner (build/shared_runs, keiband/ngspice.py).
 On a 2-core machine the same CPU time would take at least 82 to 94 minutes of the 120 that CI has; the
-CPU time lies under the 3 hours that it aims at in the last run and 4 % over it in the one before.
+CPU time lies under the 3 hours that it aims at in the last run and 4 % over it in the one before. A
+third run, of commit f78be67 (a refactor whose decks are unchanged), gave the same verdicts and the same
+figures in 31.6 minutes and 167.9 CPU minutes.
 
 Open items, each with its reason, are in signoff/pending, which CI prints. The crossed corners are in
 doc/crossings.rst: every block bench runs at all five, and every row is met there except at
