@@ -8,7 +8,7 @@ CONFIG := signoff/keiband.toml
 schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/xschem/%.spice,$(schematics))
 
-.PHONY: all netlist size sim test loop layout crossings model datasheet clean
+.PHONY: all netlist size sim test loop layout crossings model model-binary datasheet clean
 
 all: netlist
 
@@ -60,7 +60,15 @@ layout: netlist build/layout/core.gds
 crossings: netlist build/layout/core.gds
 	$(PYTHON) crossings/run.py --jobs $(or $(JOBS),5) $(if $(LOCKED),--locked)
 
-model datasheet:
+# The real-number model and its runner, verilated into MODEL_BUILD/obj
+MODEL_BUILD ?= build/model
+VERILATOR_FLAGS := --binary --timing -O3 -Wno-fatal --top-module keiband_tb
+
+model-binary:
+	@mkdir -p $(MODEL_BUILD)
+	verilator $(VERILATOR_FLAGS) -Mdir $(MODEL_BUILD)/obj -o keiband_tb model/keiband.sv model/keiband_tb.sv >$(MODEL_BUILD)/verilator.log 2>&1 || { cat $(MODEL_BUILD)/verilator.log >&2; exit 1; }
+
+datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2
 	@exit 1
 
