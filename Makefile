@@ -8,7 +8,7 @@ CONFIG := signoff/keiband.toml
 schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/xschem/%.spice,$(schematics))
 
-.PHONY: all netlist size sim test loop layout crossings model model-binary datasheet clean
+.PHONY: all netlist size sim test loop layout crossings model model-binary logic flow datasheet clean
 
 all: netlist
 
@@ -68,9 +68,23 @@ model-binary:
 	@mkdir -p $(MODEL_BUILD)
 	verilator $(VERILATOR_FLAGS) -Mdir $(MODEL_BUILD)/obj -o keiband_tb model/keiband.sv model/keiband_tb.sv >$(MODEL_BUILD)/verilator.log 2>&1 || { cat $(MODEL_BUILD)/verilator.log >&2; exit 1; }
 
+# Fits the model at CORNER and runs its eight tones, then the worst tone's spectrum and SNDR against input
+# level, written to build/model_CORNER_*
+model: netlist build/layout/core.gds
+	rm -rf build/sim_model_$(CORNER)
+	KEIBAND_MODEL_CURVE=1 signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim_model_$(CORNER)
+
+# The deserializer's bench behind the model (Verilator) and its reset test (Icarus), logs in build/logic
+logic:
+	$(PYTHON) -m keiband.logic
+
+# The deserializer through the stock OpenROAD flow, results in build/flow
+flow:
+	$(PYTHON) flow/flow.py
+
+# doc/datasheet.md from the last signoff run of signoff/keiband.toml, with make model's curves at tt
 datasheet:
-	@echo "make $@: not built yet; signoff/pending lists it" >&2
-	@exit 1
+	$(PYTHON) -m keiband.datasheet
 
 clean:
 	rm -rf build

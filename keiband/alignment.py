@@ -58,7 +58,10 @@ def dac_centre():
     lead = re.search(r"(?m)^\.param .*\blead=(\S+)", text)
     if not lead:
         raise ngspice.SimulationError("benches/dacpulse.sp sets no lead of its sine")
-    values = ngspice.run("dacpulse", ngspice.deck("DAC pulse", ngspice.bench_body("benches/dacpulse.sp"), includes=()))
+    # the currents of the four read periods go to dacpulse_wave.txt, for the model's pulse
+    wave = "linearize i(vtp) i(vsump) i(vsupb)\nwrdata dacpulse_wave.txt i(vtp) i(vsump)"
+    body = ngspice.bench_body("benches/dacpulse.sp", replace={"linearize": wave})
+    values = ngspice.run("dacpulse", ngspice.deck("DAC pulse", body, includes=()))
     if "centre_ps" not in values:
         raise ngspice.SimulationError("the dacpulse deck printed no centre_ps")
     return values["centre_ps"] * 1e-12 + spice_number(lead[1])

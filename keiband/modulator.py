@@ -91,8 +91,8 @@ def main():
     transient_started = time.time()
     # The drawn core's extraction made this transient run past a 25-minute guard on a loaded machine (about
     # 13 jobs on 8 cores), so the guard is wider; the figure does not depend on it.
-    ngspice.run("whole", whole_circuit_deck(codes, stimulus.TONE_AMPLITUDE), minutes=70 * (WARMUP + CYCLES) / (WARMUP + 256),
-                share=False)
+    # the agree bench runs the same deck, so the two share one transient
+    ngspice.run("whole", whole_circuit_deck(codes, stimulus.TONE_AMPLITUDE), minutes=70 * (WARMUP + CYCLES) / (WARMUP + 256))
     transient_minutes = (time.time() - transient_started) / 60
     t, columns = ngspice.table("whole.txt", ["dout", "vtank", "isupply"])
     bits, read = bits_from_dout(t, columns["dout"], vdd)

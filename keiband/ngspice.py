@@ -39,6 +39,8 @@ def deck(title, body, includes=("spice/keiband.spice", "spice/coil.spice")):
 
 INCLUDE = re.compile(r'(?im)^\.include\s+"([^"]+)"\s*$')
 SHARED = ROOT / "build" / "shared_runs"
+# The model bench sets this False: it shares no run with another bench.
+SHARING = True
 
 
 def deck_key(text):
@@ -61,7 +63,7 @@ def run(name, text, minutes=30, share=True):
     still runs it waits for it.
     """
     folder, _, _ = environment()
-    if not share:
+    if not share or not SHARING:
         return _run(folder, name, text, minutes)
     entry = SHARED / deck_key(text)
     SHARED.mkdir(parents=True, exist_ok=True)

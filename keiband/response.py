@@ -134,17 +134,8 @@ def figures(t, sum_difference, tank_difference, centre, f0):
     }
 
 
-def main():
-    vdd = searches.corner_vdd()
-    log = lambda line: print(line, file=sys.stderr)
-    # the trim bench's own searches, so the response is read at the working codes and the runs are shared
-    tank = searches.tank_codes(log=log)
-    f_code, q_code, error = tank["f_code"], tank["q_code"], tank["f0_error_pct"] / 100
-    found = alignment.search(vdd, log=log)
-    p_code = found["code"]
-    codes = {"f_code": f_code, "q_code": q_code, "p_code": p_code}
-    log(f"# codes f {f_code}, q {q_code}, p {p_code}")
-
+def measure(codes, found, f0_error):
+    """Response figures at the working codes, with the p search's figures in found."""
     runs = {}
     for flip, name in ((0, "held"), (FLIP, "flipped")):
         ngspice.run(name, response_deck(codes, flip, name))
@@ -154,7 +145,7 @@ def main():
         raise ngspice.SimulationError("the two runs were not written on the same time grid")
     difference = {key: runs["flipped"][1][key] - runs["held"][1][key] for key in ("vsum", "vtank")}
     centre = stimulus.CLOCK_DELAY + (FLIP + 2) * stimulus.PERIOD + found["sample_delay"]
-    result = figures(t, difference["vsum"], difference["vtank"], centre, F0 * (1 + error))
+    result = figures(t, difference["vsum"], difference["vtank"], centre, F0 * (1 + f0_error))
 
     # the switches against the DAC current's zero, half a period before the pulse centre
     t_flip = stimulus.CLOCK_DELAY + FLIP * stimulus.PERIOD
@@ -166,8 +157,20 @@ def main():
         "switch_zero_ps": wrapped((switch_n + switch_p) / 2 - zero) * 1e12,
         "switch_skew_ps": (switch_p - switch_n) * 1e12,
         "switch_after_flip_ps": ((switch_n + switch_p) / 2 - t_flip) * 1e12,
-        "align_ps": found["offset"] * 1e12, "f_code": f_code, "q_code": q_code, "p_code": p_code})
-    ngspice.report(result)
+        "align_ps": found["offset"] * 1e12, "f_code": codes["f_code"], "q_code": codes["q_code"],
+        "p_code": codes["p_code"]})
+    return result
+
+
+def main():
+    vdd = searches.corner_vdd()
+    log = lambda line: print(line, file=sys.stderr)
+    # the trim bench's own searches, so the response is read at the working codes and the runs are shared
+    tank = searches.tank_codes(log=log)
+    found = alignment.search(vdd, log=log)
+    codes = {"f_code": tank["f_code"], "q_code": tank["q_code"], "p_code": found["code"]}
+    log(f"# codes f {codes['f_code']}, q {codes['q_code']}, p {codes['p_code']}")
+    ngspice.report(measure(codes, found, tank["f0_error_pct"] / 100))
 
 
 if __name__ == "__main__":

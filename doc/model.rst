@@ -1,0 +1,96 @@
+Real-number model
+=================
+
+The modulator's SNDR needs records of 65 536 cycles on eight tones at every corner, which ngspice cannot
+run in CI. model/keiband.sv is a real-number SystemVerilog model of the loop for those records. It runs in
+Verilator and takes every parameter from block simulations at the corner in question.
+
+Equations
+---------
+
+The model advances the tank from one sampling instant to the next in 64 steps a clock period. Over each
+step the tank is discretised exactly, and the currents into it are held at their mid-step values:
+
+.. code-block:: text
+
+   C dv/dt  = -g(A) v - iL + i_in(t) + i_dac(t) + i_noise(t)
+   L diL/dt = v
+   C = 1 / (w0^2 L),  L = 20.31 nH (the coil's parallel equivalent L (1 + 1/Qi^2))
+   g(A) = g0 + k A^2,  A^2 = v^2 + (w0 L iL)^2
+
+g0 and k come from the ring-down at the working codes, so the tank loses Q with swing as the pair
+compresses. The input is ``i_in = Gm vin (1 - c3 vin^2)``. The DAC current is the measured current of a +1
+or a -1 decision over one period, repeated every period and steered by the decision whose switch instant
+has passed. The switch instant of decision n lies ``latch_delay`` after its sampling instant. The
+comparator decides
+
+.. code-block:: text
+
+   d[n] = sign( v(t_n) + R_aux i_dac(t_n) + offset + noise[n] ),   t_n = n T + sample_delay
+
+where ``R_aux i_dac`` is the aux path through R_sum. Note that the tank takes the main and aux currents
+together, because R_sum returns the aux current to the tank. Leaving the aux current out of the tank put
+the model's in-band tone 0.7 dB above the transistors' at tt.
+
+dout shows each decision about 1.1 ns after the next clkout edge, as measured on the latch chain and
+output buffer (1.05 to 1.29 ns over the three corners), so the deserializer's bench sees the circuit's
+timing.
+
+Parameters
+----------
+
+The model bench (keiband/modelbench.py) and the agree bench (keiband/agree.py) fit the parameters with
+keiband/modelfit.py. The model bench runs every deck itself and shares no run with another bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - parameter
+     - meaning
+     - from
+   * - f0
+     - ringing frequency of the trimmed tank
+     - f, Q and f searches (keiband/searches.py), then the ring-down at the working codes
+   * - q_small, q_work
+     - Q at zero swing and at 0.1 V (g0 and k)
+     - a line through 1/Q of the ring-down's three bands against their mean squared swing
+   * - gm, gm_c3
+     - input transconductance and its cubic term
+     - gmin deck (Gm, compression at -6 and 0 dBFS)
+   * - pulse tables
+     - current into the tank for a +1 and a -1 decision, 64 points a period
+     - dacpulse deck, main and aux outputs, four read periods
+   * - pulse_centre
+     - where the tables' centre lies after the clock edge
+     - the README's sine phase (70 ps) and the dacpulse deck's sine lead
+   * - sample_delay
+     - sampling instant after the clock edge
+     - p search: clkbuf delay at the chosen code plus the StrongARM's aperture (clkdelay and aperture decks)
+   * - latch_delay
+     - switch instant after the sampling instant
+     - response decks: the switch drive's crossing after a forced decision
+   * - aux_ohm
+     - aux voltage per unit of DAC current at the sampling instant
+     - response decks: the measured aux weight, against the model's own ringing for one decision
+   * - offset
+     - comparator offset without mismatch
+     - offset deck
+   * - tank_noise
+     - noise current density into the tank at f0 (estimate)
+     - .noise of the front at the working codes, DAC held
+   * - comparator_noise
+     - noise at the sum nodes from 1 to 20 GHz (estimate)
+     - the same .noise run; the StrongARM's own devices are left out
+
+The noise figures are estimates. ngspice's .noise sees the front at its operating point with the DAC held
+and the clocks stopped, so the switching DAC's noise, the StrongARM's own noise and clock jitter are not in
+the model.
+
+The aux path is set from the weight that the response bench measures on transistors, against the model's
+own ringing for one decision. The model rings about a fifth more for one decision than the transistors do
+in the response decks (47.4 mV against 38.1 mV at tt), while the in-band tone of the two agrees within
+0.1 dB. A tank that took both the input and the DAC current a fifth more weakly than its AC impedance says
+would show both; the impedance peak gives 20.5 nH for the tank's L at the working code, so the cause is not
+found yet. Because a 1-bit loop depends only on ratios, the model keeps the measured ratio of aux path to
+ringing rather than the aux voltage in millivolts.

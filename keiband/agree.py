@@ -1,0 +1,48 @@
+"""Agreement bench: the in-band tone of the whole circuit on transistors and of the model, same 256-cycle stimulus.
+
+The transistor run is the modulator bench's deck at the same codes, and the model takes this corner's
+parameters from the same block simulations as the model bench; both are shared through build/shared_runs.
+"""
+
+import sys
+
+from . import alignment, model, modelfit, modulator, ngspice, searches, spectrum, stimulus
+
+
+def main():
+    log = lambda line: print(line, file=sys.stderr)
+    folder, _, _ = ngspice.environment()
+    vdd = searches.corner_vdd()
+
+    # transistors
+    codes = searches.tank_codes(log=log)
+    found = alignment.search(vdd, log=log)
+    codes["p_code"] = found["code"]
+    ngspice.run("whole", modulator.whole_circuit_deck(codes, stimulus.TONE_AMPLITUDE),
+                minutes=70 * (modulator.WARMUP + modulator.CYCLES) / (modulator.WARMUP + 256))
+    t, columns = ngspice.table("whole.txt", ["dout", "vtank", "isupply"])
+    bits, _ = modulator.bits_from_dout(t, columns["dout"], vdd)
+    folded = spectrum.alias(modulator.F_INPUT, stimulus.FS)
+    transistors = spectrum.tone_dbfs(bits, stimulus.FS, folded)
+
+    # model, on the same tone, level and record length
+    parameters, plus, minus, figures = modelfit.fit(log=log)
+    path = folder / "parameters.txt"
+    model.write_parameters(path, parameters, plus, minus)
+    binary = model.build(folder / "verilator")
+    model_bits = model.run(binary, folder, "tone", stimulus.TONE_AMPLITUDE, modulator.F_INPUT, modulator.CYCLES,
+                           parameters=path)
+    modelled = spectrum.tone_dbfs(model_bits, stimulus.FS, folded)
+    log(f"# tone at {modulator.F_INPUT / 1e6:g} MHz over {modulator.CYCLES} cycles: transistors {transistors:.2f} dBFS, "
+        f"model {modelled:.2f} dBFS")
+    ngspice.report({"tone_delta_db": modelled - transistors, "transistor_dbfs": transistors, "model_dbfs": modelled,
+                    "f_code": codes["f_code"], "q_code": codes["q_code"], "p_code": codes["p_code"],
+                    "q_loaded": figures["q_loaded"], "aux_weight": figures["aux_weight"]})
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, model.ModelError, ValueError, KeyError) as error:
+        print(f"agree bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

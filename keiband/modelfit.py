@@ -1,0 +1,170 @@
+"""The real-number model's parameters, each from a block simulation at the corner that signoff hands over."""
+
+import math
+import re
+
+import numpy as np
+
+from . import alignment, model, ngspice, response, searches, stimulus, tankac
+from .tank import F0
+
+# the coil's parallel equivalent L (1 + 1/Qi^2), which the tank's C and loss are referred to
+L_TANK = 20e-9 * (1 + 1 / 8.0 ** 2)
+WORKING_SWING = 0.10
+READ_PERIODS = (116, 117, 118, 119)  # the dacpulse deck's four read periods, +1 on the even ones
+
+
+def band_swing2(high, low):
+    """Mean of the squared envelope over a decay from high to low, exponential in time."""
+    return (high ** 2 - low ** 2) / (2 * math.log(high / low))
+
+
+def tank_conductance(ring):
+    """Net conductance of the tank at zero swing and its rise with the squared swing, from the ring-down's
+    three bands, as 1/Q = w0 L (g0 + k A^2) fitted through them."""
+    bands = dict(searches.Q_BANDS)
+    bands["q_fullscale"] = (ring["ring_start_v"], bands["q_fullscale"][1])
+    swing2 = np.array([band_swing2(*bands[name]) for name in ("q_small", "q_loaded", "q_fullscale")])
+    inverse_q = np.array([1 / ring[name] for name in ("q_small", "q_loaded", "q_fullscale")])
+    if np.any(inverse_q <= 0):
+        raise ValueError("a ring-down band grows, so the tank has no loss to fit")
+    slope, intercept = np.polyfit(swing2, inverse_q, 1)
+    if intercept <= 0:
+        raise ValueError("the fitted small-signal loss is not positive")
+    return 1 / intercept, 1 / (intercept + slope * WORKING_SWING ** 2)
+
+
+def pulse_tables(times, current, points=model.PULSE_POINTS):
+    """Current of a +1 and of a -1 decision against time from the read periods' centres, both positive."""
+    phase = (np.arange(points) + 0.5) / points - 0.5
+    plus, minus = [], []
+    for n in READ_PERIODS:
+        samples = np.interp((n + phase) * stimulus.PERIOD, times, current)
+        if n % 2 == 0:
+            plus.append(-samples)
+        else:
+            minus.append(samples)
+    plus, minus = np.mean(plus, axis=0), np.mean(minus, axis=0)
+    if plus.mean() <= 0 or minus.mean() <= 0:
+        raise ValueError("the DAC pulses do not have the polarity of the dacpulse deck")
+    return plus, minus
+
+
+def ringing(table, f0, inductance=L_TANK):
+    """Amplitude of the ringing that one pulse of the table leaves in the lossless tank, C = 1/(w0^2 L)."""
+    w0 = 2 * math.pi * f0
+    tau = ((np.arange(len(table)) + 0.5) / len(table) - 0.5) * stimulus.PERIOD
+    charge = np.sum(np.asarray(table) * np.exp(1j * w0 * tau)) * stimulus.PERIOD / len(table)
+    return abs(charge) * w0 ** 2 * inductance
+
+
+def pulse_lead():
+    text = (ngspice.ROOT / "benches/dacpulse.sp").read_text()
+    lead = re.search(r"(?m)^\.param .*\blead=(\S+)", text)
+    if not lead:
+        raise ngspice.SimulationError("benches/dacpulse.sp sets no lead of its sine")
+    return alignment.spice_number(lead[1])
+
+
+def input_transconductor():
+    """Gm and the cubic term of i = Gm v (1 - c3 v^2) through the gmin deck's two compression points."""
+    body = ngspice.bench_body("benches/gmin.sp")
+    text_values = ngspice.run("gmin", ngspice.deck("gm_in", body, includes=()))
+    log = (ngspice.environment()[0] / "gmin.log").read_text()
+    levels = [float(x) for x in re.findall(r"(?m)^vin_mv\s*=\s*(\S+)", log)]
+    for name in ("gm_ms", "comp_db_m6", "comp_db_0"):
+        if name not in text_values:
+            raise ngspice.SimulationError(f"the gmin deck printed no {name}")
+    if len(levels) != 2:
+        raise ngspice.SimulationError("the gmin deck printed no two input levels")
+    amplitude = np.array(levels) * 1e-3
+    loss = 1 - 10 ** (np.array([text_values["comp_db_m6"], text_values["comp_db_0"]]) / 20)
+    # least squares through the origin of loss = 3/4 c3 A^2
+    c3 = float(np.sum(loss * 0.75 * amplitude ** 2) / np.sum((0.75 * amplitude ** 2) ** 2))
+    return text_values["gm_ms"] * 1e-3, c3
+
+
+def comparator_offset():
+    values = ngspice.run("offset", ngspice.deck("StrongARM offset", ngspice.bench_body("benches/offset.sp"), includes=()))
+    if "offset_mv" not in values:
+        raise ngspice.SimulationError("the offset deck printed no offset_mv")
+    return values["offset_mv"] * 1e-3
+
+
+def noise(codes, f0):
+    """Noise estimates from .noise of the front at the working codes, with the DAC held and the clocks stopped.
+
+    The tank's noise is the current density (A/rtHz) at the injection source across the tank near f0. The
+    comparator's is the noise at the sum nodes from 1 to 20 GHz, far above the tank, which R_sum and the
+    sum network add and the comparator samples (V rms); the StrongARM's own devices are left out, because
+    .noise cannot see a clocked comparator.
+    """
+    body = f"""iinject ln lp dc 0 ac 1
+.control
+noise v(lp,ln) iinject lin 3 {f0 - 1e6:.6g} {f0 + 1e6:.6g}
+setplot noise1
+let tank_noise = inoise_spectrum[1]
+print tank_noise
+noise v(sump,sumn) iinject dec 20 1e9 20e9
+setplot noise4
+let comparator_noise = onoise_total
+print comparator_noise
+.endc
+"""
+    deck = ngspice.deck("front noise", tankac.front_deck(codes["f_code"], codes["q_code"], body))
+    values = ngspice.run("noise", deck)
+    for name in ("tank_noise", "comparator_noise"):
+        if name not in values or not values[name] > 0:
+            raise ngspice.SimulationError(f"the noise deck printed no {name}")
+    return values["tank_noise"], values["comparator_noise"]
+
+
+def fit(log=print):
+    """The model's parameters, its two pulse tables and the figures that they came from."""
+    vdd = searches.corner_vdd()
+    codes = searches.tank_codes(log=log)
+    found = alignment.search(vdd, log=log)
+    codes["p_code"] = found["code"]
+    f0_error = codes["f0_error_pct"] / 100
+    ring = searches.ring(codes, F0 * (1 + f0_error))
+    q_small, q_work = tank_conductance(ring)
+    # R_sum returns the aux current to the tank, so the tank takes the main and aux currents together
+    times, currents = ngspice.table("dacpulse_wave.txt", ["tp", "sump"])
+    plus, minus = (main + aux for main, aux in zip(pulse_tables(times, currents["tp"]), pulse_tables(times, currents["sump"])))
+    measured = response.measure(codes, found, f0_error)
+    gm, c3 = input_transconductor()
+    offset = comparator_offset()
+    tank_noise, comparator_noise = noise(codes, F0 * (1 + f0_error))
+
+    # timing after each clock edge: the sine peaks SINE_PEAK - CLOCK_DELAY after it, and the dacpulse deck's
+    # period centres lie `lead` after its own sine's peaks
+    pulse_centre = stimulus.SINE_PEAK - stimulus.CLOCK_DELAY + pulse_lead()
+    sample_delay = found["sample_delay"]
+    latch_delay = measured["switch_after_flip_ps"] * 1e-12 - sample_delay
+    # The aux path keeps the weight that the response bench measures against the tank's ringing on
+    # transistors. The model's own ringing for one decision is about a fifth larger than the response
+    # bench's (doc/model.rst), so the aux voltage is set against the model's ringing, not taken in mV.
+    phase = (np.arange(model.PULSE_POINTS) + 0.5) / model.PULSE_POINTS - 0.5
+    at_sample = (sample_delay - pulse_centre) / stimulus.PERIOD
+    current_at_sample = (np.interp(at_sample, phase, plus) + np.interp(at_sample, phase, minus)) / 2
+    model_ring = (ringing(plus, ring["f_ring"]) + ringing(minus, ring["f_ring"])) / 2
+    aux_ohm = measured["aux_weight"] * 0.5 * model_ring / current_at_sample
+
+    parameters = {
+        "f0": ring["f_ring"], "l_tank": L_TANK, "q_small": q_small, "q_work": q_work, "a_work": WORKING_SWING,
+        "tank_noise": tank_noise, "gm": gm, "gm_c3": c3, "aux_ohm": aux_ohm, "pulse_centre": pulse_centre,
+        "sample_delay": sample_delay, "latch_delay": latch_delay, "offset": offset,
+        "comparator_noise": comparator_noise, "seed": 1,
+    }
+    figures = {
+        "f_code": codes["f_code"], "q_code": codes["q_code"], "p_code": codes["p_code"],
+        "f0_error_pct": (ring["f_ring"] / F0 - 1) * 100, "q_loaded": ring["q_loaded"], "q_small_ring": ring["q_small"],
+        "q_fullscale": ring["q_fullscale"], "q_small_fit": q_small, "q_work_fit": q_work,
+        "gm_ms": gm * 1e3, "gm_c3": c3, "aux_mv": measured["aux_mv"], "aux_weight": measured["aux_weight"],
+        "aux_ohm": aux_ohm, "ring_mv": measured["ring_mv"], "model_ring_mv": model_ring * 1e3, "switch_zero_ps": measured["switch_zero_ps"],
+        "align_ps": found["offset"] * 1e12, "latch_delay_ps": latch_delay * 1e12,
+        "i_plus_ua": float(np.mean(plus)) * 1e6, "i_minus_ua": float(np.mean(minus)) * 1e6,
+        "offset_mv": offset * 1e3, "tank_noise_pa": tank_noise * 1e12,
+        "comparator_noise_mv": comparator_noise * 1e3,
+    }
+    return parameters, plus, minus, figures
