@@ -58,9 +58,12 @@ def dac_centre():
     lead = re.search(r"(?m)^\.param .*\blead=(\S+)", text)
     if not lead:
         raise ngspice.SimulationError("benches/dacpulse.sp sets no lead of its sine")
-    # the currents of the four read periods go to dacpulse_wave.txt, for the model's pulse
-    wave = "linearize i(vtp) i(vsump) i(vsupb)\nwrdata dacpulse_wave.txt i(vtp) i(vsump)"
-    body = ngspice.bench_body("benches/dacpulse.sp", replace={"linearize": wave})
+    # the currents of both tank and both sum nodes over the four read periods go to dacpulse_wave.txt, for
+    # the model's pulse
+    currents = "i(vtp) i(vtn) i(vsump) i(vsumn)"
+    body = ngspice.bench_body("benches/dacpulse.sp", replace={
+        "save": f"save {currents} i(vsupb) v(vgn) v(vgp)",
+        "linearize": f"linearize {currents} i(vsupb)\nwrdata dacpulse_wave.txt {currents}"})
     values = ngspice.run("dacpulse", ngspice.deck("DAC pulse", body, includes=()))
     if "centre_ps" not in values:
         raise ngspice.SimulationError("the dacpulse deck printed no centre_ps")

@@ -68,7 +68,13 @@ def main():
         for level in LEVELS:
             level_bits = model.run(binary, folder, f"level{level:+.0f}", level_amplitude(level), frequency, CYCLES,
                                    parameters=folder / f"parameters{worst}.txt")
-            curve.append(model.tone_figures(level_bits, frequency)[1])
+            try:
+                curve.append(model.tone_figures(level_bits, frequency)[1])
+            except ValueError as error:
+                # at small inputs the loop can lock into an idle cycle that carries no tone at all
+                curve.append(float("nan"))
+                log(f"# level {level:+.0f} dBFS: no SNDR, {error}")
+                continue
             log(f"# level {level:+.0f} dBFS: SNDR {curve[-1]:.2f} dB")
         np.savetxt(build / f"model_{corner}_levels.txt", np.column_stack([LEVELS, curve]), fmt="%.3f",
                    header=f"input level (dBFS), SNDR (dB); model bench at {corner}, tone {frequency / 1e6:.4f} MHz")

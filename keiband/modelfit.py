@@ -66,22 +66,52 @@ def pulse_lead():
     return alignment.spice_number(lead[1])
 
 
-def input_transconductor():
-    """Gm and the cubic term of i = Gm v (1 - c3 v^2) through the gmin deck's two compression points."""
-    body = ngspice.bench_body("benches/gmin.sp")
-    text_values = ngspice.run("gmin", ngspice.deck("gm_in", body, includes=()))
+def input_transconductor(codes, f0):
+    """Gm of the input in place, and the cubic term of i = Gm v (1 - c3 v^2).
+
+    Gm is the tank voltage at f0 for a differential input through the bench's 50 Ohm sources, over the
+    tank's impedance there, both by AC at the working codes. It counts the bias that gm_in gets from the
+    bias block, which the gmin deck replaces with an ideal 20 uA (at ss_1v71_m40 the two differ by 14 %).
+    c3 comes from the gmin deck's two compression points, as a share of its own Gm.
+    """
+    impedance = f"""iinject ln lp dc 0 ac 1
+.control
+ac lin 1 {f0:.6g} {f0:.6g}
+let tank_z = mag(v(lp) - v(ln))
+print tank_z
+.endc
+"""
+    values = ngspice.run("gmz", ngspice.deck("tank impedance at f0", tankac.front_deck(codes["f_code"], codes["q_code"], impedance)))
+    drive = f""".control
+ac lin 1 {f0:.6g} {f0:.6g}
+let tank_v = mag(v(lp) - v(ln))
+print tank_v
+.endc
+"""
+    text = tankac.front_deck(codes["f_code"], codes["q_code"], drive)
+    for pin, phase in (("inp", ""), ("inn", " 180")):
+        source = f"v{pin} {pin}_src 0 0"
+        if source not in text:
+            raise ngspice.SimulationError(f"the front deck has no source {source}")
+        text = text.replace(source, f"v{pin} {pin}_src 0 dc 0 ac 0.5{phase}")
+    values.update(ngspice.run("gmv", ngspice.deck("tank voltage for a 1 V differential input", text)))
+    for name in ("tank_z", "tank_v"):
+        if name not in values or not values[name] > 0:
+            raise ngspice.SimulationError(f"the input's AC decks printed no {name}")
+
+    block = ngspice.run("gmin", ngspice.deck("gm_in", ngspice.bench_body("benches/gmin.sp"), includes=()))
     log = (ngspice.environment()[0] / "gmin.log").read_text()
     levels = [float(x) for x in re.findall(r"(?m)^vin_mv\s*=\s*(\S+)", log)]
     for name in ("gm_ms", "comp_db_m6", "comp_db_0"):
-        if name not in text_values:
+        if name not in block:
             raise ngspice.SimulationError(f"the gmin deck printed no {name}")
     if len(levels) != 2:
         raise ngspice.SimulationError("the gmin deck printed no two input levels")
     amplitude = np.array(levels) * 1e-3
-    loss = 1 - 10 ** (np.array([text_values["comp_db_m6"], text_values["comp_db_0"]]) / 20)
+    loss = 1 - 10 ** (np.array([block["comp_db_m6"], block["comp_db_0"]]) / 20)
     # least squares through the origin of loss = 3/4 c3 A^2
     c3 = float(np.sum(loss * 0.75 * amplitude ** 2) / np.sum((0.75 * amplitude ** 2) ** 2))
-    return text_values["gm_ms"] * 1e-3, c3
+    return values["tank_v"] / values["tank_z"], c3, block["gm_ms"] * 1e-3
 
 
 def comparator_offset():
@@ -128,11 +158,14 @@ def fit(log=print):
     f0_error = codes["f0_error_pct"] / 100
     ring = searches.ring(codes, F0 * (1 + f0_error))
     q_small, q_work = tank_conductance(ring)
-    # R_sum returns the aux current to the tank, so the tank takes the main and aux currents together
-    times, currents = ngspice.table("dacpulse_wave.txt", ["tp", "sump"])
-    plus, minus = (main + aux for main, aux in zip(pulse_tables(times, currents["tp"]), pulse_tables(times, currents["sump"])))
+    # The tank takes the differential current, in which a +1 and a -1 each carry half of the P and half of
+    # the N source. R_sum returns the aux current to the tank, so main and aux add.
+    times, currents = ngspice.table("dacpulse_wave.txt", ["tp", "tn", "sump", "sumn"])
+    main = pulse_tables(times, (currents["tp"] - currents["tn"]) / 2)
+    aux = pulse_tables(times, (currents["sump"] - currents["sumn"]) / 2)
+    plus, minus = main[0] + aux[0], main[1] + aux[1]
     measured = response.measure(codes, found, f0_error)
-    gm, c3 = input_transconductor()
+    gm, c3, gm_block = input_transconductor(codes, ring["f_ring"])
     offset = comparator_offset()
     tank_noise, comparator_noise = noise(codes, F0 * (1 + f0_error))
 
@@ -160,11 +193,11 @@ def fit(log=print):
         "f_code": codes["f_code"], "q_code": codes["q_code"], "p_code": codes["p_code"],
         "f0_error_pct": (ring["f_ring"] / F0 - 1) * 100, "q_loaded": ring["q_loaded"], "q_small_ring": ring["q_small"],
         "q_fullscale": ring["q_fullscale"], "q_small_fit": q_small, "q_work_fit": q_work,
-        "gm_ms": gm * 1e3, "gm_c3": c3, "aux_mv": measured["aux_mv"], "aux_weight": measured["aux_weight"],
+        "gm_ms": gm * 1e3, "gm_block_ms": gm_block * 1e3, "gm_c3": c3, "aux_mv": measured["aux_mv"], "aux_weight": measured["aux_weight"],
         "aux_ohm": aux_ohm, "ring_mv": measured["ring_mv"], "model_ring_mv": model_ring * 1e3, "switch_zero_ps": measured["switch_zero_ps"],
         "align_ps": found["offset"] * 1e12, "latch_delay_ps": latch_delay * 1e12,
         "i_plus_ua": float(np.mean(plus)) * 1e6, "i_minus_ua": float(np.mean(minus)) * 1e6,
-        "offset_mv": offset * 1e3, "tank_noise_pa": tank_noise * 1e12,
-        "comparator_noise_mv": comparator_noise * 1e3,
+        "offset_mv": offset * 1e3, "tank_noise_estimate_pa": tank_noise * 1e12,
+        "comparator_noise_estimate_mv": comparator_noise * 1e3,
     }
     return parameters, plus, minus, figures

@@ -19,6 +19,8 @@ Bandpass Sigma-Delta Modulators" (Section III).
  clk --> clkbuf --(p_trim[3:0])--> strongarm --> L1 --> L2 --> L3 --> L4 --> swdrv --> DAC switches
             |                                           |
             +-- clkout                                  +--> outbuf --> dout
+                  |                                                      |
+                  +--------------------> deser (rtl/deser.sv) <----------+--> word[7:0], wclk
 ```
 
 The cell core (DAC switching core, R_sum and the Q-enhancement pair) is drawn in Magic
@@ -37,6 +39,10 @@ The cell core (DAC switching core, R_sum and the Q-enhancement pair) is drawn in
 - Trim pins: 6-bit tank capacitance (f_trim), 7-bit Q-enhancement tail in 10 uA steps (q_trim), 4-bit
   sampling delay (p_trim), found by the searches in keiband/searches.py and keiband/alignment.py
 - 1.71 to 1.89 V, -40 to 105 C
+- Real-number SystemVerilog model of the loop (model/keiband.sv, Verilator) whose parameters come from
+  block simulations at each corner; it carries the SNDR row (doc/model.rst)
+- 1:8 output deserializer in synthesisable SystemVerilog (rtl/deser.sv), taken through the stock OpenROAD
+  flow on sky130hd at 576 MHz
 
 ## Pins
 
@@ -52,6 +58,15 @@ The cell core (DAC switching core, R_sum and the Q-enhancement pair) is drawn in
 | p_trim[3:0] | input | delay of the comparator clock, about 12 ps a step at tt (chain bench) |
 | dout | output | bitstream, CMOS, one decision a clock period |
 | clkout | output | clock for the deserializer |
+
+The deserializer (rtl/deser.sv) sits in the digital domain beside the block:
+
+| pin | direction | function |
+|---|---|---|
+| clkout, dout | input | from the modulator; dout changes 1.05 to 1.29 ns after each rising clkout edge (chain and output buffer, three corners) and is taken on the next |
+| rst_n | input | asynchronous reset, active low, released inside through two flops on clkout |
+| word[7:0] | output | eight consecutive decisions, the earliest in word[7], a new word every eight clkout periods |
+| wclk | output | clkout/8 (72 MHz); word changes four clkout periods before each rising wclk edge and holds for eight |
 
 The DAC sine comes from the system with the clock, so its phase against clk is an interface requirement:
 the peak of v(sinp) - v(sinn) must lie 70 ps after the mid-edge of each rising clk edge (both from 50 Ohm
@@ -183,7 +198,10 @@ Every test and the whole sign-off:
 | `make loop` | the ideal loop's sweep of working Q and aux weight, and the Q step it asks for (doc/loop.rst) |
 | `make layout` | the core in Magic, then `signoff run signoff/core.toml` (DRC, LVS, C-only extraction, the core's own Rout row and the layout fault) and doc/core_layout.png |
 | `make crossings` | each block's short bench at the five crossed corners, outside CI (doc/crossings.rst) |
-| `make model`, `make datasheet` | not built yet, and say so |
+| `make model CORNER=tt` | the model bench at one corner: block simulations for the parameters, eight tones of 65 536 cycles, then the worst tone's spectrum and its SNDR against input level in build/model_CORNER_* |
+| `make logic` | the deserializer's self-checking bench behind the model (Verilator) and its reset test (Icarus) |
+| `make flow` | the deserializer through the stock OpenROAD flow (sky130hd, slow and fast corners, 5 % derate), results in build/flow |
+| `make datasheet` | doc/datasheet.md from the last `signoff run` of signoff/keiband.toml and make model's curves at tt |
 
 ## Required tools
 
@@ -191,6 +209,8 @@ Every test and the whole sign-off:
   signoff/. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
   everything that failed is listed in signoff/pending, which CI prints.
 - ngspice 45, xschem, Magic, netgen, KLayout and the SKY130 PDK under $PDK_ROOT.
+- Verilator 5 (the model and the logic bench), Icarus Verilog (the reset test), and Yosys with
+  OpenROAD-flow-scripts under $FLOW_HOME (the deserializer's flow).
 - Python 3.11 with numpy, scipy, matplotlib and pytest.
 
 ## Layout of the tree
@@ -200,8 +220,11 @@ Every test and the whole sign-off:
 | xschem/ | leaf cells, one block a file |
 | spice/ | the hand-written top level (keiband.spice) and the off-core coil (coil.spice) |
 | layout/ | the core in Magic Tcl (core.tcl) and its plot script |
-| benches/ | ngspice decks of the block benches |
-| keiband/ | sizing, FIRDAC coefficient solver, ideal loop, spectra, ring-down, trim searches and the command benches |
+| benches/ | ngspice decks of the block benches, and the deserializer's testbenches |
+| model/ | the real-number model (keiband.sv) and its runner (keiband_tb.sv) |
+| rtl/ | the output deserializer |
+| flow/ | the deserializer's OpenROAD flow script, configuration and constraints |
+| keiband/ | sizing, FIRDAC coefficient solver, ideal loop, spectra, ring-down, trim searches, the model's fit and the command benches |
 | signoff/ | the configurations, the copy of the locked limits, and the open items |
 | crossings/ | the crossed-corner configuration and its driver |
 | tests/ | pytest cases, planted faults (tests/faults/) |
