@@ -166,5 +166,40 @@ each half is off the sampling instant although their sum is centred. In the idea
 ``--sample-offset -0.027``). The
 switch instant (the response bench's switch_zero_ps) is the other timing suspect (doc/timing.rst).
 
-Still to be done: the model must be held against these long runs on the same stimulus, within 3 dB on the
-worst tone, before it signs the SNDR row. That comes with the model.
+The model against long records
+------------------------------
+
+The model's lowest of its eight tones at tt is tone 4 (431.754 MHz, model bench). Its nearest bin of a
+4096-cycle record is 431.71875 MHz, and the whole circuit ran that tone at tt and at ss_1v71_m40 for 4096
+cycles (``make sim CORNER=C CYCLES=4096 TONE=431.71875e6 SCHEMATIC=1``, the circuit of commit 49ee014,
+unchanged since, core from its
+schematic, 58 and 60 minutes of transient). The model then ran the same tone, level and length with the
+parameters that the model bench fitted on the same view and corner (``signoff sim signoff/keiband.toml
+model --corner C --schematic``, at the code of commit 9db6f57), four times with different noise seeds
+(``python3 -m keiband.compare RUN PARAMETERS --tone 431.71875e6 --cycles 4096``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 40
+
+   * - corner
+     - transistors
+     - model, four seeds
+     - codes f, q, p
+   * - tt
+     - 42.73 dB, -5.97 dBFS
+     - 41.60 to 42.91 dB, -6.04 dBFS
+     - 30, 46, 5 in both
+   * - ss_1v71_m40
+     - 40.75 dB, -5.63 dBFS
+     - 42.69 to 44.68 dB (mean 43.79), -5.65 dBFS
+     - 5, 67, 3 in both
+
+At tt the model lies within 1.1 dB of the transistors. At ss_1v71_m40 it reads 1.9 to 3.9 dB better
+(3.0 dB on the mean of the four seeds), at the edge of the 3 dB that the model may read better before it
+signs the SNDR row. The seeds alone spread the model's figure by 2 dB on a record of this length, and the
+transistor run is one record with silent devices, so a 4096-cycle record cannot settle a difference of
+this size. The effects that the model is known to leave out are in doc/model.rst: its ringing for one
+decision is larger than the transistors', and its sampled ringing has another phase. A model whose pulse
+was moved so that its ringing phase matched the transistors' read 43.0 to 44.5 dB at ss_1v71_m40 and 41.3
+to 47.7 dB at tt on the same records, which is no closer, so that change was not kept.

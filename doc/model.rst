@@ -57,7 +57,9 @@ keiband/modelfit.py. The model bench runs every deck itself and shares no run wi
      - a line through 1/Q of the ring-down's three bands against their mean squared swing
    * - gm, gm_c3
      - input transconductance and its cubic term
-     - gmin deck (Gm, compression at -6 and 0 dBFS)
+     - Gm in place: two AC runs of the front at the working codes, the tank voltage for a differential
+       input through the bench's 50 Ohm sources over the tank's impedance; c3 from the gmin deck's
+       compression at -6 and 0 dBFS
    * - pulse tables
      - current into the tank for a +1 and a -1 decision, 64 points a period
      - dacpulse deck, main and aux outputs, four read periods
@@ -73,6 +75,7 @@ keiband/modelfit.py. The model bench runs every deck itself and shares no run wi
    * - aux_ohm
      - aux voltage per unit of DAC current at the sampling instant
      - response decks: the measured aux weight, against the model's own ringing for one decision
+       (keiband/modelfit.py, calibrate)
    * - offset
      - comparator offset without mismatch
      - offset deck
@@ -87,10 +90,24 @@ The noise figures are estimates. ngspice's .noise sees the front at its operatin
 and the clocks stopped, so the switching DAC's noise, the StrongARM's own noise and clock jitter are not in
 the model.
 
-The aux path is set from the weight that the response bench measures on transistors, against the model's
-own ringing for one decision. The model rings about a fifth more for one decision than the transistors do
-in the response decks (47.4 mV against 38.1 mV at tt), while the in-band tone of the two agrees within
-0.1 dB. A tank that took both the input and the DAC current a fifth more weakly than its AC impedance says
-would show both; the impedance peak gives 20.5 nH for the tank's L at the working code, so the cause is not
-found yet. Because a 1-bit loop depends only on ratios, the model keeps the measured ratio of aux path to
-ringing rather than the aux voltage in millivolts.
+Two design failures of the fit are in doc/failures/model-dac-current.rst and
+doc/failures/model-input-gm.rst.
+
+What the model leaves out
+-------------------------
+
+The response bench measures the loop's sampled response to one decision on transistors, and the model
+bench prints the same figures for the model beside it (model_ring_mv against ring_mv, and
+model_ring_phase_ps against ring_phase_ps). Two differences are known and not explained yet:
+
+- The model rings more for one decision than the transistors do: 46.3 mV against 37.7 mV at tt and 38.9 mV
+  against 28.5 mV at ss_1v71_m40 (schematic core). The in-band tone of the two agrees within 0.1 dB at tt
+  and ss_1v71_m40 all the same, so the model's input and DAC keep the circuit's ratio, and the impedance
+  peak gives the tank's L as 20.5 nH, close to the model's 20.31 nH. The aux path is therefore set against
+  the model's own ringing, so that the model keeps the measured ratio of aux path to ringing.
+- The sampled ringing has a different phase: +50 ps in the model against -56 ps on transistors at tt,
+  and +33 ps against -80 ps at ss_1v71_m40, as if the charge of the transistors' pulse came about 100 ps
+  later than the dacpulse deck puts it. The transistors' response also carries a component on the odd
+  samples that stays at about 5 mV over the ten periods read, where the ringing decays. Moving the
+  model's pulse to match the measured phase did not bring the long records closer (doc/long_runs.rst),
+  so the model keeps the pulse as the dacpulse deck measures it.

@@ -27,9 +27,10 @@ def main():
 
     # model, on the same tone, level and record length
     parameters, plus, minus, figures = modelfit.fit(log=log)
+    binary = model.build(folder / "verilator")
+    parameters = modelfit.calibrate(binary, folder, parameters, plus, minus, figures)
     path = folder / "parameters.txt"
     model.write_parameters(path, parameters, plus, minus)
-    binary = model.build(folder / "verilator")
     model_bits = model.run(binary, folder, "tone", stimulus.TONE_AMPLITUDE, modulator.F_INPUT, modulator.CYCLES,
                            parameters=path)
     modelled = spectrum.tone_dbfs(model_bits, stimulus.FS, folded)

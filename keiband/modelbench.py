@@ -45,6 +45,7 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
     parameters, plus, minus, figures = modelfit.fit(log=log)
     binary = model.build(folder / "verilator")
+    parameters = modelfit.calibrate(binary, folder, parameters, plus, minus, figures)
 
     results = []
     for k, frequency in enumerate(model.tones(CYCLES)):

@@ -2,6 +2,7 @@
 
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -174,18 +175,10 @@ def fit(log=print):
     pulse_centre = stimulus.SINE_PEAK - stimulus.CLOCK_DELAY + pulse_lead()
     sample_delay = found["sample_delay"]
     latch_delay = measured["switch_after_flip_ps"] * 1e-12 - sample_delay
-    # The aux path keeps the weight that the response bench measures against the tank's ringing on
-    # transistors. The model's own ringing for one decision is about a fifth larger than the response
-    # bench's (doc/model.rst), so the aux voltage is set against the model's ringing, not taken in mV.
-    phase = (np.arange(model.PULSE_POINTS) + 0.5) / model.PULSE_POINTS - 0.5
-    at_sample = (sample_delay - pulse_centre) / stimulus.PERIOD
-    current_at_sample = (np.interp(at_sample, phase, plus) + np.interp(at_sample, phase, minus)) / 2
     model_ring = (ringing(plus, ring["f_ring"]) + ringing(minus, ring["f_ring"])) / 2
-    aux_ohm = measured["aux_weight"] * 0.5 * model_ring / current_at_sample
-
     parameters = {
         "f0": ring["f_ring"], "l_tank": L_TANK, "q_small": q_small, "q_work": q_work, "a_work": WORKING_SWING,
-        "tank_noise": tank_noise, "gm": gm, "gm_c3": c3, "aux_ohm": aux_ohm, "pulse_centre": pulse_centre,
+        "tank_noise": tank_noise, "gm": gm, "gm_c3": c3, "aux_ohm": 0.0, "pulse_centre": pulse_centre,
         "sample_delay": sample_delay, "latch_delay": latch_delay, "offset": offset,
         "comparator_noise": comparator_noise, "seed": 1,
     }
@@ -194,10 +187,53 @@ def fit(log=print):
         "f0_error_pct": (ring["f_ring"] / F0 - 1) * 100, "q_loaded": ring["q_loaded"], "q_small_ring": ring["q_small"],
         "q_fullscale": ring["q_fullscale"], "q_small_fit": q_small, "q_work_fit": q_work,
         "gm_ms": gm * 1e3, "gm_block_ms": gm_block * 1e3, "gm_c3": c3, "aux_mv": measured["aux_mv"], "aux_weight": measured["aux_weight"],
-        "aux_ohm": aux_ohm, "ring_mv": measured["ring_mv"], "model_ring_mv": model_ring * 1e3, "switch_zero_ps": measured["switch_zero_ps"],
+        "ring_mv": measured["ring_mv"], "model_ring_mv": model_ring * 1e3, "switch_zero_ps": measured["switch_zero_ps"],
+        "ring_phase_ps": measured["ring_phase_ps"],
         "align_ps": found["offset"] * 1e12, "latch_delay_ps": latch_delay * 1e12,
         "i_plus_ua": float(np.mean(plus)) * 1e6, "i_minus_ua": float(np.mean(minus)) * 1e6,
         "offset_mv": offset * 1e3, "tank_noise_estimate_pa": tank_noise * 1e12,
         "comparator_noise_estimate_mv": comparator_noise * 1e3,
     }
     return parameters, plus, minus, figures
+
+
+def ring_phase(samples, period=stimulus.PERIOD, f0=F0):
+    """Phase of the sampled ringing after one decision, as a time, fitted as the response bench fits it:
+    samples 1 to 9 after the pulse on cos and sin of 1.5 pi m, decaying as the even samples do."""
+    samples = np.asarray(samples, float)
+    if len(samples) < 8 or samples[2] == 0 or samples[6] == 0:
+        raise ValueError("too few or empty samples of the ringing")
+    slope = math.log(abs(samples[6] / samples[2])) / (4 * period)
+    m = np.arange(1, len(samples))
+    basis = np.column_stack([np.cos(1.5 * math.pi * m), np.sin(1.5 * math.pi * m)]) * np.exp(slope * m * period)[:, None]
+    (a, b), *_ = np.linalg.lstsq(basis, samples[1:], rcond=None)
+    return math.atan2(-b, a) / (2 * math.pi * f0)
+
+
+def calibrate(binary, folder, parameters, plus, minus, figures):
+    """Set the aux path to the measured aux weight against the model's own ringing for one decision, and
+    add the phase of the model's sampled ringing to the figures, beside the response bench's.
+
+    The model rings more for one decision than the response bench measures on transistors (doc/model.rst),
+    so the aux voltage is set against the model's ringing, not taken in mV.
+    """
+    parameters = dict(parameters)
+    phase = (np.arange(model.PULSE_POINTS) + 0.5) / model.PULSE_POINTS - 0.5
+    at_sample = (parameters["sample_delay"] - parameters["pulse_centre"]) / stimulus.PERIOD
+    at_sample = (at_sample + 0.5) % 1.0 - 0.5
+    current = (np.interp(at_sample, phase, plus) + np.interp(at_sample, phase, minus)) / 2
+    if not current > 0:
+        raise ValueError("the DAC carries no current at the sampling instant, so the aux path cannot be set")
+    parameters["aux_ohm"] = figures["aux_weight"] * 0.5 * figures["model_ring_mv"] * 1e-3 / current
+
+    path = Path(folder) / "ringing.txt"
+    quiet = dict(aux_ohm=0.0, tank_noise=0.0, comparator_noise=0.0, offset=0.0, open_loop=1, impulse_at=4)
+    model.write_parameters(path, dict(parameters, **quiet), plus, minus)
+    values = model.open_loop(binary, folder, "ringing", path, 16)
+    try:
+        samples = [values[6 + k] for k in range(10)]
+    except KeyError:
+        raise model.ModelError("the open-loop run printed too few samples") from None
+    figures.update({"aux_ohm": parameters["aux_ohm"],
+                    "model_ring_phase_ps": ring_phase(samples, f0=parameters["f0"]) * 1e12})
+    return parameters

@@ -53,3 +53,14 @@ def test_ringing_of_a_raised_cosine_is_3_23_w0l_i1():
     w0l = 2 * math.pi * 432e6 * modelfit.L_TANK
     assert modelfit.ringing(table, 432e6) == pytest.approx(3.23 * w0l * mean, rel=0.01)
     assert modelfit.ringing(2 * table, 432e6) == pytest.approx(2 * modelfit.ringing(table, 432e6))
+
+
+def test_ring_phase_reads_a_late_pulse_as_negative_time():
+    f0, period, lag = 432e6, 1 / 576e6, 30e-12
+    m = np.arange(10)
+    samples = 0.04 * np.cos(1.5 * math.pi * m - 2 * math.pi * f0 * lag) * np.exp(-0.03 * m)
+    assert modelfit.ring_phase(samples, period, f0) * 1e12 == pytest.approx(-30, abs=0.5)
+    early = 0.04 * np.cos(1.5 * math.pi * m + 2 * math.pi * f0 * lag) * np.exp(-0.03 * m)
+    assert modelfit.ring_phase(early, period, f0) * 1e12 == pytest.approx(30, abs=0.5)
+    with pytest.raises(ValueError):
+        modelfit.ring_phase(samples[:5], period, f0)
