@@ -53,7 +53,9 @@ First review
        residual of 0.13% each cost about 1 dB.
      - serious
      - The model prices every effect at every corner. The levers are a Q target up to 70 and an I2 trim.
-     - model bench (sndr), not built yet and listed in signoff/pending
+       The working Q target went to 74 (finding 10 below), and R_sum to 181 Ohm. The model bench's lowest
+       of eight tones reads 42.6 dB at tt and 41.4 dB at ff_1v89_105 (doc/model.rst gives every corner).
+     - model bench (sndr) at every corner
    * - 6
      - The coil's series loss puts the capacitance target at 6.68 pF, not 6.79 pF. A 30 fF unit grows to
        35 fF at cap high (0.129% residual) and the span falls short at cap low.
@@ -94,10 +96,9 @@ circuit or in the code as it stands.
      - The SNDR row is judged on the mean of four tones, so single tones under 40 dB pass (39, 41, 43 and
        47 dB average 42.5 dB).
      - serious
-     - Not built yet. The model bench will report the lowest of eight tones spread over the band by the
-       rule of doc/loop.rst; the rule stands in the model's row of signoff/pending until the model is
-       built.
-     - model bench (sndr), listed as not built
+     - Fixed. The model bench runs eight tones spread over the band by the rule of doc/loop.rst, 65 536
+       cycles each, prints each tone's SNDR and reports the lowest as sndr_db.
+     - model bench (sndr) at every corner
    * - 2
      - The sampling instant used the StrongARM's aperture measured at tt only, so a 40% slower aperture at
        ss_1v71_m40 hides a 32 ps alignment error.
@@ -166,8 +167,9 @@ their figures from a CI run. Its loop was checked with a behavioural numpy loop 
        tones spread by a fixed rule (doc/loop.rst). The working Q target is 74. The response bench found
        the aux path at 1.08 of nominal, and R_sum went from 252 to 187 and then 181 Ohm, for an aux weight
        of 0.67 to 0.91 over the corners (doc/long_runs.rst).
-     - make loop and tests/test_idealloop.py; trim bench (q_trimmed); response bench (aux_weight); the
-       model's sndr row when the model is built
+     - make loop and tests/test_idealloop.py; trim bench (q_trimmed); response bench (aux_weight); model
+       bench (sndr), whose lowest tone at each corner takes the measured aux weight and the ring-down's
+       Q against swing
    * - 11
      - The core's degeneration resistors were single instances with m = 7, so each mismatch sample moved
        seven units as one and dac_pn_mismatch read the spread of one unit.
@@ -198,8 +200,10 @@ their figures from a CI run. Its loop was checked with a behavioural numpy loop 
        long records on any tone. The runs and what they ruled in or out are in doc/long_runs.rst. The
        changed circuit's 4096-cycle runs (schematic core) read 41.1 and 37.4 dB at tt and 36.8 dB at
        ss_1v71_m40, within 1.1 dB of the ideal loop on the same tones.
-     - response bench; make sim CYCLES=4096 TONE=...; the model's agreement on the worst tone comes with
-       the model
+     - response bench; make sim CYCLES=4096 TONE=...; the model against two 4096-cycle records on its
+       worst tone at tt and ss_1v71_m40: within 1.1 dB at tt, and 1.9 to 3.9 dB better (3.0 dB on the mean
+       of four seeds) at ss_1v71_m40, at the edge of the 3 dB allowed, with the effects that the model
+       leaves out listed in doc/model.rst (doc/long_runs.rst); agree bench (tone_agreement)
    * - 15
      - A higher working Q multiplies the pair's compression: a 5 % drop at Q 80 puts the tank at Q 55.
      - serious
@@ -207,7 +211,8 @@ their figures from a CI run. Its loop was checked with a behavioural numpy loop 
        pair's drop at 0.1 V is held under 2 % at the three corners. At the crossing ss_1v71_m40_low it
        is 2.45 %, and the small-signal Q there reads 108.5; four changes to the pair are recorded in
        doc/failures/tank-pair-compression-cold.rst, and the item stays in signoff/pending.
-     - trim bench (q_trimmed, q_small, q_fullscale); dacac bench (pair_compression)
+     - trim bench (q_trimmed, q_small, q_fullscale); dacac bench (pair_compression); the model takes the
+       tank's Q against swing from the ring-down's three bands at every corner
    * - 16
      - A 1.5 % tail step moved the working Q by 12 to 18 % at a high target.
      - moderate

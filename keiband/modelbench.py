@@ -25,9 +25,16 @@ def plot_levels(levels, sndr, path, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    levels, sndr = np.asarray(levels, float), np.asarray(sndr, float)
+    missing = ~np.isfinite(sndr)
     figure, axes = plt.subplots(figsize=(6, 3.2))
     axes.plot(levels, sndr, "o-", ms=3, lw=0.8)
     axes.axhline(40, color="0.5", lw=0.6, ls="--")
+    if missing.any():
+        floor = np.nanmin(sndr) - 5 if (~missing).any() else 0.0
+        axes.plot(levels[missing], np.full(missing.sum(), floor), "x", color="C3", ms=5,
+                  label="no tone in the record (idle cycle)")
+        axes.legend(fontsize=8, loc="upper left")
     axes.set_xlabel("input level (dBFS)")
     axes.set_ylabel("SNDR in 4 MHz (dB)")
     axes.set_title(title, fontsize=9)
