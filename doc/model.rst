@@ -32,9 +32,9 @@ where ``R_aux i_dac`` is the aux path through R_sum. Note that the tank takes th
 together, because R_sum returns the aux current to the tank. Leaving the aux current out of the tank put
 the model's in-band tone 0.7 dB above the transistors' at tt.
 
-dout shows each decision about 1.1 ns after the next clkout edge, as measured on the latch chain and
-output buffer (1.05 to 1.29 ns over the three corners), so the deserializer's bench sees the circuit's
-timing.
+dout shows each decision about 1.1 ns after the clkout edge of its own sampling instant, as measured on
+the latch chain and output buffer (1.05 to 1.29 ns over the three corners), and the deserializer takes it
+at the next edge, as it does behind the circuit.
 
 Parameters
 ----------
@@ -89,6 +89,52 @@ keiband/modelfit.py. The model bench runs every deck itself and shares no run wi
 The noise figures are estimates. ngspice's .noise sees the front at its operating point with the DAC held
 and the clocks stopped, so the switching DAC's noise, the StrongARM's own noise and clock jitter are not in
 the model.
+
+Results
+-------
+
+The model bench at the three corners, every parameter from the drawn core's extraction and the other
+blocks' schematics at that corner (the CI run of commit eace00c in a fresh clone, signoff/keiband.toml):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 23 23 24
+
+   * - figure
+     - tt
+     - ss_1v71_m40
+     - ff_1v89_105
+   * - lowest of the eight tones, SNDR in 4 MHz
+     - 42.6 dB (433.749 MHz)
+     - 44.0 dB (431.754 MHz)
+     - 41.4 dB (433.749 MHz)
+   * - highest of the eight tones
+     - 47.1 dB
+     - 45.2 dB
+     - 44.1 dB
+   * - in-band tone of the eight, -6 dBFS input
+     - -6.12 to -6.17 dBFS
+     - -5.65 to -5.69 dBFS
+     - -6.39 to -6.51 dBFS
+   * - agree bench: model less transistors, 256 cycles at 433 MHz
+     - -0.17 dB
+     - -0.14 dB
+     - -0.25 dB
+
+The lowest tone meets the specification's 40 dB at every corner and misses the 46 dB stretch goal
+everywhere. Every tone at every corner is in the bench's log (command.log).
+
+SNDR against input level
+------------------------
+
+``make model CORNER=tt`` also runs the worst tone from -60 dBFS to full scale in 5 dB steps. The SNDR
+passes 40 dB between -15 and -10 dBFS (38.1 and 43.8 dB; 47.0 dB at full scale), falls to 14 dB at -30
+dBFS, and from -55 to -40 dBFS the bitstream is an idle cycle that carries no tone at all. The model's
+noise estimates (about 18 pA/rtHz into the tank and 0.3 mV at the comparator) do not break that cycle.
+The specification holds only the -6 dBFS point, and the cause of the dead zone was not studied; no bench
+has looked at small inputs on transistors.
+
+.. image:: model_tt_levels.png
 
 Two design failures of the fit are in doc/failures/model-dac-current.rst and
 doc/failures/model-input-gm.rst.

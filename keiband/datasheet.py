@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "keiband"
 CORNERS = ("tt", "ss_1v71_m40", "ff_1v89_105")
 # curves written by make model at each corner, and the drawn core, copied beside the datasheet
+LONG_RECORDS = ROOT / "doc" / "long_records.csv"
 PLOTS = [("build/model_tt_spectrum.png", "doc/model_tt_spectrum.png", "model, worst of the eight tones at tt"),
          ("build/model_tt_levels.png", "doc/model_tt_levels.png", "model, SNDR against input level at tt"),
          ("doc/core_layout.png", "doc/core_layout.png", "drawn core (Magic, KLayout plot)")]
@@ -29,7 +30,8 @@ def rows(config=ROOT / "signoff" / "keiband.toml"):
 
 
 def read_values(path):
-    """Values of each row by where they were taken, from signoff's values.csv."""
+    """Values of each row by where they were taken, from signoff's values.csv; a row that prints more than one
+    figure at a corner (both ends of a 3 sigma spread, two trim codes) keeps them all."""
     if not path.exists():
         raise DatasheetError(f"{path} is missing: run `signoff run signoff/keiband.toml` first")
     values = {}
@@ -42,7 +44,7 @@ def read_values(path):
                 value = float(record["value"])
             except ValueError:
                 raise DatasheetError(f"{path}: {record['row']} at {record['where']} is not a number") from None
-            values.setdefault(record["row"], {})[record["where"]] = value
+            values.setdefault(record["row"], {}).setdefault(record["where"], []).append(value)
     return values
 
 
@@ -55,8 +57,8 @@ def limit_text(row):
     return ", ".join(parts) + (" (stretch)" if row.get("stretch") else "")
 
 
-def cell(value):
-    return "" if value is None else f"{value:.4g}"
+def cell(values):
+    return "" if not values else " / ".join(f"{value:.4g}" for value in values)
 
 
 def table(spec_rows, values):
@@ -70,6 +72,24 @@ def table(spec_rows, values):
             other = "not measured in this run"
         lines.append(f"| {row['name']} | {row.get('about', row['figure'])} | {row.get('unit', '')} | "
                      + " | ".join(cell(value) for value in at) + f" | {other} | {limit_text(row)} |")
+    return "\n".join(lines)
+
+
+def long_records(path=LONG_RECORDS):
+    """The table of whole-circuit records against the model on the same stimulus (doc/long_runs.rst)."""
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        records = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    columns = ("corner", "tone_mhz", "cycles", "transistor_sndr_db", "transistor_tone_dbfs", "model_sndr_db",
+               "model_tone_dbfs")
+    if not records or any(record.get(column) in (None, "") for record in records for column in columns):
+        raise DatasheetError(f"{path} has no records or a record with an empty column")
+    lines = ["| corner | tone (MHz) | cycles | transistors, SNDR | transistors, tone | model, SNDR | model, tone |",
+             "|---|---|---|---|---|---|---|"]
+    for record in records:
+        lines.append(f"| {record['corner']} | {record['tone_mhz']} | {record['cycles']} | {record['transistor_sndr_db']} dB "
+                     f"| {record['transistor_tone_dbfs']} dBFS | {record['model_sndr_db']} dB | {record['model_tone_dbfs']} dBFS |")
     return "\n".join(lines)
 
 
@@ -105,6 +125,14 @@ def main(argv=None):
             "blocks' schematics.",
             "",
             table(rows(), values),
+            "",
+            "## Long records against the model",
+            "",
+            "Whole-circuit records outside CI (make sim, core from its schematic) and the model on the same tone, "
+            "level and length, with parameters fitted on the same view and corner, four noise seeds "
+            "(doc/long_records.csv, doc/long_runs.rst).",
+            "",
+            long_records(),
             "",
             *[f"{plot}\n" for plot in plots],
         ])

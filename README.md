@@ -78,9 +78,11 @@ below, and doc/timing.rst explains how far the sine could move.
 ## Results
 
 Every figure below comes from one `signoff run` of the whole configuration in a fresh clone (CI's
-`.ci/run`, 2026-12-21, commit f367692, and the same again at a2447c2), unless its line says otherwise. The core is simulated from its
+`.ci/run`, 2026-12-21, commit eace00c), unless its line says otherwise; the rows that the earlier runs of
+commits f367692 and a2447c2 also had gave the same figures to the last digit. The core is simulated from its
 extraction (C only) in every bench that holds it, and the other blocks from their schematics with junction
-areas and estimated wire loads; no row is judged on the model yet. "min" and "max" are over the three
+areas and estimated wire loads; the SNDR row is judged on the real-number model (doc/model.rst), whose
+parameters come from block simulations of the same views at the same corner. "min" and "max" are over the three
 corners tt, ss_1v71_m40 (1.71 V, -40 C, slow, res and cap high) and ff_1v89_105 (1.89 V, 105 C, fast, res
 and cap low).
 
@@ -106,19 +108,32 @@ and cap low).
 | pair's G drop at 0.1 V | dacac | extracted | 1.64 % (ff) | 1.72 % | 1.73 % (ss) | at most 2 % (own row) |
 | phase of the sampled ringing, as a time | response | extracted | -90 ps (ss) | -59 ps | -56 ps (ff) | quoted only |
 | StrongARM decision on 1 mV | chain | schematic | 187 ps (ff) | 226 ps | 295 ps (ss) | at most 400 ps (own row) |
-| SNDR in 4 MHz at -6 dBFS | model | model | | | | not built yet |
+| SNDR in 4 MHz at -6 dBFS, lowest of eight tones, 65 536 cycles | model | model, parameters from the extracted core | 41.4 dB (ff) | 42.6 dB | 44.0 dB (ss) | at least 40 dB at every corner (46 dB stretch, missed) |
+| in-band tone, model less transistors, same 256 cycles | agree | model against extracted | -0.25 dB (ff) | -0.17 dB | -0.14 dB (ss) | within 1 dB at every corner |
+| deserializer: words wrong behind the model, unknown outputs after reset | logic | RTL (Verilator, Icarus) | | 0, 0 | | 0 and 0 |
+| deserializer: worst setup and hold slack, violations | flow | routed, ss_100C_1v60 and ff_n40C_1v95, 5 % derate | | +0.006 ns, +0.056 ns, 0 | | at least 0, at least 0, 0 |
 
-Long records, outside CI (`make sim CORNER=C CYCLES=4096 TONE=F SCHEMATIC=1`, commit 3c319e1, core from
-its schematic; doc/long_runs.rst). The ideal loop gives 37.0 and 42.2 dB on the same tones and length.
+Long records, outside CI (`make sim CORNER=C CYCLES=4096 TONE=F SCHEMATIC=1`, core from its schematic;
+doc/long_runs.rst), against the model on the same tone, level and length with parameters fitted on the
+same view and corner (`python3 -m keiband.compare`, four noise seeds):
 
-| tone | corner | SNDR in 4 MHz | tone power |
-|---|---|---|---|
-| 433 MHz (143 MHz after folding) | tt | 41.1 dB | -5.88 dBFS |
-| 432.25 MHz (143.75 MHz, one of the ideal loop's two lowest tones) | tt | 37.4 dB | -5.94 dBFS |
-| 432.25 MHz | ss_1v71_m40 | 36.8 dB | -5.51 dBFS |
+| tone | corner | transistors | model | circuit |
+|---|---|---|---|---|
+| 431.72 MHz (the model's worst tone at tt in its first fit) | tt | 42.7 dB, -5.97 dBFS | 41.6 to 42.9 dB | commit 49ee014 |
+| 431.72 MHz | ss_1v71_m40 | 40.7 dB, -5.63 dBFS | 42.7 to 44.7 dB | commit 49ee014 |
+| LONG_FF_ROW |
+| 433 MHz (143 MHz after folding) | tt | 41.1 dB, -5.88 dBFS | | commit 3c319e1, before the model |
+| 432.25 MHz (143.75 MHz) | tt | 37.4 dB, -5.94 dBFS | | the same |
+| 432.25 MHz | ss_1v71_m40 | 36.8 dB, -5.51 dBFS | | the same |
 
-These are 4096-cycle records of one tone each; the specification's 40 dB row is judged on the model's
-65 536 cycles at the lowest of eight tones, which is not built yet.
+SNDR against input level (`make model CORNER=tt`, worst tone): 43.8 dB at -10 dBFS and 47.0 dB at full
+scale, but 14 dB at -30 dBFS, and from -55 to -40 dBFS the model's bitstream locks into an idle cycle with no
+tone at all (doc/model.rst). The specification holds the -6 dBFS point only.
+
+![model, SNDR against input level, tt](doc/model_tt_levels.png)
+
+At ss_1v71_m40 the model reads 1.9 to 3.9 dB better than the transistors on the same record (3.0 dB on the
+mean), at the edge of the 3 dB that it may read better; doc/model.rst lists what it leaves out.
 
 ![spectrum, tt, 432.25 MHz, 4096 cycles](doc/spectrum_tt_432p25.png)
 
@@ -154,20 +169,18 @@ two phases, doc/crossings.rst); the extracted ones from the CI
 run above. The extracted core needs 4 to 8 more q_trim codes of tail than the schematic for the same
 working Q.
 
-CI time: the `.ci/run` of commit a2447c2 in a fresh clone took 31.1 minutes of wall time on this 8-core
-machine and 163.0 CPU minutes (user plus system, `/usr/bin/time` around it, empty HOME), with nothing else
-running. It ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on signoff/keiband.toml, with 23 of 30
-rows passed and the other seven the model's, the agreement's, the logic's and the flow's, all in
-signoff/pending. The run of commit f367692 before it, whose decks differ in nothing and whose figures
-above are the same to the last digit, took 34.1 minutes and 187.6 CPU minutes; what makes the 15 %
-between the two was not found. The 40 dacpulse mismatch samples and the three whole-circuit transients
-take about a fifth of the CPU time each (34 minutes each in the run of a2447c2, by the times of their
-files), and the 40 offset samples about a ninth (18.5 minutes); the modulator's three transients took 11.1
-to 11.8 minutes each there and 12.4 to 14.7 in the run before. The trim, modulator and response benches run their identical search decks once a corner (build/shared_runs, keiband/ngspice.py).
-On a 2-core machine the same CPU time would take at least 82 to 94 minutes of the 120 that CI has; the
-CPU time lies under the 3 hours that it aims at in the last run and 4 % over it in the one before. A
-third run, of commit f78be67 (a refactor whose decks are unchanged), gave the same verdicts and the same
-figures in 31.6 minutes and 167.9 CPU minutes.
+CI time: the `.ci/run` of commit eace00c in a fresh clone took 28.9 minutes of wall time on this 8-core
+machine and 167.4 CPU minutes (9949 s user and 97 s system, `/usr/bin/time` around it, empty HOME), while
+two more simulations ran beside it outside the clone. It ended SIGNOFF PASS on signoff/core.toml and
+SIGNOFF PASS on signoff/keiband.toml, with all 30 rows met; the stretch row sndr_stretch (46 dB) is printed
+as missed. The earlier runs without the model, logic and flow benches took 163.0 to 187.6 CPU minutes, so
+the CPU time of one configuration moves by more than what the new benches add (the three model benches
+ran 15 to 20 minutes each here, by the times of their files); what makes the spread was not found. The
+trim, response, modulator and agree benches run their identical decks once a corner (build/shared_runs,
+keiband/ngspice.py), the agree bench's whole-circuit transient among them; the model bench shares none. On a
+2-core machine this CPU time would take at least 84 of the 120 minutes that CI has. The model fault
+(tests/faults/core_rsum_narrow.patch) is planted only at a release, because each run of the sndr row
+reruns the model bench at the three corners, so CI does not run it (signoff/pending).
 
 Open items, each with its reason, are in signoff/pending, which CI prints. The crossed corners are in
 doc/crossings.rst: every block bench runs at all five, and every row is met there except at
