@@ -57,40 +57,33 @@ module deser_reset_tb;
             check("at a clkout edge");
         end
 
-    // an assertion from unknown flops with dout unknown, one in mid-word, and one with the load strobes set
-    initial begin
-        $timeformat(-9, 3, " ns", 12);
-        repeat (UNRESET_CYCLES) @(posedge clkout);
-        #300;
+    // rst_n low for a number of clkout edges, released on a falling edge
+    task automatic pulse_reset(int after_ps, int hold);
+        #(after_ps);
         rst_n = 1'b0;
         checking = 1'b1;
         #1;
         check("just after rst_n fell");
-        repeat (FIRST_HOLD) @(posedge clkout);
+        repeat (hold) @(posedge clkout);
         @(negedge clkout);
         rst_n = 1'b1;
+    endtask
+
+    // an assertion from unknown flops with dout unknown, one in mid-word, and one with the load strobes set
+    initial begin
+        $timeformat(-9, 3, " ns", 12);
+        repeat (UNRESET_CYCLES) @(posedge clkout);
+        pulse_reset(300, FIRST_HOLD);
         dout_running = 1'b1;
         repeat (RUN_CYCLES + 3) @(posedge clkout);
 
-        #500;
-        rst_n = 1'b0;
-        #1;
-        check("just after rst_n fell");
-        repeat (SECOND_HOLD) @(posedge clkout);
-        @(negedge clkout);
-        rst_n = 1'b1;
+        pulse_reset(500, SECOND_HOLD);
         repeat (RUN_CYCLES) @(posedge clkout);
 
         // The 257th edge after a release sets the eight load strobes, so rst_n falls while they are high and
         // the next edge would load word.
         repeat (STROBE_EDGE - RUN_CYCLES) @(posedge clkout);
-        #300;
-        rst_n = 1'b0;
-        #1;
-        check("just after rst_n fell");
-        repeat (SECOND_HOLD) @(posedge clkout);
-        @(negedge clkout);
-        rst_n = 1'b1;
+        pulse_reset(300, SECOND_HOLD);
         repeat (RUN_CYCLES) @(posedge clkout);
         #10;
 

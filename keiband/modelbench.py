@@ -35,13 +35,7 @@ def plot_levels(levels, sndr, path, title):
         axes.plot(levels[missing], np.full(missing.sum(), floor), "x", color="C3", ms=5,
                   label="no tone in the record (idle cycle)")
         axes.legend(fontsize=8, loc="upper left")
-    axes.set_xlabel("input level (dBFS)")
-    axes.set_ylabel("SNDR in 4 MHz (dB)")
-    axes.set_title(title, fontsize=9)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    modulator.finish_plot(figure, axes, path, title, "input level (dBFS)", "SNDR in 4 MHz (dB)")
 
 
 def main():

@@ -72,8 +72,14 @@ def plot(bits, fs, path, title):
     figure, axes = plt.subplots(figsize=(6, 3.2))
     axes.plot(frequency / 1e6, 10 * np.log10(np.maximum(power / 0.5, 1e-12)), lw=0.8)
     axes.axvspan((fs / 4 - 2e6) / 1e6, (fs / 4 + 2e6) / 1e6, color="0.85")
-    axes.set_xlabel("frequency after sampling (MHz)")
-    axes.set_ylabel("dBFS per bin")
+    finish_plot(figure, axes, path, title, "frequency after sampling (MHz)", "dBFS per bin")
+
+
+def finish_plot(figure, axes, path, title, xlabel, ylabel):
+    import matplotlib.pyplot as plt
+
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
     axes.set_title(title, fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
