@@ -200,10 +200,11 @@ their figures from a CI run. Its loop was checked with a behavioural numpy loop 
        long records on any tone. The runs and what they ruled in or out are in doc/long_runs.rst. The
        changed circuit's 4096-cycle runs (schematic core) read 41.1 and 37.4 dB at tt and 36.8 dB at
        ss_1v71_m40, within 1.1 dB of the ideal loop on the same tones.
-     - response bench; make sim CYCLES=4096 TONE=...; the model against two 4096-cycle records on its
-       worst tone at tt and ss_1v71_m40: within 1.1 dB at tt, and 1.9 to 3.9 dB better (3.0 dB on the mean
-       of four seeds) at ss_1v71_m40, at the edge of the 3 dB allowed, with the effects that the model
-       leaves out listed in doc/model.rst (doc/long_runs.rst); agree bench (tone_agreement)
+     - response bench; make sim CYCLES=4096 TONE=...; the model against 4096-cycle records on its worst
+       tones at tt, ss_1v71_m40 and its worst corner ff_1v89_105: within 1.1 dB at tt and 1.6 dB at
+       ff_1v89_105, and 1.9 to 3.9 dB better (3.0 dB on the mean of four seeds) at ss_1v71_m40, at the edge
+       of the 3 dB allowed, with the effects that the model leaves out listed in doc/model.rst
+       (doc/long_runs.rst); agree bench (tone_agreement)
    * - 15
      - A higher working Q multiplies the pair's compression: a 5 % drop at Q 80 puts the tank at Q 55.
      - serious

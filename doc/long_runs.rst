@@ -169,13 +169,16 @@ switch instant (the response bench's switch_zero_ps) is the other timing suspect
 The model against long records
 ------------------------------
 
-The model's lowest of its eight tones at tt is tone 4 (431.754 MHz, model bench). Its nearest bin of a
-4096-cycle record is 431.71875 MHz, and the whole circuit ran that tone at tt and at ss_1v71_m40 for 4096
+The model's lowest of its eight tones at tt was tone 4 (431.754 MHz) in the fit of the moment; the final
+fit puts tone 0 (433.749 MHz) lowest at tt, 0.12 dB under tone 4, and at its worst corner, ff_1v89_105
+(model bench, doc/model.rst). The nearest bins of a 4096-cycle record are 431.71875 and 433.6875 MHz. The
+whole circuit ran the first at tt and at ss_1v71_m40 and the second at ff_1v89_105, for 4096
 cycles (``make sim CORNER=C CYCLES=4096 TONE=431.71875e6 SCHEMATIC=1``, the circuit of commit 49ee014,
 unchanged since, core from its
-schematic, 58 and 60 minutes of transient). The model then ran the same tone, level and length with the
+schematic, 58, 60 and 31 minutes of transient). The model then ran the same tone, level and length with the
 parameters that the model bench fitted on the same view and corner (``signoff sim signoff/keiband.toml
-model --corner C --schematic``, at the code of commit 9db6f57), four times with different noise seeds
+model --corner C --schematic``, at the code of commit 9db6f57, and of 26f810a at ff_1v89_105; the model
+bench gave the same figures at tt with both), four times with different noise seeds
 (``python3 -m keiband.compare RUN PARAMETERS --tone 431.71875e6 --cycles 4096``).
 
 .. list-table::
@@ -194,8 +197,13 @@ model --corner C --schematic``, at the code of commit 9db6f57), four times with 
      - 40.75 dB, -5.63 dBFS
      - 42.69 to 44.68 dB (mean 43.79), -5.65 dBFS
      - 5, 67, 3 in both
+   * - ff_1v89_105 (433.6875 MHz)
+     - 45.93 dB, -6.12 dBFS
+     - 44.35 to 46.65 dB, -6.38 to -6.43 dBFS
+     - 61, 72, 10 in both
 
-At tt the model lies within 1.1 dB of the transistors. At ss_1v71_m40 it reads 1.9 to 3.9 dB better
+At tt the model lies within 1.1 dB of the transistors, and at ff_1v89_105, the model's worst corner, within
+1.6 dB. At ss_1v71_m40 it reads 1.9 to 3.9 dB better
 (3.0 dB on the mean of the four seeds), at the edge of the 3 dB that the model may read better before it
 signs the SNDR row. The seeds alone spread the model's figure by 2 dB on a record of this length, and the
 transistor run is one record with silent devices, so a 4096-cycle record cannot settle a difference of

@@ -94,7 +94,8 @@ Results
 -------
 
 The model bench at the three corners, every parameter from the drawn core's extraction and the other
-blocks' schematics at that corner (the CI run of commit eace00c in a fresh clone, signoff/keiband.toml):
+blocks' schematics at that corner (the CI run of commit e9c4ef1 in a fresh clone, signoff/keiband.toml; the run of eace00c gave the same
+figures):
 
 .. list-table::
    :header-rows: 1
@@ -135,6 +136,16 @@ The specification holds only the -6 dBFS point, and the cause of the dead zone w
 has looked at small inputs on transistors.
 
 .. image:: model_tt_levels.png
+
+Planted fault
+-------------
+
+tests/faults/core_rsum_narrow.patch draws R_sum at half its width in the core's layout, so it measures
+about twice its 181 Ohm and the aux path about twice its weight, while the schematic keeps W = 5. The model
+bench on a patched copy at tt (its response decks read an aux weight of 1.51 against 0.76) gave 31.5 dB on
+its lowest tone against 42.6 dB clean, under the sndr row's 40 dB. The fault is a [[fault]] on spec:sndr
+with release = true: each run of that row reruns the model bench, searches and all, at the three corners,
+so CI leaves it for a release run, and signoff/pending says so.
 
 Two design failures of the fit are in doc/failures/model-dac-current.rst and
 doc/failures/model-input-gm.rst.

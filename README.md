@@ -78,7 +78,7 @@ below, and doc/timing.rst explains how far the sine could move.
 ## Results
 
 Every figure below comes from one `signoff run` of the whole configuration in a fresh clone (CI's
-`.ci/run`, 2026-12-21, commit eace00c), unless its line says otherwise; the rows that the earlier runs of
+`.ci/run`, 2026-12-21, commit e9c4ef1), unless its line says otherwise; the rows that the earlier runs of
 commits f367692 and a2447c2 also had gave the same figures to the last digit. The core is simulated from its
 extraction (C only) in every bench that holds it, and the other blocks from their schematics with junction
 areas and estimated wire loads; the SNDR row is judged on the real-number model (doc/model.rst), whose
@@ -119,9 +119,9 @@ same view and corner (`python3 -m keiband.compare`, four noise seeds):
 
 | tone | corner | transistors | model | circuit |
 |---|---|---|---|---|
-| 431.72 MHz (the model's worst tone at tt in its first fit) | tt | 42.7 dB, -5.97 dBFS | 41.6 to 42.9 dB | commit 49ee014 |
+| 431.72 MHz (the worst tone at tt of an earlier fit; 0.12 dB above the final model's worst there) | tt | 42.7 dB, -5.97 dBFS | 41.6 to 42.9 dB | commit 49ee014 |
 | 431.72 MHz | ss_1v71_m40 | 40.7 dB, -5.63 dBFS | 42.7 to 44.7 dB | commit 49ee014 |
-| LONG_FF_ROW |
+| 433.69 MHz (the final model's worst tone at ff) | ff_1v89_105 | 45.9 dB, -6.12 dBFS | 44.4 to 46.7 dB | commit 49ee014 |
 | 433 MHz (143 MHz after folding) | tt | 41.1 dB, -5.88 dBFS | | commit 3c319e1, before the model |
 | 432.25 MHz (143.75 MHz) | tt | 37.4 dB, -5.94 dBFS | | the same |
 | 432.25 MHz | ss_1v71_m40 | 36.8 dB, -5.51 dBFS | | the same |
@@ -169,16 +169,18 @@ two phases, doc/crossings.rst); the extracted ones from the CI
 run above. The extracted core needs 4 to 8 more q_trim codes of tail than the schematic for the same
 working Q.
 
-CI time: the `.ci/run` of commit eace00c in a fresh clone took 28.9 minutes of wall time on this 8-core
-machine and 167.4 CPU minutes (9949 s user and 97 s system, `/usr/bin/time` around it, empty HOME), while
-two more simulations ran beside it outside the clone. It ended SIGNOFF PASS on signoff/core.toml and
-SIGNOFF PASS on signoff/keiband.toml, with all 30 rows met; the stretch row sndr_stretch (46 dB) is printed
-as missed. The earlier runs without the model, logic and flow benches took 163.0 to 187.6 CPU minutes, so
-the CPU time of one configuration moves by more than what the new benches add (the three model benches
-ran 15 to 20 minutes each here, by the times of their files); what makes the spread was not found. The
-trim, response, modulator and agree benches run their identical decks once a corner (build/shared_runs,
-keiband/ngspice.py), the agree bench's whole-circuit transient among them; the model bench shares none. On a
-2-core machine this CPU time would take at least 84 of the 120 minutes that CI has. The model fault
+CI time: the `.ci/run` of commit e9c4ef1 in a fresh clone took 36.6 minutes of wall time on this 8-core
+machine and 219.2 CPU minutes (13037 s user and 114 s system, `/usr/bin/time` around it, empty HOME), with
+nothing else running. It ended SIGNOFF PASS on signoff/core.toml and SIGNOFF PASS on signoff/keiband.toml,
+with all 30 rows met; the stretch row sndr_stretch (46 dB) is printed as missed. A run of commit eace00c
+before it, whose benches differ only in the plot and reset-test code, gave the same figures in 28.9
+minutes and 167.4 CPU minutes while two simulations ran beside it; what makes the spread between runs of
+the same work (163.0 to 187.6 CPU minutes before the model came) was not found. The three model benches
+ran 18 to 26 minutes each in the run of e9c4ef1, by the times of their files, and they are the largest
+addition. 219 CPU minutes is over the 3 hours that CI aims at, and on a 2-core machine it would take at
+least 110 of the 120 minutes that CI has, which signoff/pending lists. The trim, response, modulator and
+agree benches run their identical decks once a corner (build/shared_runs, keiband/ngspice.py), the agree
+bench's whole-circuit transient among them; the model bench shares none. The model fault
 (tests/faults/core_rsum_narrow.patch) is planted only at a release, because each run of the sndr row
 reruns the model bench at the three corners, so CI does not run it (signoff/pending).
 
