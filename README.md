@@ -135,7 +135,7 @@ tone at all (doc/model.rst). The specification holds the -6 dBFS point only.
 At ss_1v71_m40 the model reads 1.9 to 3.9 dB better than the transistors on the same record (3.0 dB on the
 mean), at the edge of the 3 dB that it may read better; doc/model.rst lists what it leaves out.
 
-![spectrum, tt, 432.25 MHz, 4096 cycles](doc/spectrum_tt_432p25.png)
+![spectrum, tt, 432.25 MHz, 4096 cycles, commit 3c319e1](doc/spectrum_tt_432p25.png)
 
 Power-up: after a 10 ns supply ramp the front settles in 166.7 ns at tt, 381.9 ns at ss_1v71_m40 and
 159.7 ns at ff_1v89_105 (powerup bench, schematic leaves, drawn core, `make crossings LOCKED=1` at commit
