@@ -6,7 +6,7 @@ parameters from the same block simulations as the model bench; both are shared t
 
 import sys
 
-from . import alignment, model, modelfit, modulator, ngspice, searches, spectrum, stimulus
+from . import model, modelfit, modulator, ngspice, searches, spectrum, stimulus
 
 
 def main():
@@ -15,20 +15,12 @@ def main():
     vdd = searches.corner_vdd()
 
     # transistors
-    codes = searches.tank_codes(log=log)
-    found = alignment.search(vdd, log=log)
-    codes["p_code"] = found["code"]
-    ngspice.run("whole", modulator.whole_circuit_deck(codes, stimulus.TONE_AMPLITUDE),
-                minutes=70 * (modulator.WARMUP + modulator.CYCLES) / (modulator.WARMUP + 256))
-    t, columns = ngspice.table("whole.txt", ["dout", "vtank", "isupply"])
-    bits, _ = modulator.bits_from_dout(t, columns["dout"], vdd)
+    codes, _, _, _, bits, _ = modulator.transistor_run(vdd, log)
     folded = spectrum.alias(modulator.F_INPUT, stimulus.FS)
     transistors = spectrum.tone_dbfs(bits, stimulus.FS, folded)
 
     # model, on the same tone, level and record length
-    parameters, plus, minus, figures = modelfit.fit(log=log)
-    binary = model.build(folder / "verilator")
-    parameters = modelfit.calibrate(binary, folder, parameters, plus, minus, figures)
+    binary, parameters, plus, minus, figures = modelfit.fitted(folder, log)
     path = folder / "parameters.txt"
     model.write_parameters(path, parameters, plus, minus)
     model_bits = model.run(binary, folder, "tone", stimulus.TONE_AMPLITUDE, modulator.F_INPUT, modulator.CYCLES,

@@ -17,8 +17,7 @@ from . import model, modulator, ngspice, spectrum, stimulus
 def transistor_bits(folder, cycles, vdd):
     os.environ.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER="", SIGNOFF_NETLIST="")
     t, columns = ngspice.table("whole.txt", ["dout", "vtank", "isupply"])
-    modulator.CYCLES = cycles
-    bits, _ = modulator.bits_from_dout(t, columns["dout"], vdd)
+    bits, _ = modulator.bits_from_dout(t, columns["dout"], vdd, cycles)
     return bits
 
 

@@ -50,18 +50,24 @@ def write_parameters(path, parameters, plus, minus):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run(binary, folder, name, amplitude, frequency, cycles, warmup=WARMUP, parameters=None):
-    """Run the model on one tone; return the bits (+1/-1) as dout gives them."""
+def launch(binary, folder, name, arguments):
+    """One run of the verilated runner in folder, its output kept in name.log; returns its standard output."""
     folder = Path(folder)
-    bits_path = (folder / f"{name}.bits").resolve()
-    command = [str(Path(binary).resolve()), f"+amplitude={amplitude:.12g}", f"+frequency={frequency:.12g}", f"+cycles={cycles}",
-               f"+warmup={warmup}", f"+bits={bits_path}"]
-    if parameters:
-        command.append(f"+params={Path(parameters).resolve()}")
-    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    done = subprocess.run([str(Path(binary).resolve()), *arguments], capture_output=True, text=True, cwd=folder)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "$finish" not in done.stdout + done.stderr:
         raise ModelError(f"the model run {name} failed; see {folder / (name + '.log')}")
+    return done.stdout
+
+
+def run(binary, folder, name, amplitude, frequency, cycles, warmup=WARMUP, parameters=None):
+    """Run the model on one tone; return the bits (+1/-1) as dout gives them."""
+    bits_path = (Path(folder) / f"{name}.bits").resolve()
+    arguments = [f"+amplitude={amplitude:.12g}", f"+frequency={frequency:.12g}", f"+cycles={cycles}",
+                 f"+warmup={warmup}", f"+bits={bits_path}"]
+    if parameters:
+        arguments.append(f"+params={Path(parameters).resolve()}")
+    launch(binary, folder, name, arguments)
     bits = np.loadtxt(bits_path, ndmin=1)
     if bits.shape != (cycles,) or not np.all(np.abs(bits) == 1):
         raise ModelError(f"the model run {name} wrote {bits.shape[0]} bits, not {cycles} of +1 or -1")
@@ -70,14 +76,11 @@ def run(binary, folder, name, amplitude, frequency, cycles, warmup=WARMUP, param
 
 def open_loop(binary, folder, name, parameters, samples):
     """The comparator input after one decision, from the model's open-loop mode."""
-    folder = Path(folder)
-    done = subprocess.run([str(Path(binary).resolve()), "+cycles=1", f"+warmup={samples + 8}", f"+bits={(folder / (name + '.bits')).resolve()}",
-                           f"+params={Path(parameters).resolve()}"], capture_output=True, text=True, cwd=folder)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise ModelError(f"the open-loop run {name} failed; see {folder / (name + '.log')}")
+    output = launch(binary, folder, name, ["+cycles=1", f"+warmup={samples + 8}",
+                                           f"+bits={(Path(folder) / (name + '.bits')).resolve()}",
+                                           f"+params={Path(parameters).resolve()}"])
     values = {}
-    for line in done.stdout.splitlines():
+    for line in output.splitlines():
         words = line.split()
         if len(words) == 3 and words[0] == "sample":
             values[int(words[1])] = float(words[2])

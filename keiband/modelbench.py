@@ -44,9 +44,7 @@ def main():
     folder, _, _ = ngspice.environment()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
-    parameters, plus, minus, figures = modelfit.fit(log=log)
-    binary = model.build(folder / "verilator")
-    parameters = modelfit.calibrate(binary, folder, parameters, plus, minus, figures)
+    binary, parameters, plus, minus, figures = modelfit.fitted(folder, log)
 
     results = []
     for k, frequency in enumerate(model.tones(CYCLES)):

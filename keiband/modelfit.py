@@ -237,3 +237,10 @@ def calibrate(binary, folder, parameters, plus, minus, figures):
     figures.update({"aux_ohm": parameters["aux_ohm"],
                     "model_ring_phase_ps": ring_phase(samples, f0=parameters["f0"]) * 1e12})
     return parameters
+
+
+def fitted(folder, log=print):
+    """fit, then the model built in folder/verilator and calibrated: the binary, parameters, tables and figures."""
+    parameters, plus, minus, figures = fit(log=log)
+    binary = model.build(Path(folder) / "verilator")
+    return binary, calibrate(binary, folder, parameters, plus, minus, figures), plus, minus, figures

@@ -44,7 +44,7 @@ wrdata whole.txt v(dout) vtank isupply
     return ngspice.deck("modulator: whole circuit, -6 dBFS tone", body)
 
 
-def bits_from_dout(t, dout, vdd):
+def bits_from_dout(t, dout, vdd, cycles=CYCLES):
     """One decision a clock period, read where dout is furthest from its edges."""
     first = stimulus.CLOCK_DELAY
     high = dout > vdd / 2
@@ -56,7 +56,7 @@ def bits_from_dout(t, dout, vdd):
     # the read phase is half a period from the circular mean of the edges
     mean_edge = math.atan2(np.mean(np.sin(2 * math.pi * phases)), np.mean(np.cos(2 * math.pi * phases))) / (2 * math.pi)
     read = np.mod(mean_edge + 0.5, 1.0)
-    times = first + (WARMUP + np.arange(CYCLES) + read) * stimulus.PERIOD
+    times = first + (WARMUP + np.arange(cycles) + read) * stimulus.PERIOD
     if times[-1] > t[-1]:
         times -= stimulus.PERIOD
     return np.where(np.interp(times, t, dout) > vdd / 2, 1.0, -1.0), read
@@ -87,21 +87,27 @@ def finish_plot(figure, axes, path, title, xlabel, ylabel):
     plt.close(figure)
 
 
+def transistor_run(vdd, log):
+    """Trim searches, the p search, then the whole circuit with the -6 dBFS tone; the modulator and agree
+    benches both call it, so their decks are the same and they share one transient."""
+    codes = searches.tank_codes(log=log)
+    alignment_found = alignment.search(vdd, log=log)
+    codes["p_code"] = alignment_found["code"]
+    started = time.time()
+    # The drawn core's extraction made this transient run past a 25-minute guard on a loaded machine (about
+    # 13 jobs on 8 cores), so the guard is wider; the figure does not depend on it.
+    ngspice.run("whole", whole_circuit_deck(codes, stimulus.TONE_AMPLITUDE), minutes=70 * (WARMUP + CYCLES) / (WARMUP + 256))
+    t, columns = ngspice.table("whole.txt", ["dout", "vtank", "isupply"])
+    bits, _ = bits_from_dout(t, columns["dout"], vdd)
+    return codes, alignment_found, t, columns, bits, (time.time() - started) / 60
+
+
 def main():
     started = time.time()
     vdd = searches.corner_vdd()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    codes = searches.tank_codes(log=lambda line: print(line, file=sys.stderr))
-    alignment_found = alignment.search(vdd, log=lambda line: print(line, file=sys.stderr))
-    codes["p_code"] = alignment_found["code"]
-    transient_started = time.time()
-    # The drawn core's extraction made this transient run past a 25-minute guard on a loaded machine (about
-    # 13 jobs on 8 cores), so the guard is wider; the figure does not depend on it.
-    # the agree bench runs the same deck, so the two share one transient
-    ngspice.run("whole", whole_circuit_deck(codes, stimulus.TONE_AMPLITUDE), minutes=70 * (WARMUP + CYCLES) / (WARMUP + 256))
-    transient_minutes = (time.time() - transient_started) / 60
-    t, columns = ngspice.table("whole.txt", ["dout", "vtank", "isupply"])
-    bits, read = bits_from_dout(t, columns["dout"], vdd)
+    codes, alignment_found, t, columns, bits, transient_minutes = transistor_run(
+        vdd, log=lambda line: print(line, file=sys.stderr))
     f_tone = spectrum.alias(F_INPUT, stimulus.FS)
     window = t >= stimulus.CLOCK_DELAY + WARMUP * stimulus.PERIOD
     figures = {

@@ -1,5 +1,5 @@
 // Real-number model of the keiband modulator: tank, input transconductor, sinusoidal DAC and comparator.
-// At each rising clk stop it carries the tank from the last sampling instant to the next one in short
+// At each rising clk edge it carries the tank from the last sampling instant to the next one in short
 // steps and takes the decision there. The tank is discretised exactly over every step, with its loss at the
 // envelope of that moment, and the input, DAC and noise currents are held over the step at their mid-step
 // values. Every figure comes from a parameter file that the model bench writes from block simulations at
@@ -36,7 +36,7 @@ module keiband_model (
     real pulse_minus [PULSE_POINTS];
     real aux_ohm = 0.0;
 
-    // timing after each rising clk stop: pulse centre and sampling instant; switches after the sampling instant
+    // timing after each rising clk edge: pulse centre and sampling instant; switches after the sampling instant
     real pulse_centre = 400.0e-12;
     real sample_delay = 400.0e-12;
     real latch_delay = 1.5 * T;
@@ -61,7 +61,7 @@ module keiband_model (
     int wait_value [2];
     real wait_time [2];
 
-    // nominal loop of the plan: raised cosine of 0.285 mA mean into the tank, aux at 4 I2 R_sum = 25 mV
+    // nominal loop: raised cosine of 0.26 mA mean into the tank, aux path at 0.8 of 4 I2 R_sum = 25 mV
     task automatic nominal_pulse();
         for (int k = 0; k < PULSE_POINTS; k++) begin
             real tau;
@@ -162,10 +162,9 @@ module keiband_model (
 
     // C dv/dt = -g v - il + i, L dil/dt = v, over h with i held: exact for the linear tank
     task automatic advance(real h, real current);
-        real envelope2, g, alpha, wd, decay, c, s, dv, dil;
+        real envelope2, alpha, wd, decay, c, s, dv, dil;
         envelope2 = v * v + (omega0 * l_tank * il) ** 2;
-        g = g_small + g_slope * envelope2;
-        alpha = g / (2.0 * c_tank);
+        alpha = (g_small + g_slope * envelope2) / (2.0 * c_tank);
         wd = $sqrt(1.0 / (l_tank * c_tank) - alpha * alpha);
         decay = $exp(-alpha * h);
         c = $cos(wd * h);
@@ -173,7 +172,7 @@ module keiband_model (
         // about the steady state v = 0, il = current
         dv = v;
         dil = il - current;
-        v = decay * (c * dv + s * (-(g / c_tank - alpha) * dv - dil / c_tank));
+        v = decay * (c * dv - s * (alpha * dv + dil / c_tank));
         il = current + decay * (c * dil + s * (dv / l_tank + alpha * dil));
         t_now += h;
     endtask
