@@ -3,7 +3,7 @@ Model's DAC current taken at one tank node
 
 The first fit of the model took the DAC pulse from the current at tp alone, with the main output only.
 At tt its lowest tone read 40.7 dB, and its in-band tone -5.3 dBFS where the transistors give -6.0 dBFS
-(model bench, and the modulator bench's run at the same codes).
+(model bench at tt on the drawn core's extraction, and the modulator bench's run at the same codes).
 
 Two things were wrong with that current. First, R_sum joins each sum node to its tank node, so the aux
 current returns to the tank and adds to the main current there. With the aux current added the model's

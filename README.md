@@ -126,7 +126,7 @@ same view and corner (`python3 -m keiband.compare`, four noise seeds):
 | 432.25 MHz (143.75 MHz) | tt | 37.4 dB, -5.94 dBFS | | the same |
 | 432.25 MHz | ss_1v71_m40 | 36.8 dB, -5.51 dBFS | | the same |
 
-SNDR against input level (`make model CORNER=tt`, worst tone): 43.8 dB at -10 dBFS and 47.0 dB at full
+SNDR against input level (`make model CORNER=tt`, worst tone, model with parameters from the extracted core): 43.8 dB at -10 dBFS and 47.0 dB at full
 scale, but 14 dB at -30 dBFS, and from -55 to -40 dBFS the model's bitstream locks into an idle cycle with no
 tone at all (doc/model.rst). The specification holds the -6 dBFS point only.
 
@@ -169,16 +169,16 @@ two phases, doc/crossings.rst); the extracted ones from the CI
 run above. The extracted core needs 4 to 8 more q_trim codes of tail than the schematic for the same
 working Q.
 
-CI time: the `.ci/run` of commit e9c4ef1 in a fresh clone took 36.6 minutes of wall time on this 8-core
-machine and 219.2 CPU minutes (13037 s user and 114 s system, `/usr/bin/time` around it, empty HOME), with
+CI time: the `.ci/run` of commit 8a32671 in a fresh clone took 29.5 minutes of wall time on this 8-core
+machine and 177.2 CPU minutes (10533 s user and 101 s system, `/usr/bin/time` around it, empty HOME), with
 nothing else running. It ended SIGNOFF PASS on signoff/core.toml and SIGNOFF PASS on signoff/keiband.toml,
-with all 30 rows met; the stretch row sndr_stretch (46 dB) is printed as missed. A run of commit eace00c
-before it, whose benches differ only in the plot and reset-test code, gave the same figures in 28.9
-minutes and 167.4 CPU minutes while two simulations ran beside it; what makes the spread between runs of
-the same work (163.0 to 187.6 CPU minutes before the model came) was not found. The three model benches
-ran 18 to 26 minutes each in the run of e9c4ef1, by the times of their files, and they are the largest
-addition. 219 CPU minutes is over the 3 hours that CI aims at, and on a 2-core machine it would take at
-least 110 of the 120 minutes that CI has, which signoff/pending lists. The trim, response, modulator and
+with all 30 rows met and every figure as in the run of e9c4ef1 that the tables cite; the stretch row
+sndr_stretch (46 dB) is printed as missed. The run of e9c4ef1 took 36.6 minutes and 219.2 CPU minutes with
+nothing else running, and one of eace00c 28.9 minutes and 167.4 CPU minutes; what makes the spread between
+runs of the same work (163.0 to 187.6 CPU minutes before the model came) was not found. The three model
+benches ran 18 to 26 minutes each in the run of e9c4ef1, by the times of their files, and they are the
+largest addition. At 219 CPU minutes CI is over the 3 hours that it aims at, and on a 2-core machine it
+would take at least 110 of the 120 minutes that CI has, which signoff/pending lists. The trim, response, modulator and
 agree benches run their identical decks once a corner (build/shared_runs, keiband/ngspice.py), the agree
 bench's whole-circuit transient among them; the model bench shares none. The model fault
 (tests/faults/core_rsum_narrow.patch) is planted only at a release, because each run of the sndr row
