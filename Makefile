@@ -8,9 +8,16 @@ CONFIG := signoff/keiband.toml
 schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/xschem/%.spice,$(schematics))
 
-.PHONY: all netlist size sim test loop layout crossings model model-binary logic flow datasheet clean
+.PHONY: all setup netlist size sim test loop layout crossings model model-binary logic flow datasheet clean
 
 all: netlist
+
+# The Python packages that the benches and tests import; pip runs only where one is missing
+PACKAGES := numpy scipy matplotlib pytest
+
+setup:
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
 
 netlist: $(netlists)
 
@@ -20,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@test -s $@
 
-size: netlist build/layout/core.gds
+size: netlist setup build/layout/core.gds
 	signoff sim $(CONFIG) size --corner $(CORNER)
 
 # Longer records and other tones: make sim CYCLES=4096 TONE=432.25e6; SCHEMATIC=1 simulates the core from
@@ -28,16 +35,16 @@ size: netlist build/layout/core.gds
 CYCLES ?= 256
 TONE ?= 433e6
 
-sim: netlist build/layout/core.gds
+sim: netlist setup build/layout/core.gds
 	KEIBAND_CYCLES=$(CYCLES) KEIBAND_TONE_HZ=$(TONE) signoff sim $(CONFIG) modulator --corner $(CORNER) $(if $(SCHEMATIC),--schematic) --out build/sim_$(CORNER)_$(CYCLES)_$(TONE)$(if $(SCHEMATIC),_schematic)
 
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlist build/layout/core.gds
+test: netlist setup build/layout/core.gds
 	$(PYTHON) -m pytest -q tests
 	@for config in $(configs); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-loop:
+loop: setup
 	$(PYTHON) -m keiband.idealloop --sweep
 	$(PYTHON) -m keiband.idealloop --sweep --gdrop 1
 	$(PYTHON) -m keiband.idealloop --corners
@@ -57,7 +64,7 @@ layout: netlist build/layout/core.gds
 	klayout -zz -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
 
 # Block benches at the crossed supply and temperature corners, outside CI: make crossings JOBS=5 LOCKED=1
-crossings: netlist build/layout/core.gds
+crossings: netlist setup build/layout/core.gds
 	$(PYTHON) crossings/run.py --jobs $(or $(JOBS),5) $(if $(LOCKED),--locked)
 
 # The real-number model and its runner, verilated into MODEL_BUILD/obj
@@ -70,7 +77,7 @@ model-binary:
 
 # Fits the model at CORNER and runs its eight tones, then the worst tone's spectrum and SNDR against input
 # level, written to build/model_CORNER_*
-model: netlist build/layout/core.gds
+model: netlist setup build/layout/core.gds
 	rm -rf build/sim_model_$(CORNER)
 	KEIBAND_MODEL_CURVE=1 signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim_model_$(CORNER)
 
@@ -83,7 +90,7 @@ flow:
 	$(PYTHON) flow/flow.py
 
 # doc/datasheet.md from the last signoff run of signoff/keiband.toml, with make model's curves at tt
-datasheet:
+datasheet: setup
 	$(PYTHON) -m keiband.datasheet
 
 clean:

@@ -1,7 +1,7 @@
 """Agreement bench: the in-band tone of the whole circuit on transistors and of the model, same 256-cycle stimulus.
 
-The transistor run is the modulator bench's deck at the same codes, and the model takes this corner's
-parameters from the same block simulations as the model bench; both are shared through build/shared_runs.
+The transistor run is the modulator bench's deck, and the model takes this corner's parameters from the same
+kind of block simulations as the model bench, run here again.
 """
 
 import sys

@@ -39,7 +39,6 @@ def plot_levels(levels, sndr, path, title):
 
 
 def main():
-    ngspice.SHARING = False
     log = lambda line: print(line, file=sys.stderr)
     folder, _, _ = ngspice.environment()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")

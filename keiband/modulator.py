@@ -125,10 +125,9 @@ def main():
         figures["sndr_db"] = spectrum.sndr_db(bits, stimulus.FS, f_tone)
     else:
         print(f"# sndr_db not printed: {len(bits)} cycles leave {spare} band bins outside the tone", file=sys.stderr)
-    build = ngspice.ROOT / "build"
-    build.mkdir(exist_ok=True)
-    np.savetxt(build / f"modulator_{corner}_bits.txt", bits, fmt="%d")
-    plot(bits, stimulus.FS, build / f"modulator_{corner}.png",
+    folder, _, _ = ngspice.environment()
+    np.savetxt(folder / "bits.txt", bits, fmt="%d")
+    plot(bits, stimulus.FS, folder / "spectrum.png",
          f"keiband bitstream, {CYCLES} cycles at {F_INPUT / 1e6:g} MHz, {corner}: tone {figures['tone_dbfs']:.1f} dBFS")
     ngspice.report(figures)
 

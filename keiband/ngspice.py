@@ -1,10 +1,7 @@
 """Runs ngspice decks for the command benches, inside the folder and with the models that signoff hands over."""
 
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -37,56 +34,9 @@ def deck(title, body, includes=("spice/keiband.spice", "spice/coil.spice")):
     return "\n".join(lines + [body.strip(), ".end", ""])
 
 
-INCLUDE = re.compile(r'(?im)^\.include\s+"([^"]+)"\s*$')
-SHARED = ROOT / "build" / "shared_runs"
-# The model bench sets this False: it shares no run with another bench.
-SHARING = True
-
-
-def deck_key(text):
-    """A hash of the deck with every included file written out, comment lines left out.
-
-    The trim, modulator and response benches run the same searches at a corner; their decks differ only in
-    the folder that holds the corner's header and the cells, whose contents are the same.
-    """
-    def expand(match):
-        lines = Path(match[1]).read_text().splitlines()
-        return "\n".join(line for line in lines if not line.startswith("*"))
-    return hashlib.sha256(INCLUDE.sub(expand, text).encode()).hexdigest()
-
-
-def run(name, text, minutes=30, share=True):
-    """Run one deck in the bench's folder; return the 'name = value' lines it printed as a dict.
-
-    With share set, a deck that another bench has already run with the same contents is not run again: its
-    log and the files it wrote are copied from build/shared_runs, and a bench that asks while the other
-    still runs it waits for it.
-    """
+def run(name, text, minutes=30):
+    """Run one deck in the bench's folder; return the 'name = value' lines it printed as a dict."""
     folder, _, _ = environment()
-    if not share or not SHARING:
-        return _run(folder, name, text, minutes)
-    entry = SHARED / deck_key(text)
-    SHARED.mkdir(parents=True, exist_ok=True)
-    with open(entry.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (entry / "done").exists():
-            for item in entry.iterdir():
-                if item.name != "done":
-                    shutil.copy2(item, folder / item.name.replace("@", name, 1))
-            (folder / f"{name}.sp").write_text(text)
-            return parse((folder / f"{name}.log").read_text())
-        before = {item.name: item.stat().st_mtime_ns for item in folder.iterdir()}
-        values = _run(folder, name, text, minutes)
-        entry.mkdir(exist_ok=True)
-        for item in folder.iterdir():
-            if item.is_file() and item.name != f"{name}.sp" and before.get(item.name) != item.stat().st_mtime_ns \
-                    and item.name.startswith(name):
-                shutil.copy2(item, entry / ("@" + item.name[len(name):]))
-        (entry / "done").write_text(name)
-        return values
-
-
-def _run(folder, name, text, minutes):
     path = folder / f"{name}.sp"
     path.write_text(text)
     try:
