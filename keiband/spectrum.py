@@ -14,10 +14,14 @@ def _check(bits):
     return bits
 
 
+def _window(n):
+    return np.hanning(n + 2)[1:-1]
+
+
 def power_spectrum(bits):
     """One-sided power of each bin, scaled so that a sine of amplitude A sums to A^2/2 over its lobe."""
     bits = _check(bits)
-    window = np.hanning(len(bits) + 2)[1:-1]
+    window = _window(len(bits))
     spectrum = np.fft.rfft((bits - bits.mean()) * window)
     return 2 * np.abs(spectrum) ** 2 / (len(bits) * np.sum(window ** 2))
 
@@ -39,7 +43,7 @@ def _band_bins(n, fs, centre, band):
 
 
 def _noise_band(n, fs, f_tone, band, centre):
-    """The bins of the band outside the tone's lobe, which an SNDR counts as noise and distortion."""
+    """The bins of the band outside the tone's lobe, whose noise the tone's fit leaves untouched."""
     return np.setdiff1d(_band_bins(n, fs, centre, band), _tone_bins(n, fs, f_tone))
 
 
@@ -52,14 +56,18 @@ def noise_bins(n, fs, f_tone, band=4e6, centre=None):
     return len(_noise_band(n, fs, f_tone, band, centre))
 
 
+def _check_band(f_tone, band, centre):
+    if abs(f_tone - centre) > band / 2:
+        raise ValueError(f"the tone at {f_tone / 1e6:.3f} MHz lies outside the band")
+
+
 def tone_dbfs(bits, fs, f_tone, band=4e6, centre=None):
     """Power of the tone at f_tone (after sampling) against a full-scale sine, whose amplitude is the +/-1 levels.
 
     The tone must lie in the band; its power is the sum over its Hann main lobe.
     """
     centre = fs / 4 if centre is None else centre
-    if abs(f_tone - centre) > band / 2:
-        raise ValueError(f"the tone at {f_tone / 1e6:.3f} MHz lies outside the band")
+    _check_band(f_tone, band, centre)
     power = power_spectrum(bits)
     tone = power[_tone_bins(len(bits), fs, f_tone)].sum()
     if tone <= 0:
@@ -67,15 +75,49 @@ def tone_dbfs(bits, fs, f_tone, band=4e6, centre=None):
     return 10 * np.log10(tone / 0.5)
 
 
+def _fit_tone(bits, fs, f_tone):
+    """Amplitude of the sine at f_tone and the record less that sine, from a Hann-weighted least-squares fit.
+
+    The weights keep the large out-of-band noise of a bitstream out of the fit, which the slow sidelobes of
+    an unweighted fit let in.
+    """
+    bits = _check(bits)
+    n = len(bits)
+    phase = 2 * np.pi * np.mod(f_tone / fs * np.arange(n), 1.0)
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(n)])
+    root = np.sqrt(_window(n))
+    weights = np.linalg.lstsq(basis * root[:, None], bits * root, rcond=None)[0]
+    return float(np.hypot(weights[0], weights[1])), bits - basis @ weights
+
+
 def sndr_db(bits, fs, f_tone, band=4e6, centre=None):
-    """Tone power over the rest of the band's power (noise and distortion), in dB."""
+    """Tone power over the rest of the band's power (noise and distortion), in dB.
+
+    The tone is fitted at f_tone and taken out of the record before the band is summed, so a tone between
+    bins leaks nothing into the noise.
+    """
     centre = fs / 4 if centre is None else centre
-    power = power_spectrum(bits)
-    tone_bins = _tone_bins(len(bits), fs, f_tone)
-    band_bins = _band_bins(len(bits), fs, centre, band)
-    if not set(tone_bins) & set(band_bins):
-        raise ValueError(f"the tone at {f_tone / 1e6:.3f} MHz lies outside the band")
-    noise = power[_noise_band(len(bits), fs, f_tone, band, centre)].sum()
-    if noise <= 0:
-        raise ValueError("the band holds no noise, so the record is too short or not a bitstream")
-    return 10 * np.log10(power[tone_bins].sum() / noise)
+    _check_band(f_tone, band, centre)
+    bits = _check(bits)
+    n = len(bits)
+    if noise_bins(n, fs, f_tone, band, centre) < MIN_NOISE_BINS:
+        raise ValueError(f"{n} samples leave too few bins of the band outside the tone for its noise")
+    amplitude, residual = _fit_tone(bits, fs, f_tone)
+    tone = amplitude ** 2 / 2
+    band_power = power_spectrum(residual)[_band_bins(n, fs, centre, band)]
+    noise = band_power.sum()
+    # eps of the record's power is below any bitstream's noise and above the rounding of the fit
+    floor = np.finfo(float).eps * np.mean(bits ** 2)
+    if tone <= floor:
+        raise ValueError("the record holds no tone")
+    if noise <= floor:
+        raise ValueError("the band holds no noise, so the record is not a bitstream")
+    # A tone away from f_tone stays in the residual as a line whose lobe holds more than the fitted tone.
+    # Noise spreads over the band: at an SNDR of 10 dB its largest lobe stays some 14 dB below the tone
+    # on 4096 samples. A tone e bins (under 0.8) from f_tone passes but reads at most -20 log10(0.89 e) dB,
+    # 41 dB at 0.01 bin, so f_tone must hold to a small part of a bin.
+    lobes = np.convolve(band_power, np.ones(2 * LOBE_BINS + 1), mode="same")
+    if lobes.max() > tone:
+        raise ValueError(f"the band holds a line stronger than the tone at {f_tone / 1e6:.4f} MHz, "
+                         "so the record's tone is not at that frequency")
+    return 10 * np.log10(tone / noise)

@@ -24,7 +24,9 @@ def supply(ramp=None):
 def clock(name="clk", delay=CLOCK_DELAY):
     """CMOS clock at fs: rising edges at delay + n T (mid-edge), 50 Ohm source."""
     high = PERIOD / 2 - EDGE
-    return (f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay - EDGE / 2:.6g} {EDGE:.3g} {EDGE:.3g} {high:.6g} {PERIOD:.6g})\n"
+    # the period to 12 digits: at 6 the clock ran 369 Hz fast, enough to move a tone off its frequency
+    # in a long record
+    return (f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay - EDGE / 2:.12g} {EDGE:.3g} {EDGE:.3g} {high:.12g} {PERIOD:.12g})\n"
             f"r{name} {name}_src {name} {R_SOURCE}\n")
 
 
@@ -47,7 +49,7 @@ def tone(amplitude_diff, frequency, start=0.0, stop=None, common=None):
     lines = []
     for pin, sign in (("inp", 1), ("inn", -1)):
         if stop is None:
-            wave = f"sin(0 {sign * half:.6g} {frequency:.8g} {start:.6g} 0 0)"
+            wave = f"sin(0 {sign * half:.6g} {frequency:.12g} {start:.6g} 0 0)"
         else:
             step = 1 / (frequency * 32)
             points = [(0.0, 0.0)]
