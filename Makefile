@@ -34,9 +34,13 @@ size: netlist setup build/layout/core.gds
 # its schematic, which a 4096-cycle record needs to end inside the bench's 120 minutes
 CYCLES ?= 256
 TONE ?= 433e6
+SIM_OUT = build/sim_$(CORNER)_$(CYCLES)_$(TONE)$(if $(SCHEMATIC),_schematic)
 
+# signoff sim judges every row of the bench at the corner asked for, the power row too, which holds at tt alone;
+# make sim shows that verdict and fails only where the bench itself did not finish
 sim: netlist setup build/layout/core.gds
-	KEIBAND_CYCLES=$(CYCLES) KEIBAND_TONE_HZ=$(TONE) signoff sim $(CONFIG) modulator --corner $(CORNER) $(if $(SCHEMATIC),--schematic) --out build/sim_$(CORNER)_$(CYCLES)_$(TONE)$(if $(SCHEMATIC),_schematic)
+	KEIBAND_CYCLES=$(CYCLES) KEIBAND_TONE_HZ=$(TONE) signoff sim $(CONFIG) modulator --corner $(CORNER) $(if $(SCHEMATIC),--schematic) --out $(SIM_OUT) || \
+		{ test -s $(SIM_OUT)/spec/modulator/$(CORNER)/figures.txt && echo "make sim: a row above is missed at $(CORNER); the bench's figures are in $(SIM_OUT)/spec/modulator/$(CORNER)/figures.txt"; }
 
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -89,8 +93,16 @@ logic:
 flow:
 	$(PYTHON) flow/flow.py
 
-# doc/datasheet.md from the last signoff run of signoff/keiband.toml, with make model's curves at tt
-datasheet: setup
+# doc/datasheet.md from the last signoff run of signoff/keiband.toml, with make model's curves at tt; either is
+# made first where it is missing
+build/signoff/keiband/spec/values.csv:
+	$(MAKE) netlist build/layout/core.gds
+	signoff run $(CONFIG)
+
+build/model_tt_spectrum.png build/model_tt_levels.png &:
+	$(MAKE) model CORNER=tt
+
+datasheet: setup build/signoff/keiband/spec/values.csv build/model_tt_spectrum.png build/model_tt_levels.png
 	$(PYTHON) -m keiband.datasheet
 
 clean:

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from . import model, modelfit, modulator, ngspice, spectrum, stimulus
+from . import model, modelfit, modulator, ngspice, searches, spectrum, stimulus
 
 CYCLES = 65536
 LEVELS = np.arange(-60.0, 0.1, 5.0)  # dBFS, for the curve of make model
@@ -43,7 +43,8 @@ def main():
     folder, _, _ = ngspice.environment()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
-    binary, parameters, plus, minus, figures = modelfit.fitted(folder, log)
+    codes, found = searches.trimmed(log=log)
+    binary, parameters, plus, minus, figures = modelfit.fitted(folder, codes, found)
 
     results = []
     for k, frequency in enumerate(model.tones(CYCLES)):

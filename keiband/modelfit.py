@@ -150,12 +150,9 @@ print comparator_noise
     return values["tank_noise"], values["comparator_noise"]
 
 
-def fit(log=print):
-    """The model's parameters, its two pulse tables and the figures that they came from."""
-    vdd = searches.corner_vdd()
-    codes = searches.tank_codes(log=log)
-    found = alignment.search(vdd, log=log)
-    codes["p_code"] = found["code"]
+def fit(codes, found):
+    """The model's parameters, its two pulse tables and the figures that they came from, at the codes and with
+    the p search's figures (found) of searches.trimmed, whose dacpulse run wrote dacpulse_wave.txt."""
     f0_error = codes["f0_error_pct"] / 100
     ring = searches.ring(codes, F0 * (1 + f0_error))
     q_small, q_work = tank_conductance(ring)
@@ -239,8 +236,8 @@ def calibrate(binary, folder, parameters, plus, minus, figures):
     return parameters
 
 
-def fitted(folder, log=print):
+def fitted(folder, codes, found):
     """fit, then the model built in folder/verilator and calibrated: the binary, parameters, tables and figures."""
-    parameters, plus, minus, figures = fit(log=log)
+    parameters, plus, minus, figures = fit(codes, found)
     binary = model.build(Path(folder) / "verilator")
     return binary, calibrate(binary, folder, parameters, plus, minus, figures), plus, minus, figures

@@ -1,4 +1,5 @@
-"""The whole modulator on transistors: trim searches, then 64 + 256 clock cycles with a -6 dBFS tone."""
+"""The whole modulator on transistors: trim searches, then 64 + 256 clock cycles with a -6 dBFS tone, then the model
+with this corner's parameters on the same stimulus."""
 
 import math
 import os
@@ -7,7 +8,7 @@ import time
 
 import numpy as np
 
-from . import alignment, ngspice, searches, spectrum, stimulus
+from . import model, modelfit, ngspice, searches, spectrum, stimulus
 
 # make sim sets these for longer records and other tones; the bench runs 256 cycles at 433 MHz
 CYCLES = int(os.environ.get("KEIBAND_CYCLES", 256))
@@ -15,6 +16,7 @@ F_INPUT = float(os.environ.get("KEIBAND_TONE_HZ", 433e6))  # 433 MHz folds to 14
 STEP = 20e-12
 SUPPLY_RAMP = 10e-9
 POWER_UP = 500e-9  # the front settles 222 ns after the ramp at tt and 413 ns at ss_1v71_m40 (powerup bench, 2 us run)
+NOISE_SEEDS = 4  # model runs with seeded noise beside a long record
 # 64 warm-up cycles after power-up, then the 256 that are read
 WARMUP = 64 + math.ceil((POWER_UP - stimulus.CLOCK_DELAY) / stimulus.PERIOD)
 
@@ -87,54 +89,73 @@ def finish_plot(figure, axes, path, title, xlabel, ylabel):
     plt.close(figure)
 
 
-def transistor_run(vdd, log):
-    """Trim searches, the p search, then the whole circuit with the -6 dBFS tone; the modulator and agree
-    benches both call it, so their decks are the same and they share one transient."""
-    codes = searches.tank_codes(log=log)
-    alignment_found = alignment.search(vdd, log=log)
-    codes["p_code"] = alignment_found["code"]
+def main():
     started = time.time()
+    log = lambda line: print(line, file=sys.stderr)
+    folder, _, _ = ngspice.environment()
+    vdd = searches.corner_vdd()
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    codes, found = searches.trimmed(log=log)
+
+    # transistors
+    transient_started = time.time()
     # The drawn core's extraction made this transient run past a 25-minute guard on a loaded machine (about
     # 13 jobs on 8 cores), so the guard is wider; the figure does not depend on it.
     ngspice.run("whole", whole_circuit_deck(codes, stimulus.TONE_AMPLITUDE), minutes=70 * (WARMUP + CYCLES) / (WARMUP + 256))
+    transient_minutes = (time.time() - transient_started) / 60
     t, columns = ngspice.table("whole.txt", ["dout", "vtank", "isupply"])
     bits, _ = bits_from_dout(t, columns["dout"], vdd)
-    return codes, alignment_found, t, columns, bits, (time.time() - started) / 60
-
-
-def main():
-    started = time.time()
-    vdd = searches.corner_vdd()
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    codes, alignment_found, t, columns, bits, transient_minutes = transistor_run(
-        vdd, log=lambda line: print(line, file=sys.stderr))
     f_tone = spectrum.alias(F_INPUT, stimulus.FS)
     window = t >= stimulus.CLOCK_DELAY + WARMUP * stimulus.PERIOD
     figures = {
         "tone_dbfs": spectrum.tone_dbfs(bits, stimulus.FS, f_tone),
         "power_mw": float(np.mean(columns["isupply"][window]) * vdd * 1e3),
-        "align_ps": alignment_found["offset"] * 1e12,
+        "align_ps": found["offset"] * 1e12,
         "tank_peak_v": float(np.max(np.abs(columns["vtank"][window]))),
         "f_code": codes["f_code"], "q_code": codes["q_code"], "p_code": codes["p_code"],
-        "transient_minutes": transient_minutes, "bench_minutes": (time.time() - started) / 60,
+        "transient_minutes": transient_minutes,
     }
     # 256 cycles resolve the 4 MHz band in about two bins, all inside the tone's lobe; longer records
     # (make sim CYCLES=4096) also give the SNDR
     spare = spectrum.noise_bins(len(bits), stimulus.FS, f_tone)
-    if spare >= spectrum.MIN_NOISE_BINS:
+    long_record = spare >= spectrum.MIN_NOISE_BINS
+    if long_record:
         figures["sndr_db"] = spectrum.sndr_db(bits, stimulus.FS, f_tone)
     else:
-        print(f"# sndr_db not printed: {len(bits)} cycles leave {spare} band bins outside the tone", file=sys.stderr)
-    folder, _, _ = ngspice.environment()
+        log(f"# sndr_db not printed: {len(bits)} cycles leave {spare} band bins outside the tone")
     np.savetxt(folder / "bits.txt", bits, fmt="%d")
     plot(bits, stimulus.FS, folder / "spectrum.png",
          f"keiband bitstream, {CYCLES} cycles at {F_INPUT / 1e6:g} MHz, {corner}: tone {figures['tone_dbfs']:.1f} dBFS")
+
+    # the model with this corner's parameters on the same tone, level and record length
+    binary, parameters, plus, minus, fitted = modelfit.fitted(folder, codes, found)
+    path = folder / "parameters.txt"
+    model.write_parameters(path, parameters, plus, minus)
+    model_bits = model.run(binary, folder, "model", stimulus.TONE_AMPLITUDE, F_INPUT, CYCLES, parameters=path)
+    figures["model_tone_dbfs"] = spectrum.tone_dbfs(model_bits, stimulus.FS, f_tone)
+    figures["tone_delta_db"] = figures["model_tone_dbfs"] - figures["tone_dbfs"]
+    if long_record:
+        # the model silent, then on seeded noise
+        quiet = dict(parameters, tank_noise=0.0, comparator_noise=0.0)
+        model.write_parameters(folder / "parameters_quiet.txt", quiet, plus, minus)
+        model_bits = model.run(binary, folder, "model_quiet", stimulus.TONE_AMPLITUDE, F_INPUT, CYCLES,
+                               parameters=folder / "parameters_quiet.txt")
+        figures["model_quiet_sndr_db"] = spectrum.sndr_db(model_bits, stimulus.FS, f_tone)
+        for seed in range(1, NOISE_SEEDS + 1):
+            model.write_parameters(folder / f"parameters_{seed}.txt", dict(parameters, seed=seed), plus, minus)
+            model_bits = model.run(binary, folder, f"model_{seed}", stimulus.TONE_AMPLITUDE, F_INPUT, CYCLES,
+                                   parameters=folder / f"parameters_{seed}.txt")
+            figures[f"model_sndr{seed}_db"] = spectrum.sndr_db(model_bits, stimulus.FS, f_tone)
+    # the fit's own figures: the ring-down's Q, and the sampled response to one decision with the switch instant
+    figures.update({name: value for name, value in fitted.items() if name not in figures})
+    figures["bench_minutes"] = (time.time() - started) / 60
     ngspice.report(figures)
+    (folder / "figures.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, ValueError, KeyError) as error:
+    except (ngspice.SimulationError, model.ModelError, ValueError, KeyError) as error:
         print(f"modulator bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,11 +1,11 @@
-"""Loop response bench: the comparator input at the sampling instants after one decision, on transistors."""
+"""The loop's sampled response to one decision on transistors: the comparator input at the sampling instants
+after it, and the DAC switch instant."""
 
 import math
-import sys
 
 import numpy as np
 
-from . import alignment, firdac, ngspice, ringdown, searches, stimulus
+from . import firdac, ngspice, ringdown, stimulus
 from .tank import F0
 
 FLIP = 24  # the decision that is flipped, counted in clock periods
@@ -160,22 +160,3 @@ def measure(codes, found, f0_error):
         "align_ps": found["offset"] * 1e12, "f_code": codes["f_code"], "q_code": codes["q_code"],
         "p_code": codes["p_code"]})
     return result
-
-
-def main():
-    vdd = searches.corner_vdd()
-    log = lambda line: print(line, file=sys.stderr)
-    # the trim bench's own searches, so the response is read at the working codes and the runs are shared
-    tank = searches.tank_codes(log=log)
-    found = alignment.search(vdd, log=log)
-    codes = {"f_code": tank["f_code"], "q_code": tank["q_code"], "p_code": found["code"]}
-    log(f"# codes f {codes['f_code']}, q {codes['q_code']}, p {codes['p_code']}")
-    ngspice.report(measure(codes, found, tank["f0_error_pct"] / 100))
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, ValueError, KeyError) as error:
-        print(f"response bench failed: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -2,12 +2,13 @@
 
 The frequency search takes a coarse look at every eighth code in one ngspice run, then a fine look at the
 codes between the two coarse codes that enclose the answer, in a second run. The Q search looks at every
-16th of its 128 codes, then at seven codes around the answer interpolated between the two that enclose it.
+16th of its 128 codes, then at seven codes around the answer interpolated between the two that enclose it;
+its second pass reuses the coarse look.
 """
 
 import os
 
-from . import ngspice, ringdown, stimulus, tankac, trim
+from . import alignment, ngspice, ringdown, stimulus, tankac, trim
 from .tank import F0, Q_WORKING
 
 Q_START = 49  # the tt working code's pair tail (1.37 mA) while the frequency is searched first
@@ -15,6 +16,8 @@ COARSE_CODES = list(range(0, 64, 8)) + [63]
 Q_TOP = 2 ** trim.Q_BITS - 1
 Q_COARSE = list(range(0, Q_TOP, 16)) + [Q_TOP]
 Q_WINDOW = 3  # fine codes either side of the interpolated answer
+# AC Q of the first pass: the working Q of 74 took an AC Q of 101 to 131 over the three corners
+AC_START = 110
 
 
 def corner_vdd():
@@ -36,11 +39,13 @@ def frequency(q_code, name):
     return code, error, step, span, coarse
 
 
-def quality(f_code, name, target=Q_WORKING):
+def quality(f_code, name, target=Q_WORKING, coarse=None):
     """Q search: every 16th code, then the codes around the answer interpolated between the two coarse
-    codes that enclose it, widened by further runs while the answer lies on the edge of what was swept."""
+    codes that enclose it, widened by further runs while the answer lies on the edge of what was swept.
+    A coarse table from an earlier pass at the same f code is taken instead of a new coarse run."""
     vdd = corner_vdd()
-    coarse = tankac.sweep_codes(f"{name}c", "q_trim", Q_COARSE, f_code, 0, vdd)
+    if coarse is None:
+        coarse = tankac.sweep_codes(f"{name}c", "q_trim", Q_COARSE, f_code, 0, vdd)
     stop = trim.climb_stop({code: (found["re_z"], found["q"]) for code, found in coarse.items()}, target)
     position = Q_COARSE.index(stop)
     if coarse[stop]["q"] >= target:
@@ -61,7 +66,7 @@ def quality(f_code, name, target=Q_WORKING):
         table.update(tankac.sweep_codes(f"{name}f{more + 2}", "q_trim", codes, f_code, 0, vdd))
     code, q = trim.q_code({code: (found["re_z"], found["q"]) for code, found in table.items()}, target)
     trim.q_range_check(code, q, target)
-    return code, q, q_step(table, code)
+    return code, q, q_step(table, code), coarse
 
 
 def q_step(table, code):
@@ -80,44 +85,39 @@ def ac_target(q_ac, q_ring, working=Q_WORKING):
     return 1 / (1 / working - added)
 
 
-def ac_at(f_code, name, code):
-    """AC Q at one code and the larger relative change to either neighbour."""
-    codes = range(max(code - 1, 0), min(code + 1, Q_TOP) + 1)
-    table = tankac.sweep_codes(name, "q_trim", codes, f_code, 0, corner_vdd())
-    return table[code]["q"], q_step(table, code)
-
-
 def tank_codes(log=print):
     """f, then Q, then f again; returns the codes and the frequency figures of the last f search.
 
     The tank works at a lower Q than a small-signal sweep shows, because the pair compresses at 0.1 V and
     the DAC switches. So the Q found by AC is checked by a ring-down at working amplitude, and the AC target
     is raised by the conductance that the ring-down adds (1/Q_ring - 1/Q_ac) before the Q search is
-    repeated. That added conductance shrinks as the tail grows, so a second ring-down at the new code
-    and a line through the two working Qs give the code that is taken.
+    repeated. The first pass aims at a typical AC target, so that the ring-down lies within a few codes of
+    the answer: the added conductance changed by under 0.0002 over three codes at every corner, which moves
+    the working Q by under half a code's step.
     """
     f_code, error, _, _, coarse = frequency(Q_START, "fsearch1")
     untrimmed = coarse[32]["f0"] / F0 - 1
-    q_code, q_ac, q_step = quality(f_code, "qsearch1")
-    # these ring-downs only need the working band, so they stop early
+    q_code, q_ac, q_step, q_coarse = quality(f_code, "qsearch1", AC_START)
+    ringing = q_code
+    # this ring-down only needs the working band, so it stops early
     working = {"q_loaded": Q_BANDS["q_loaded"]}
-    rings = [(q_code, ring({"f_code": f_code, "q_code": q_code}, F0 * (1 + error), "ring1", working, 125e-9)["q_loaded"])]
+    q_ring = ring({"f_code": f_code, "q_code": q_code}, F0 * (1 + error), "ring1", working, 125e-9)["q_loaded"]
     # A tank that grows at this code keeps it; the final ring-down then reports the growth.
-    if rings[0][1] > 0:
-        q_code, q_ac, q_step = quality(f_code, "qsearch2", ac_target(q_ac, rings[0][1]))
-        if q_code != rings[0][0]:
-            rings.append((q_code, ring({"f_code": f_code, "q_code": q_code}, F0 * (1 + error), "ring2", working,
-                                       125e-9)["q_loaded"]))
-            line = trim.ring_code(rings[0], rings[1], Q_WORKING)
-            if line != q_code:
-                q_code = line
-                q_ac, q_step = ac_at(f_code, "qsearch3", q_code)
+    if q_ring > 0:
+        q_code, q_ac, q_step, _ = quality(f_code, "qsearch2", ac_target(q_ac, q_ring), q_coarse)
     f_code, error, step, span, _ = frequency(q_code, "fsearch2")
-    log(f"# f search: code {f_code}, Q search: code {q_code} (AC Q {q_ac:.1f}; working Q "
-        + ", ".join(f"{q:.1f} at code {code}" for code, q in rings)
-        + f" for a target of {Q_WORKING:g}); span {span / 1e6:.1f} MHz, largest step {step / F0 * 100:.3f} % of f0")
+    log(f"# f search: code {f_code}, Q search: code {q_code} (AC Q {q_ac:.1f}; working Q {q_ring:.1f} at code "
+        f"{ringing} for a target of {Q_WORKING:g}); span {span / 1e6:.1f} MHz, largest step {step / F0 * 100:.3f} % of f0")
     return {"f_code": f_code, "q_code": q_code, "f0_error_pct": error * 100, "f0_untrimmed_pct": untrimmed * 100,
             "q_ac": q_ac, "q_step_ac": q_step, "f_step_pct": step / F0 * 100, "f_span_mhz": span / 1e6}
+
+
+def trimmed(log=print):
+    """The tank searches, then the p search: the codes with p_code added, and the p search's figures."""
+    codes = tank_codes(log=log)
+    found = alignment.search(corner_vdd(), log=log)
+    codes["p_code"] = found["code"]
+    return codes, found
 
 
 BURST = (5e-9, 65e-9)  # input burst at f0 that rings the tank up to 0.21 to 0.25 V (trim bench, three corners)

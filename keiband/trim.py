@@ -72,22 +72,6 @@ def q_range_check(code, q, target, bits=Q_BITS):
                          "the q_trim range ends short of it")
 
 
-def ring_code(first, second, target, bits=Q_BITS):
-    """The code whose working Q meets the target, from the ring-down Q at two codes, each (code, q).
-
-    1/Q is interpolated (or extrapolated) linearly in the code; a growing tank's negative Q fits the same
-    line. An answer outside the code range fails.
-    """
-    (c0, q0), (c1, q1) = first, second
-    if c0 == c1 or q0 == 0 or q1 == 0 or 1 / q0 == 1 / q1:
-        return c1
-    code = round(c1 + (1 / target - 1 / q1) / (1 / q1 - 1 / q0) * (c1 - c0))
-    if not 0 <= code < 2 ** bits:
-        raise ValueError(f"the ring-downs at codes {c0} and {c1} put the working Q {target:g} at code {code}, "
-                         "outside the q_trim range")
-    return code
-
-
 def q_code(points_by_code, target=50.0, bits=Q_BITS):
     """Climb from code 0 and take the code nearest the target Q, refusing negative Re Z(f0).
 

@@ -140,13 +140,3 @@ def test_q_search_fails_at_either_end_of_the_range():
     trim.q_range_check(0, 48.0, 50.0)
     trim.q_range_check(127, 52.0, 50.0)
     trim.q_range_check(64, 40.0, 50.0)
-
-
-def test_ring_code_meets_the_working_q_on_a_line_through_two_ring_downs():
-    # 1/Q falls by 0.000451 a code: Q 56.3 at code 63 and 81.0 at code 75 put Q 74 at code 72
-    assert trim.ring_code((63, 56.3), (75, 81.0), 74.0) == 72
-    assert trim.ring_code((63, 56.3), (75, 81.0), 81.0) == 75
-    # a growing tank (negative Q) on the far side still gives a code between
-    assert 63 < trim.ring_code((63, 60.0), (90, -400.0), 74.0) < 90
-    with pytest.raises(ValueError):
-        trim.ring_code((120, 40.0), (124, 41.0), 74.0)
