@@ -16,8 +16,8 @@ CONFIG = "crossings/crossings.toml"
 CROSSINGS = ["ss_1v71_105", "ff_1v71_105", "ff_1v89_m40", "ss_1v71_m40_low", "ff_1v89_105_high"]
 LOCKED = ["tt", "ss_1v71_m40", "ff_1v89_105"]
 
-# Longest first, so that the long command bench does not finish the run alone
-BENCHES = ["trim", "powerup", "dacpulse", "size", "chain", "aperture", "dacac", "captrim",
+# Longest first, so that the long command benches do not finish the run alone
+BENCHES = ["modulator", "trim", "powerup", "dacpulse", "size", "chain", "aperture", "dacac", "captrim",
            "cmloop", "startup", "gmin"]
 
 FIGURES = re.compile(r"^(\S+) (\S+): (\S+=.*)$")

@@ -158,7 +158,8 @@ their figures from a CI run. Its loop was checked with a behavioural numpy loop 
        puts them 53.2, 64.2 and 54.4 ps after it at tt, ss_1v71_m40 and ff_1v89_105 and 133.0 ps at
        the latest crossing (trim and response benches at commit 6dbc338, doc/crossings.rst): inside the
        ±150 ps row everywhere, and inside the ±60 ps goal at tt and ff_1v89_105.
-     - response bench (switch_timing, the switch instant less the current's zero, within ±150 ps)
+     - modulator bench (switch_timing, the switch instant less the current's zero, within ±150 ps, from
+       the response decks of its model fit)
    * - 10
      - The SNDR row holds every tone, and the ideal loop at Q = 50 falls under 40 dB near the band centre;
        the aux weight moves the lowest tone by several dB.
@@ -167,7 +168,7 @@ their figures from a CI run. Its loop was checked with a behavioural numpy loop 
        tones spread by a fixed rule (doc/loop.rst). The working Q target is 74. The response bench found
        the aux path at 1.08 of nominal, and R_sum went from 252 to 187 and then 181 Ohm, for an aux weight
        of 0.67 to 0.91 over the corners (doc/long_runs.rst).
-     - make loop and tests/test_idealloop.py; trim bench (q_trimmed); response bench (aux_weight); model
+     - make loop and tests/test_idealloop.py; trim bench (q_trimmed); modulator bench (aux_weight); model
        bench (sndr), whose lowest tone at each corner takes the measured aux weight and the ring-down's
        Q against swing
    * - 11
@@ -200,11 +201,12 @@ their figures from a CI run. Its loop was checked with a behavioural numpy loop 
        long records on any tone. The runs and what they ruled in or out are in doc/long_runs.rst. The
        changed circuit's 4096-cycle runs (schematic core) read 41.1 and 37.4 dB at tt and 36.8 dB at
        ss_1v71_m40, within 1.1 dB of the ideal loop on the same tones.
-     - response bench; make sim CYCLES=4096 TONE=...; the model against 4096-cycle records on its worst
+     - response decks in the modulator and model benches; make sim CYCLES=4096 TONE=...; the model
+       against 4096-cycle records on its worst
        tones at tt, ss_1v71_m40 and its worst corner ff_1v89_105: within 1.1 dB at tt and 1.6 dB at
        ff_1v89_105, and 1.9 to 3.9 dB better (3.0 dB on the mean of four seeds) at ss_1v71_m40, at the edge
        of the 3 dB allowed, with the effects that the model leaves out listed in doc/model.rst
-       (doc/long_runs.rst); agree bench (tone_agreement)
+       (doc/long_runs.rst; finding 25 below takes this further); modulator bench (tone_agreement)
    * - 15
      - A higher working Q multiplies the pair's compression: a 5 % drop at Q 80 puts the tank at Q 55.
      - serious

@@ -78,8 +78,9 @@ mattered most.
 Sampled response to one decision
 --------------------------------
 
-The response bench (keiband/response.py) measures the loop's response to one decision on transistors. It
-builds the front on its coil with the comparator and its first latch on the sum nodes, as in the loop, and
+The response decks (keiband/response.py) measure the loop's response to one decision on transistors. They
+were a bench of their own, the response bench of the runs below, and the modulator and model benches now
+run them in their model fit. The decks build the front on its coil with the comparator and its first latch on the sum nodes, as in the loop, and
 a second clock buffer, comparator, four latches and switch driver whose decisions are forced from the bench.
 One run holds every forced decision at -1, a second flips decision 24 to +1, and half the difference of
 the two is the response to one decision. Both chains run at the p_trim code that the p search finds, so the

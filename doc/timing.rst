@@ -9,8 +9,11 @@ follow the clock pin: the sampling instant through the clock buffer's clks path 
 aperture, the switches through the latch clocks, L4 and the switch driver. The sine sets where the current
 peaks, because the current lags the sine's voltage by the gate network of the sources.
 
-The response bench prints the switch instant less the current's zero (switch_zero_ps), measured in the
-loop's own latch chain with the comparator sampling at the p_trim code found at that corner.
+The response decks print the switch instant less the current's zero (switch_zero_ps), measured in the
+loop's own latch chain with the comparator sampling at the p_trim code found at that corner. They were
+the response bench of their own until commit 1ada65c, and the modulator and model benches now run them
+in their model fit; the switch_timing row reads the modulator bench's figure. The runs named below as
+the response bench's are of that earlier bench, whose decks were the same.
 
 Attempt: a later sine and a fixed delay in clks
 -----------------------------------------------
