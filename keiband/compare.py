@@ -1,13 +1,15 @@
 """The model against a long whole-circuit record on the same tone and length (doc/long_runs.rst).
 
-    python3 -m keiband.compare RUN PARAMETERS --tone F --cycles N
+    python3 -m keiband.compare RUN PARAMETERS --cycles N
 
 RUN is the folder of a modulator bench run (make sim), PARAMETERS a parameter file that the model bench
-wrote at the same corner and view.
+wrote at the same corner and view. The tone and the clock period are read from the run's own deck, and the
+model runs the tone that folds to the same fraction of its clock.
 """
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -21,11 +23,20 @@ def transistor_bits(folder, cycles, vdd):
     return bits
 
 
+def record_stimulus(folder):
+    """The input tone's frequency and the clock's period, as the run's deck wrote them."""
+    text = (Path(folder) / "whole.sp").read_text()
+    clock = re.search(r"(?m)^vclk \S+ 0 pulse\((?:\S+\s+){6}(\S+)\)", text)
+    tone = re.search(r"(?m)^vinp \S+ 0 sin\(\S+ \S+ (\S+)", text)
+    if not clock or not tone:
+        raise ngspice.SimulationError(f"{folder}/whole.sp holds no clock or tone source")
+    return float(tone[1]), float(clock[1])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m keiband.compare")
     parser.add_argument("run", type=Path)
     parser.add_argument("parameters", type=Path)
-    parser.add_argument("--tone", type=float, required=True)
     parser.add_argument("--cycles", type=int, required=True)
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--seeds", type=int, default=4, help="model runs, each with its own noise seed")
@@ -33,7 +44,9 @@ def main(argv=None):
     try:
         if not args.parameters.exists():
             raise model.ModelError(f"{args.parameters} is missing")
-        folded = spectrum.alias(args.tone, stimulus.FS)
+        frequency, period = record_stimulus(args.run)
+        tone = frequency * stimulus.FS * period
+        folded = spectrum.alias(tone, stimulus.FS)
         bits = transistor_bits(args.run, args.cycles, args.vdd)
         print(f"transistors: tone {spectrum.tone_dbfs(bits, stimulus.FS, folded):.2f} dBFS, "
               f"SNDR {spectrum.sndr_db(bits, stimulus.FS, folded):.2f} dB")
@@ -41,12 +54,15 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         binary = model.build(folder)
         lines = [line for line in args.parameters.read_text().splitlines() if not line.startswith("seed ")]
-        for seed in range(1, args.seeds + 1):
-            path = folder / f"parameters_{seed}.txt"
-            path.write_text("\n".join(lines + [f"seed {seed}"]) + "\n")
-            model_bits = model.run(binary, folder, f"seed{seed}", stimulus.TONE_AMPLITUDE, args.tone, args.cycles,
-                                   parameters=path)
-            print(f"model, seed {seed}: tone {spectrum.tone_dbfs(model_bits, stimulus.FS, folded):.2f} dBFS, "
+        silent = [line for line in lines if line.split()[0] not in ("tank_noise", "comparator_noise")]
+        runs = [("silent", silent + ["tank_noise 0", "comparator_noise 0"])]
+        runs += [(f"seed {seed}", lines + [f"seed {seed}"]) for seed in range(1, args.seeds + 1)]
+        for name, text in runs:
+            path = folder / f"parameters_{name.replace(' ', '')}.txt"
+            path.write_text("\n".join(text) + "\n")
+            model_bits = model.run(binary, folder, name.replace(" ", ""), stimulus.TONE_AMPLITUDE, tone,
+                                   args.cycles, parameters=path)
+            print(f"model, {name}: tone {spectrum.tone_dbfs(model_bits, stimulus.FS, folded):.2f} dBFS, "
                   f"SNDR {spectrum.sndr_db(model_bits, stimulus.FS, folded):.2f} dB")
     except (ngspice.SimulationError, model.ModelError, ValueError) as error:
         print(f"compare: {error}", file=sys.stderr)

@@ -14,9 +14,9 @@ PERIOD = 1 / FS
 PULSE_POINTS = 64
 WARMUP = 1024
 # the model's parameter names, as model/keiband.sv reads them
-NAMES = ("f0", "l_tank", "q_small", "q_work", "a_work", "tank_noise", "gm", "gm_c3", "aux_ohm", "pulse_centre",
-         "sample_delay", "latch_delay", "dout_delay", "clkout_delay", "offset", "comparator_noise", "seed",
-         "open_loop", "impulse_at")
+NAMES = ("f0", "l_tank", "r_coil", "q_small", "q_work", "a_work", "tank_noise", "gm", "gm_c3", "aux_ohm",
+         "pulse_centre", "sample_delay", "latch_delay", "dout_delay", "clkout_delay", "offset", "comparator_noise",
+         "seed", "open_loop", "impulse_at")
 
 
 class ModelError(RuntimeError):

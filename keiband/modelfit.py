@@ -5,12 +5,11 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from . import alignment, model, ngspice, response, searches, stimulus, tankac
 from .tank import F0
 
-# the coil's parallel equivalent L (1 + 1/Qi^2), which the tank's C and loss are referred to
-L_TANK = 20e-9 * (1 + 1 / 8.0 ** 2)
 WORKING_SWING = 0.10
 READ_PERIODS = (116, 117, 118, 119)  # the dacpulse deck's four read periods, +1 on the even ones
 
@@ -51,12 +50,77 @@ def pulse_tables(times, current, points=model.PULSE_POINTS):
     return plus, minus
 
 
-def ringing(table, f0, inductance=L_TANK):
-    """Amplitude of the ringing that one pulse of the table leaves in the lossless tank, C = 1/(w0^2 L)."""
+def tank_capacitance(f0, q, inductance, resistance):
+    """The tank's C as the model takes it: with the coil's L and series R it rings at f0 and decays at Q."""
+    w0 = 2 * math.pi * f0
+    alpha, loss = w0 / (2 * q), resistance / inductance
+    return 1 / (inductance * (w0 ** 2 + alpha ** 2 - (2 * alpha - loss) * loss))
+
+
+def ringing(table, f0, q, inductance, resistance):
+    """Amplitude of the ringing that one pulse of the table leaves in the model's tank, from the pulse's charge
+    at f0; the coil's series R adds a part in quadrature, |j w0 + R/L| / w0."""
     w0 = 2 * math.pi * f0
     tau = ((np.arange(len(table)) + 0.5) / len(table) - 0.5) * stimulus.PERIOD
     charge = np.sum(np.asarray(table) * np.exp(1j * w0 * tau)) * stimulus.PERIOD / len(table)
-    return abs(charge) * w0 ** 2 * inductance
+    capacitance = tank_capacitance(f0, q, inductance, resistance)
+    return abs(charge) * abs(1j * w0 + resistance / inductance) / (w0 * capacitance)
+
+
+def coil(f0):
+    """Series inductance and resistance of the coil between lp and ln at f0, by AC of the coil alone, its
+    centre tap held as tankcm holds it."""
+    body = f"""xcoil lp ln lct coil
+vtap lct 0 0
+iinject ln lp dc 0 ac 1
+.control
+ac lin 1 {f0:.6g} {f0:.6g}
+let coil_r = real(v(lp) - v(ln))
+let coil_x = imag(v(lp) - v(ln))
+print coil_r coil_x
+.endc
+"""
+    values = ngspice.run("coil", ngspice.deck("the coil at f0", body, includes=("spice/coil.spice",)))
+    for name in ("coil_r", "coil_x"):
+        if name not in values or not values[name] > 0:
+            raise ngspice.SimulationError(f"the coil deck printed no positive {name}")
+    return values["coil_x"] / (2 * math.pi * f0), values["coil_r"]
+
+
+def decaying_ringing(t, wave, f_guess, q_guess=80.0):
+    """Frequency, Q, amplitude at t[0] and phase of a decaying cosine fitted to wave by least squares."""
+    t, wave = np.asarray(t, float), np.asarray(wave, float)
+    if t.shape != wave.shape or len(t) < 16 or not np.all(np.isfinite(wave)):
+        raise ValueError("a ringing fit needs matching times and values, 16 or more")
+    x = t - t[0]
+    decay = math.pi * f_guess / q_guess
+    basis = np.column_stack([np.cos(2 * math.pi * f_guess * x), np.sin(2 * math.pi * f_guess * x)])
+    basis *= np.exp(-decay * x)[:, None]
+    (a, b), *_ = np.linalg.lstsq(basis, wave, rcond=None)
+    scale = math.hypot(a, b)
+    if not scale > 0:
+        raise ValueError("the wave holds no ringing")
+
+    # in units of the first guess, so that the fit's tolerances do not depend on the wave's size
+    def error(p):
+        return p[0] * np.exp(-p[1] * decay * x) * np.cos(2 * math.pi * p[2] * f_guess * x + p[3]) - wave / scale
+    found = least_squares(error, [1.0, 1.0, 1.0, math.atan2(-b, a)], x_scale=[1.0, 1.0, 1e-3, 1.0])
+    amplitude, rate, frequency, phase = found.x * [scale, decay, f_guess, 1.0]
+    if not found.success or rate <= 0 or np.std(found.fun) > 0.1 * found.x[0]:
+        raise ValueError("the wave is not a decaying cosine")
+    return frequency, math.pi * frequency / rate, amplitude, phase
+
+
+def clocked_ringing(found, f_guess):
+    """Frequency and Q at which the tank rings after one decision in the response decks, whose comparator is
+    clocked as in the loop; its input load lowers the frequency against the ring-down, which holds it in reset."""
+    t, held = ngspice.table("held.txt", ["vsum", "vtank", "vdn", "vdp"])
+    t_flipped, flipped = ngspice.table("flipped.txt", ["vsum", "vtank", "vdn", "vdp"])
+    if len(t) != len(t_flipped) or np.any(t != t_flipped):
+        raise ngspice.SimulationError("the response decks were not written on the same time grid")
+    after = t >= stimulus.CLOCK_DELAY + (response.FLIP + 3) * stimulus.PERIOD + found["sample_delay"]
+    frequency, q, _, _ = decaying_ringing(t[after], (flipped["vtank"] - held["vtank"])[after] / 2, f_guess)
+    return frequency, q
 
 
 def pulse_lead():
@@ -163,6 +227,8 @@ def fit(codes, found):
     aux = pulse_tables(times, (currents["sump"] - currents["sumn"]) / 2)
     plus, minus = main[0] + aux[0], main[1] + aux[1]
     measured = response.measure(codes, found, f0_error)
+    f_clocked, q_clocked = clocked_ringing(found, ring["f_ring"])
+    l_coil, r_coil = coil(F0)
     gm, c3, gm_block = input_transconductor(codes, ring["f_ring"])
     offset = comparator_offset()
     tank_noise, comparator_noise = noise(codes, F0 * (1 + f0_error))
@@ -172,16 +238,19 @@ def fit(codes, found):
     pulse_centre = stimulus.SINE_PEAK - stimulus.CLOCK_DELAY + pulse_lead()
     sample_delay = found["sample_delay"]
     latch_delay = measured["switch_after_flip_ps"] * 1e-12 - sample_delay
-    model_ring = (ringing(plus, ring["f_ring"]) + ringing(minus, ring["f_ring"])) / 2
+    model_ring = sum(ringing(table, f_clocked, q_small, l_coil, r_coil) for table in (plus, minus)) / 2
     parameters = {
-        "f0": ring["f_ring"], "l_tank": L_TANK, "q_small": q_small, "q_work": q_work, "a_work": WORKING_SWING,
+        "f0": f_clocked, "l_tank": l_coil, "r_coil": r_coil, "q_small": q_small, "q_work": q_work,
+        "a_work": WORKING_SWING,
         "tank_noise": tank_noise, "gm": gm, "gm_c3": c3, "aux_ohm": 0.0, "pulse_centre": pulse_centre,
         "sample_delay": sample_delay, "latch_delay": latch_delay, "offset": offset,
         "comparator_noise": comparator_noise, "seed": 1,
     }
     figures = {
         "f_code": codes["f_code"], "q_code": codes["q_code"], "p_code": codes["p_code"],
-        "f0_error_pct": (ring["f_ring"] / F0 - 1) * 100, "q_loaded": ring["q_loaded"], "q_small_ring": ring["q_small"],
+        "f0_error_pct": (ring["f_ring"] / F0 - 1) * 100, "f0_clocked_error_pct": (f_clocked / F0 - 1) * 100,
+        "q_clocked": q_clocked, "l_coil_nh": l_coil * 1e9, "r_coil_ohm": r_coil, "q_loaded": ring["q_loaded"],
+        "q_small_ring": ring["q_small"],
         "q_fullscale": ring["q_fullscale"], "q_small_fit": q_small, "q_work_fit": q_work,
         "gm_ms": gm * 1e3, "gm_block_ms": gm_block * 1e3, "gm_c3": c3, "aux_mv": measured["aux_mv"], "aux_weight": measured["aux_weight"],
         "ring_mv": measured["ring_mv"], "model_ring_mv": model_ring * 1e3, "switch_zero_ps": measured["switch_zero_ps"],

@@ -19,9 +19,10 @@ module keiband_model (
     localparam int STEPS = 64;
     localparam int PULSE_POINTS = 64;
 
-    // tank: ringing frequency, parallel inductance, Q against the envelope, noise current
+    // tank: ringing frequency, the coil's inductance and series resistance, Q against the envelope, noise current
     real f0 = 432.0e6;
     real l_tank = 20.3125e-9;
+    real r_coil = 0.0;
     real q_small = 85.0;
     real q_work = 75.0;
     real a_work = 0.10;
@@ -53,7 +54,7 @@ module keiband_model (
     int impulse_at = 4;
 
     // state: the tank, the steering in force and up to two decisions waiting for their switch instant
-    real c_tank, g_small, g_slope, omega0;
+    real c_tank, g_small, g_slope;
     real v = 0.0, il = 0.0, t_now = 0.0;
     int n = 0;
     int steer = 0;
@@ -94,6 +95,7 @@ module keiband_model (
             case (name)
                 "f0": f0 = value;
                 "l_tank": l_tank = value;
+                "r_coil": r_coil = value;
                 "q_small": q_small = value;
                 "q_work": q_work = value;
                 "a_work": a_work = value;
@@ -160,20 +162,21 @@ module keiband_model (
         return gm * vin * (1.0 - gm_c3 * vin * vin);
     endfunction
 
-    // C dv/dt = -g v - il + i, L dil/dt = v, over h with i held: exact for the linear tank
+    // C dv/dt = -g v - il + i, L dil/dt = v - r il, over h with i held: exact for the linear tank
     task automatic advance(real h, real current);
-        real envelope2, alpha, wd, decay, c, s, dv, dil;
-        envelope2 = v * v + (omega0 * l_tank * il) ** 2;
-        alpha = (g_small + g_slope * envelope2) / (2.0 * c_tank);
-        wd = $sqrt(1.0 / (l_tank * c_tank) - alpha * alpha);
+        real g, alpha, wd, decay, c, s, il_steady, v_steady, dv, dil;
+        g = g_small + g_slope * (v * v + l_tank / c_tank * il * il);
+        alpha = (g / c_tank + r_coil / l_tank) / 2.0;
+        wd = $sqrt((1.0 + g * r_coil) / (l_tank * c_tank) - alpha * alpha);
         decay = $exp(-alpha * h);
         c = $cos(wd * h);
         s = $sin(wd * h) / wd;
-        // about the steady state v = 0, il = current
-        dv = v;
-        dil = il - current;
-        v = decay * (c * dv - s * (alpha * dv + dil / c_tank));
-        il = current + decay * (c * dil + s * (dv / l_tank + alpha * dil));
+        il_steady = current / (1.0 + g * r_coil);
+        v_steady = r_coil * il_steady;
+        dv = v - v_steady;
+        dil = il - il_steady;
+        v = v_steady + decay * (c * dv + s * ((alpha - g / c_tank) * dv - dil / c_tank));
+        il = il_steady + decay * (c * dil + s * (dv / l_tank + (alpha - r_coil / l_tank) * dil));
         t_now += h;
     endtask
 
@@ -199,12 +202,17 @@ module keiband_model (
     endtask
 
     initial begin
+        real omega0, alpha_small, alpha_work;
         nominal_pulse();
         read_parameters();
+        // C and the parallel loss ring at f0 and decay at the Q of the envelope, with the coil's loss in series
         omega0 = 2.0 * PI * f0;
-        c_tank = 1.0 / (omega0 * omega0 * l_tank);
-        g_small = 1.0 / (q_small * omega0 * l_tank);
-        g_slope = (1.0 / (q_work * omega0 * l_tank) - g_small) / (a_work * a_work);
+        alpha_small = omega0 / (2.0 * q_small);
+        alpha_work = omega0 / (2.0 * q_work);
+        c_tank = 1.0 / (l_tank * (omega0 * omega0 + alpha_small * alpha_small
+                                  - (2.0 * alpha_small - r_coil / l_tank) * r_coil / l_tank));
+        g_small = c_tank * (2.0 * alpha_small - r_coil / l_tank);
+        g_slope = 2.0 * c_tank * (alpha_work - alpha_small) / (a_work * a_work);
         t_now = sample_delay - T;
     end
 

@@ -1,9 +1,11 @@
 """The real-number model against the ideal loop, with ideal parameters, and the model runner's checks."""
 
+import math
+
 import numpy as np
 import pytest
 
-from keiband import idealloop, model
+from keiband import idealloop, model, modelfit
 
 SETTING = idealloop.Setting(q=74, aux=0.8, gdrop=0.0)
 
@@ -49,3 +51,20 @@ def test_model_refuses_garbled_parameters(binary, tmp_path):
     (tmp_path / "unknown.txt").write_text("q_wrok 74\n")
     with pytest.raises(model.ModelError):
         model.run(binary, tmp_path, "unknown", 0.05, 433e6, 64, warmup=16, parameters=tmp_path / "unknown.txt")
+
+
+def test_series_coil_delays_the_sampled_ringing_by_atan_one_over_q_coil(binary, tmp_path):
+    parameters, pulse, _ = model.ideal_parameters(SETTING)
+    f0 = parameters["f0"]
+    resistance = 2 * math.pi * f0 * model.INDUCTANCE / 8
+    phases, rings = [], []
+    for inductance, coil_loss in ((model.INDUCTANCE * (1 + 1 / 64), 0.0), (model.INDUCTANCE, resistance)):
+        opened = dict(parameters, l_tank=inductance, r_coil=coil_loss, open_loop=1, impulse_at=4)
+        model.write_parameters(tmp_path / "coil.txt", opened, pulse, pulse)
+        samples = model.open_loop(binary, tmp_path, "coil", tmp_path / "coil.txt", 16)
+        ringing = [samples[6 + k] for k in range(10)]
+        phases.append(modelfit.ring_phase(ringing, f0=f0))
+        rings.append(abs(ringing[2]))
+    expected = math.atan(1 / 8) / (2 * math.pi * f0)
+    assert (phases[0] - phases[1]) * 1e12 == pytest.approx(expected * 1e12, abs=3.0)
+    assert rings[1] == pytest.approx(rings[0], rel=0.03)

@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy.linalg import expm
 
 from keiband import firdac, model, modelfit, stimulus
 
@@ -46,13 +47,84 @@ def test_pulse_tables_take_plus_from_even_periods_with_the_deck_polarity():
         modelfit.pulse_tables(times, -current)
 
 
+L_COIL, R_COIL = 20e-9, 2 * math.pi * 432e6 * 20e-9 / 8
+
+
 def test_ringing_of_a_raised_cosine_is_3_23_w0l_i1():
     phase = (np.arange(model.PULSE_POINTS) + 0.5) / model.PULSE_POINTS
     mean = 2.5e-4
     table = mean * firdac.raised_cosine(phase)
-    w0l = 2 * math.pi * 432e6 * modelfit.L_TANK
-    assert modelfit.ringing(table, 432e6) == pytest.approx(3.23 * w0l * mean, rel=0.01)
-    assert modelfit.ringing(2 * table, 432e6) == pytest.approx(2 * modelfit.ringing(table, 432e6))
+    w0l = 2 * math.pi * 432e6 * L_COIL
+    assert modelfit.ringing(table, 432e6, 1e9, L_COIL, 0.0) == pytest.approx(3.23 * w0l * mean, rel=0.01)
+    assert modelfit.ringing(2 * table, 432e6, 1e9, L_COIL, 0.0) == pytest.approx(
+        2 * modelfit.ringing(table, 432e6, 1e9, L_COIL, 0.0))
+
+
+def tank_matrix(f0, q, inductance, resistance):
+    """The model's tank, C dv/dt = -g v - iL + i and L diL/dt = v - R iL, as a state matrix and C."""
+    c = modelfit.tank_capacitance(f0, q, inductance, resistance)
+    g = c * (2 * math.pi * f0 / q - resistance / inductance)
+    return np.array([[-g / c, -1 / c], [1 / inductance, -resistance / inductance]]), c
+
+
+@pytest.mark.parametrize("resistance", [0.0, R_COIL])
+def test_tank_capacitance_rings_at_f0_and_decays_at_q(resistance):
+    matrix, c = tank_matrix(432e6, 80.0, L_COIL, resistance)
+    root = np.linalg.eigvals(matrix)[0]
+    assert abs(root.imag) / (2 * math.pi) == pytest.approx(432e6, rel=1e-9)
+    assert abs(root.imag) / (2 * -root.real) == pytest.approx(80.0, rel=1e-9)
+    if resistance == 0.0:
+        assert c == pytest.approx(1 / ((2 * math.pi * 432e6) ** 2 * L_COIL), rel=1e-4)
+
+
+def simulated_pulse_response(table, f0, q, inductance, resistance, step=stimulus.PERIOD / 512):
+    """The tank's voltage after one pulse of the table centred on t = 0, by exact steps of the linear tank."""
+    matrix, c = tank_matrix(f0, q, inductance, resistance)
+    propagate = expm(matrix * step)
+    drive = np.linalg.solve(matrix, (propagate - np.eye(2)) @ np.array([1 / c, 0.0]))
+    times = np.arange(-stimulus.PERIOD / 2, 8 * stimulus.PERIOD, step)
+    phase = (np.arange(len(table)) + 0.5) / len(table) - 0.5
+    state, wave = np.zeros(2), np.empty(len(times))
+    for k, t in enumerate(times):
+        wave[k] = state[0]
+        middle = (t + step / 2) / stimulus.PERIOD
+        state = propagate @ state + drive * (np.interp(middle, phase, table) if abs(middle) < 0.5 else 0.0)
+    return times, wave
+
+
+def test_ringing_of_the_series_coil_tank_matches_a_simulated_pulse():
+    phase = (np.arange(model.PULSE_POINTS) + 0.5) / model.PULSE_POINTS
+    table = 2.5e-4 * firdac.raised_cosine(phase) * (1 + 0.3 * phase)
+    for resistance in (0.0, R_COIL):
+        times, wave = simulated_pulse_response(table, 432e6, 90.0, L_COIL, resistance)
+        after = times >= stimulus.PERIOD
+        frequency, q, amplitude, _ = modelfit.decaying_ringing(times[after], wave[after], 432e6)
+        start = amplitude * math.exp(math.pi * frequency / q * times[after][0])
+        assert start == pytest.approx(modelfit.ringing(table, 432e6, 90.0, L_COIL, resistance), rel=0.005)
+    # the coil's series loss delays the ringing by atan(1/Q_coil) against the same tank with its loss in parallel
+    lag = []
+    for inductance, resistance in ((L_COIL * (1 + 1 / 64), 0.0), (L_COIL, R_COIL)):
+        times, wave = simulated_pulse_response(table, 432e6, 90.0, inductance, resistance)
+        after = times >= stimulus.PERIOD
+        lag.append(modelfit.decaying_ringing(times[after], wave[after], 432e6)[3])
+    delay = ((lag[0] - lag[1] + math.pi) % (2 * math.pi) - math.pi) / (2 * math.pi * 432e6)
+    assert delay * 1e12 == pytest.approx(math.atan(1 / 8) / (2 * math.pi * 432e6) * 1e12, abs=1.0)
+
+
+def test_decaying_ringing_recovers_a_known_ringing():
+    t = np.arange(0, 20e-9, 10e-12)
+    f, q = 431.65e6, 101.6
+    rng = np.random.default_rng(3)
+    wave = 0.037 * np.exp(-math.pi * f / q * t) * np.cos(2 * math.pi * f * t + 1.2) + 5e-5 * rng.standard_normal(len(t))
+    frequency, found_q, amplitude, phase = modelfit.decaying_ringing(t, wave, 432.55e6)
+    assert frequency == pytest.approx(f, abs=5e3)
+    assert found_q == pytest.approx(q, rel=0.02)
+    assert amplitude == pytest.approx(0.037, rel=0.01)
+    assert phase == pytest.approx(1.2, abs=0.01)
+    with pytest.raises(ValueError):
+        modelfit.decaying_ringing(t, 0.01 * rng.standard_normal(len(t)), 432.55e6)
+    with pytest.raises(ValueError):
+        modelfit.decaying_ringing(t[:10], wave[:10], 432.55e6)
 
 
 def test_ring_phase_reads_a_late_pulse_as_negative_time():
