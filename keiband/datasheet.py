@@ -129,7 +129,7 @@ def main(argv=None):
             "## Long records against the model",
             "",
             "Whole-circuit records outside CI (make sim, core from its schematic) and the model on the same tone, "
-            "level and length, with parameters fitted on the same view and corner, four noise seeds "
+            "level and length, with parameters fitted on the same view and corner, silent and on four noise seeds "
             "(doc/long_records.csv, doc/long_runs.rst).",
             "",
             long_records(),

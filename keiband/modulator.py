@@ -136,16 +136,13 @@ def main():
     figures["tone_delta_db"] = figures["model_tone_dbfs"] - figures["tone_dbfs"]
     if long_record:
         # the model silent, then on seeded noise
-        quiet = dict(parameters, tank_noise=0.0, comparator_noise=0.0)
-        model.write_parameters(folder / "parameters_quiet.txt", quiet, plus, minus)
-        model_bits = model.run(binary, folder, "model_quiet", stimulus.TONE_AMPLITUDE, F_INPUT, CYCLES,
-                               parameters=folder / "parameters_quiet.txt")
-        figures["model_quiet_sndr_db"] = spectrum.sndr_db(model_bits, stimulus.FS, f_tone)
-        for seed in range(1, NOISE_SEEDS + 1):
-            model.write_parameters(folder / f"parameters_{seed}.txt", dict(parameters, seed=seed), plus, minus)
-            model_bits = model.run(binary, folder, f"model_{seed}", stimulus.TONE_AMPLITUDE, F_INPUT, CYCLES,
-                                   parameters=folder / f"parameters_{seed}.txt")
-            figures[f"model_sndr{seed}_db"] = spectrum.sndr_db(model_bits, stimulus.FS, f_tone)
+        runs = [("model_quiet", dict(parameters, tank_noise=0.0, comparator_noise=0.0))]
+        runs += [(f"model_{seed}", dict(parameters, seed=seed)) for seed in range(1, NOISE_SEEDS + 1)]
+        for name, values in runs:
+            model.write_parameters(folder / f"{name}.txt", values, plus, minus)
+            model_bits = model.run(binary, folder, name, stimulus.TONE_AMPLITUDE, F_INPUT, CYCLES,
+                                   parameters=folder / f"{name}.txt")
+            figures[f"{name}_sndr_db"] = spectrum.sndr_db(model_bits, stimulus.FS, f_tone)
     # the fit's own figures: the ring-down's Q, and the sampled response to one decision with the switch instant
     figures.update({name: value for name, value in fitted.items() if name not in figures})
     figures["bench_minutes"] = (time.time() - started) / 60
