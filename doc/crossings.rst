@@ -40,8 +40,9 @@ crossings/run.py runs, for each bench and corner,
 
     signoff sim -j 1 crossings/crossings.toml BENCH --corner C --samples 0 --out build/crossings/BENCH_C
 
-for dacac, dacpulse, captrim, cmloop, startup, powerup, chain, aperture, gmin, size, trim and response,
-longest first. ``-j 1`` keeps a run to one ngspice at a time. ``--samples 0`` makes dacpulse one nominal
+for dacac, dacpulse, captrim, cmloop, startup, powerup, chain, aperture, gmin, size, trim and modulator,
+longest first. The runs recorded below still ran the response bench, whose decks the modulator bench now
+runs in its model fit (commit 1ada65c); no crossing has run the modulator bench yet. ``-j 1`` keeps a run to one ngspice at a time. ``--samples 0`` makes dacpulse one nominal
 run, because without it dacpulse runs the 40 mismatch samples of its row at every corner. So the P/N
 mismatch row (dac_pn_mismatch) is not judged here, and pn_mismatch_pct below is the nominal figure.
 

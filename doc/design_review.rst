@@ -227,3 +227,84 @@ their figures from a CI run. Its loop was checked with a behavioural numpy loop 
      - moderate
      - The search now fails on an end code, and the crossings print the codes.
      - tests/test_trim.py; trim bench at the crossings (doc/crossings.rst)
+
+Review of the landed design
+---------------------------
+
+The landed design, with every locked row met on the drawn core, was read as a design review: netlists,
+layout script against schematic, benches, the model and its fit. The loop at small inputs and near the
+band centre was also run on an ideal loop, on the model and on three 4096-cycle whole-circuit records,
+each measured without the window's cap of finding 23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - For weak inputs the loop sticks with every decision at +1: with a constant decision the tank is
+       driven only at fs and its harmonics, and the sampled loop has positive feedback at DC. Below about
+       -35 dBFS the idle cycle carries no tone where it does not stick.
+     - serious
+     - Not built. The cure (dither from a pseudo-random sequence, a low-pass of the decisions fed back,
+       or both) is settled on the ideal loop, then the model and the transistors, with the next change
+       of the loop.
+     - signoff/pending (review-18-stuck-state); make model's level curve shows the dead zone
+   * - 19
+     - The model takes the comparator's systematic offset (0.25 mV), while the offset row measures 3
+       sigma of about 6 mV, worth about 1 dB on the lowest tone in the ideal loop.
+     - moderate
+     - Not built. The sndr row is to be judged at the offset's mean and plus and minus 3 sigma.
+     - signoff/pending (review-19-offset-spread)
+   * - 20
+     - The trim, response, modulator and agree benches shared their simulations through a store of runs
+       in build/shared_runs, keyed by a hash of the deck, so a figure depended on which bench ran first
+       and could read a stale run.
+     - moderate
+     - The store is gone: every command bench runs each of its decks in its own run folder. The trim,
+       modulator and model benches each run their own searches, the modulator bench runs the model on
+       its own stimulus for the tone agreement, and the agree and response benches are gone. The Q
+       search takes one ring-down (doc/benches.rst), and CI took 137.9 CPU minutes at commit d83fbb0.
+     - reading keiband/ngspice.py; CI time in the README and doc/benches.rst
+   * - 21
+     - The model fault ran only at a release, because the model bench is long, so CI never showed that a
+       circuit slip moves a figure of the model.
+     - moderate
+     - The fault (R_sum drawn at half its width) runs in every CI run on the project's row
+       sndr_typical, the sndr figure at tt alone, so that it reruns one model bench.
+     - signoff run's faults check: caught at 31.5 dB on sndr_typical (CI run of commit d83fbb0)
+   * - 22
+     - The plan's pin list gave q_trim[5:0]; the circuit has seven bits.
+     - minor
+     - The plan and the README's pin table give q_trim[6:0].
+     - reading the plan and the README
+   * - 23
+     - The SNDR of a tone off the record's bins read the window: the leakage beyond the Hann main lobe
+       counted as noise, so a clean tone 0.3 bin off read 36.6 dB on 4096 cycles.
+     - serious
+     - keiband/spectrum.py fits the tone at its frequency with Hann weights and takes it out of the
+       record before the band is summed, and fails where the band holds a line stronger than the tone.
+       The bench clock's period is written to 12 digits, where 6 had moved the tone by 0.002 bin
+       (doc/failures/bench-clock-period.rst). The capped records are marked in doc/long_runs.rst.
+     - tests/test_spectrum.py (tones on and between bins on both sides, known in-band noise, a tone read
+       at the wrong frequency); doc/long_runs.rst (near-centre records)
+   * - 24
+     - The sndr row's eight tones come no closer than 0.25 MHz to the band centre, where the idle cycle
+       is strongest and the ideal loop at a working Q of 74 falls under 40 dB.
+     - serious
+     - Not built. The tone set is to cover the 0.5 MHz about the centre, with the cure of finding 18. The
+       transistors read 38.1 to 41.8 dB near the centre (doc/long_runs.rst).
+     - signoff/pending (review-24-band-centre); make sim CYCLES=4096 records near the centre
+   * - 25
+     - The model read 2.2 to 3.9 dB better than the transistors on a near-centre tone.
+     - serious
+     - The model had the coil's loss in parallel with the tank; it now has it in series, from an AC run
+       of the coil, and takes f0 from the response decks' ringing with the comparator clocked
+       (doc/failures/model-coil-loss.rst). On six near-centre records it now reads 0.84 dB better on the
+       mean, but not within 1.5 dB on every record (-1.8 to +3.1 dB silent), about the spread of one
+       record.
+     - doc/long_runs.rst (near-centre records); signoff/pending (model-long-run)

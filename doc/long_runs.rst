@@ -10,6 +10,15 @@ the effect behind that gap.
 Long runs
 ---------
 
+The SNDR figures of this section and the next two were read with the window's cap in place (design
+review, finding 23): the old keiband/spectrum.py summed the tone over its Hann main lobe and counted the
+leakage beyond it as noise. A clean tone at 433 MHz lies 0.11 bin off a bin of a 4096-cycle record and
+read at most 44.6 dB that way, one at 432.25 MHz lies 0.22 bin off and read at most 38.8 dB (a sine with
+noise 85 dB down, read by the spectrum code of commit 8a32671). So the 433 and 432.25 MHz figures below
+were held down by the window, the 432.25 MHz ones most, and they are kept only as the record of those
+runs. The tones of the model's records (431.71875 and 433.6875 MHz) lie on bins and were not capped. The
+near-centre records at the end of this note replace them all.
+
 ``make sim CORNER=C CYCLES=4096 TONE=F`` runs the modulator bench (trim searches, 0.5 us of power-up, 64
 warm-up cycles, then CYCLES cycles) at the input frequency F and writes the bitstream and its spectrum to
 build/. It prints sndr_db beside tone_dbfs. The near-centre tone is 432.25 MHz, which folds to
@@ -64,8 +73,7 @@ of commit 3c319e1, whose circuit is that of a2750e7 (the later commit changed be
 driver's buffers behind r1 were widened after these runs (commit 8c70edc), which moves its switch
 instant by 0 to 6.5 ps over the corners (doc/timing.rst). They
 printed sndr_db and tone_dbfs as above, and function_typical, function_corners and power met (7.66 and
-7.68 mW at tt, 5.15 mW at ss_1v71_m40). doc/spectrum_tt_432p25.png is the 432.25 MHz run's spectrum,
-written by that run's modulator bench.
+7.68 mW at tt, 5.15 mW at ss_1v71_m40).
 
 The ideal loop on the same record length and tones (a one-off call of keiband.idealloop.run with
 Setting(q=74, aux=0.77), 4096 cycles, its default seed) gives 37.0 dB at 432.25 MHz and 42.2 dB at 433 MHz,
@@ -212,3 +220,92 @@ this size. The effects that the model is known to leave out are in doc/model.rst
 decision is larger than the transistors', and its sampled ringing has another phase. A model whose pulse
 was moved so that its ringing phase matched the transistors' read 43.0 to 44.5 dB at ss_1v71_m40 and 41.3
 to 47.7 dB at tt on the same records, which is no closer, so that change was not kept.
+
+Near-centre records
+-------------------
+
+Six whole-circuit records on two tones near the band centre: 432.140625 MHz, which folds onto a bin of a
+4096-cycle record 0.14 MHz from the centre, and 431.9 MHz, 0.1 MHz from the centre and 0.29 bin off the
+bins (``make sim CORNER=C CYCLES=4096 TONE=F SCHEMATIC=1``, the circuit of commit ead5a77, unchanged since,
+core from its schematic, 42 to 44 minutes of transient each with six runs at once on eight cores). The
+SNDR is read without the window's cap, by the fitted tone of keiband/spectrum.py, at the frequency that
+each record's own clock folds the tone to: these records still had the bench clock's period written to six
+digits (design failure "Bench clock written to six digits"), which moves the tone by 0.002 bin and the
+SNDR by under 0.25 dB. The model ran the same tone, level and length on the parameters that the model bench
+fitted on the same view and corner (``signoff sim signoff/keiband.toml model --corner C --schematic``,
+codes equal to the records'), silent and with four noise seeds (``python3 -m keiband.compare RUN
+PARAMETERS --cycles 4096``). "Before" is the model of commit 1ada65c, whose tank had the coil's loss in
+parallel, "now" the model of commit 81584e3 (design failure "Model's coil loss in parallel with the tank").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 16 18 18 20
+
+   * - corner
+     - tone (MHz)
+     - transistors
+     - model before, silent; four seeds (mean)
+     - model now, silent
+     - model now, four seeds (mean)
+   * - tt
+     - 432.140625
+     - 41.51 dB, -5.96 dBFS
+     - 43.24; 43.24 dB
+     - 40.66 dB
+     - 41.17 to 41.97 dB (41.41)
+   * - tt
+     - 431.9
+     - 41.81 dB, -5.96 dBFS
+     - 40.69; 40.91 dB
+     - 40.01 dB
+     - 39.77 to 40.68 dB (40.18)
+   * - ss_1v71_m40
+     - 432.140625
+     - 39.41 dB, -5.64 dBFS
+     - 42.67; 43.06 dB
+     - 42.33 dB
+     - 40.67 to 42.08 dB (41.17)
+   * - ss_1v71_m40
+     - 431.9
+     - 38.12 dB, -5.65 dBFS
+     - 41.09; 40.98 dB
+     - 39.01 dB
+     - 39.51 to 41.19 dB (40.14)
+   * - ff_1v89_105
+     - 432.140625
+     - 40.65 dB, -6.15 dBFS
+     - 41.68; 41.47 dB
+     - 43.75 dB
+     - 43.16 to 44.56 dB (43.98)
+   * - ff_1v89_105
+     - 431.9
+     - 40.00 dB, -6.13 dBFS
+     - 41.33; 41.55 dB
+     - 40.77 dB
+     - 40.20 to 42.61 dB (41.44)
+
+The bench printed 41.81, 35.54, 39.49, 35.87, 41.00 and 34.87 dB for these records with the old spectrum
+code, the 431.9 MHz ones at the window's cap. On the transistors the near-centre tones read 38.1 to 41.8
+dB, under the 40 dB of the sndr row at ss_1v71_m40 on both tones; the row's eight tones do not come this
+close to the centre (design review, finding 24).
+
+The model now lies within 1.5 dB of the transistors on three records of six when silent (tt at 432.14
+MHz, ss_1v71_m40 at 431.9 MHz, ff_1v89_105 at 431.9 MHz), and on two of six on the mean of its seeds. It
+reads 1.8 dB worse at tt on 431.9 MHz and 2.9 and 3.1 dB better at ss_1v71_m40 and ff_1v89_105 on
+432.14 MHz, so the 1.5 dB that the model must hold near the centre is not met, and signoff/pending keeps
+the item with these figures. On the mean of the six records it reads 0.84 dB better silent and 1.14 dB
+with its seeds, where the model before read 1.53 and 1.62 dB better. The spread of a single record is
+of the same size: four seeds spread the model by up to 2.4 dB on one record, and in runs made while the
+coil's loss went into the model, moving the tone by up to 600 Hz (0.004 bin) moved the silent model by
+0.8 to 1.5 dB. So one 4096-cycle record a tone cannot settle a difference of 1.5 dB either way. doc/model.rst lists what is known to differ.
+
+.. image:: spectrum_tt_431p9.png
+
+The spectrum is that of the tt record at 431.9 MHz, as its modulator bench wrote it.
+
+One more change was tried on the model and not kept. The comparator on these records decides as if it
+sampled the tank later than the model's sampling instant (doc/model.rst), so the silent and seeded
+model ran again with the sampling instant 20, 50 and 10 ps later at tt, ss_1v71_m40 and ff_1v89_105
+(the parameter files edited by hand, the switch instant held). It read 41.91 and 39.72 dB silent at tt,
+36.75 and 40.24 dB at ss_1v71_m40 and 42.98 and 43.06 dB at ff_1v89_105 (432.14 and 431.9 MHz), no
+closer on the whole, and no block simulation measures that instant yet.

@@ -14,14 +14,22 @@ step the tank is discretised exactly, and the currents into it are held at their
 .. code-block:: text
 
    C dv/dt  = -g(A) v - iL + i_in(t) + i_dac(t) + i_noise(t)
-   L diL/dt = v
-   C = 1 / (w0^2 L),  L = 20.31 nH (the coil's parallel equivalent L (1 + 1/Qi^2))
-   g(A) = g0 + k A^2,  A^2 = v^2 + (w0 L iL)^2
+   L diL/dt = v - R iL
+   L, R: the coil's inductance and series resistance (20 nH, 6.79 Ohm)
+   g(A) = C (2 a(A) - R/L),  a(A) = w0 / (2 Q(A))
+   1/Q(A) = 1/q_small + (1/q_work - 1/q_small) A^2 / (0.1 V)^2
+   C = 1 / (L (w0^2 + a0^2 - (2 a0 - R/L) R/L)),  a0 = a(0),  A^2 = v^2 + (L/C) iL^2
 
-g0 and k come from the ring-down at the working codes, so the tank loses Q with swing as the pair
-compresses. The input is ``i_in = Gm vin (1 - c3 vin^2)``. The DAC current is the measured current of a +1
-or a -1 decision over one period, repeated every period and steered by the decision whose switch instant
-has passed. The switch instant of decision n lies ``latch_delay`` after its sampling instant. The
+C and the parallel conductance g are set so that the tank rings at f0 and decays at Q(A), with the coil's
+loss where the coil has it, in series. q_small and q_work come from the ring-down at the working codes, so
+the tank loses Q with swing as the pair compresses. The series resistance delays the ringing after a DAC
+pulse by atan(1/Q_coil), 7 degrees, against a tank whose loss is all in parallel, and raises the tank
+voltage at the sampling instant inside the pulse; the model had its loss in parallel until the long
+records showed the difference (design failure "Model's coil loss in parallel with the tank").
+
+The input is ``i_in = Gm vin (1 - c3 vin^2)``. The DAC current is the measured current of a +1 or a -1
+decision over one period, repeated every period and steered by the decision whose switch instant has
+passed. The switch instant of decision n lies ``latch_delay`` after its sampling instant. The
 comparator decides
 
 .. code-block:: text
@@ -39,8 +47,8 @@ at the next edge, as it does behind the circuit.
 Parameters
 ----------
 
-The model bench (keiband/modelbench.py) and the agree bench (keiband/agree.py) fit the parameters with
-keiband/modelfit.py. The model bench runs every deck itself and shares no run with another bench.
+The model bench (keiband/modelbench.py) and the modulator bench (keiband/modulator.py) fit the parameters
+with keiband/modelfit.py. Each runs every deck itself and shares no run with another bench.
 
 .. list-table::
    :header-rows: 1
@@ -50,10 +58,15 @@ keiband/modelfit.py. The model bench runs every deck itself and shares no run wi
      - meaning
      - from
    * - f0
-     - ringing frequency of the trimmed tank
-     - f, Q and f searches (keiband/searches.py), then the ring-down at the working codes
+     - ringing frequency of the trimmed tank with the comparator clocked
+     - f, Q and f searches (keiband/searches.py), then the response decks at the working codes: a decaying
+       cosine fitted to the ringing after the flipped decision. The ring-down holds the comparator in
+       reset and rings 0.5 to 0.7 MHz higher.
+   * - l_tank, r_coil
+     - the coil's inductance and series resistance
+     - AC of the coil alone (spice/coil.spice) at 432 MHz
    * - q_small, q_work
-     - Q at zero swing and at 0.1 V (g0 and k)
+     - Q at zero swing and at 0.1 V, through g(A)
      - a line through 1/Q of the ring-down's three bands against their mean squared swing
    * - gm, gm_c3
      - input transconductance and its cubic term
@@ -94,8 +107,7 @@ Results
 -------
 
 The model bench at the three corners, every parameter from the drawn core's extraction and the other
-blocks' schematics at that corner (the CI run of commit e9c4ef1 in a fresh clone, signoff/keiband.toml; the run of eace00c gave the same
-figures):
+blocks' schematics at that corner (the CI run of commit 81584e3 in a fresh clone, signoff/keiband.toml):
 
 .. list-table::
    :header-rows: 1
@@ -106,34 +118,42 @@ figures):
      - ss_1v71_m40
      - ff_1v89_105
    * - lowest of the eight tones, SNDR in 4 MHz
-     - 42.6 dB (433.749 MHz)
-     - 44.0 dB (431.754 MHz)
-     - 41.4 dB (433.749 MHz)
+     - 42.88 dB (433.749 MHz)
+     - 42.37 dB (430.752 MHz)
+     - 42.24 dB (433.749 MHz)
    * - highest of the eight tones
-     - 47.1 dB
-     - 45.2 dB
-     - 44.1 dB
+     - 45.16 dB
+     - 46.16 dB
+     - 44.83 dB
    * - in-band tone of the eight, -6 dBFS input
-     - -6.12 to -6.17 dBFS
-     - -5.65 to -5.69 dBFS
-     - -6.39 to -6.51 dBFS
-   * - agree bench: model less transistors, 256 cycles at 433 MHz
-     - -0.17 dB
-     - -0.14 dB
-     - -0.25 dB
+     - -6.21 to -6.28 dBFS
+     - -5.70 to -5.77 dBFS
+     - -6.52 to -6.58 dBFS
+   * - modulator bench: model less transistors, 256 cycles at 433 MHz
+     - -0.27 dB
+     - +0.04 dB
+     - -0.43 dB
+   * - the tank's ringing frequency in the loop, comparator clocked, less 432 MHz
+     - -0.095 %
+     - -0.067 %
+     - -0.231 %
 
 The lowest tone meets the specification's 40 dB at every corner and misses the 46 dB stretch goal
-everywhere. Every tone at every corner is in the bench's log (command.log).
+everywhere. Every tone at every corner is in the bench's log (command.log). The CI run of commit d83fbb0,
+whose model had the coil's loss in parallel and took f0 from the ring-down, read 42.27, 42.34 and 41.06 dB
+on the lowest tone and -0.17, -0.01 and -0.25 dB of tone agreement.
 
 SNDR against input level
 ------------------------
 
-``make model CORNER=tt`` also runs the worst tone from -60 dBFS to full scale in 5 dB steps. The SNDR
-passes 40 dB between -15 and -10 dBFS (38.1 and 43.8 dB; 47.0 dB at full scale), falls to 14 dB at -30
-dBFS, and from -55 to -40 dBFS the bitstream is an idle cycle that carries no tone at all. The model's
-noise estimates (about 18 pA/rtHz into the tank and 0.3 mV at the comparator) do not break that cycle.
-The specification holds only the -6 dBFS point, and the cause of the dead zone was not studied; no bench
-has looked at small inputs on transistors.
+``make model CORNER=tt`` also runs the worst tone from -60 dBFS to full scale in 5 dB steps. With the
+model of commit 91e6695 (run for the datasheet) the SNDR passes 40 dB between -20 and -15 dBFS (39.3 and
+42.5 dB; 45.5 dB at -10 dBFS and 44.7 dB at full scale), reads 38.6 dB at -25 dBFS, and from -60 to -30
+dBFS the bitstream is an idle cycle that carries no tone at all: the tone fitted at its frequency holds no
+power. The model before the coil's series loss still carried a tone of 14 dB at -30 dBFS (read with the
+window's cap). The model's noise estimates (about 18 pA/rtHz into the tank and 0.3 mV at the comparator)
+do not break that cycle. The specification holds only the -6 dBFS point; the stuck state and the dead
+zone are open (design review, finding 18), and no bench has looked at small inputs on transistors.
 
 .. image:: model_tt_levels.png
 
@@ -142,29 +162,50 @@ Planted fault
 
 tests/faults/core_rsum_narrow.patch draws R_sum at half its width in the core's layout, so it measures
 about twice its 181 Ohm and the aux path about twice its weight, while the schematic keeps W = 5. The model
-bench on a patched copy at tt (its response decks read an aux weight of 1.51 against 0.76) gave 31.5 dB on
-its lowest tone against 42.6 dB clean, under the sndr row's 40 dB. The fault is a [[fault]] on spec:sndr
-with release = true: each run of that row reruns the model bench, searches and all, at the three corners,
-so CI leaves it for a release run, and signoff/pending says so.
+bench on a patched copy at tt (its response decks read an aux weight of 1.51 against 0.76) gives 31.5 dB on
+its lowest tone, under 40 dB. The fault runs in every CI run, on the project's own row sndr_typical: the
+sndr row's figure at tt alone, because a fault reruns its row at each of the row's corners and the model
+bench runs its own searches and block simulations (CI run of commit d83fbb0: caught at 31.5 dB).
 
-Two design failures of the fit are in doc/failures/model-dac-current.rst and
-doc/failures/model-input-gm.rst.
+Three design failures of the model and its fit have their notes: "Model's DAC current taken at one tank
+node", "Model's input Gm from a bench with an ideal bias" and "Model's coil loss in parallel with the
+tank".
+
+The model against the long records
+----------------------------------
+
+Six whole-circuit records near the band centre (4096 cycles, schematic core, tt, ss_1v71_m40 and
+ff_1v89_105) and the model on the same stimulus are tabulated in doc/long_runs.rst (Near-centre records).
+With the coil's loss in series the model lies within 1.5 dB of the transistors on three records of six
+when silent, and reads 0.84 dB better on their mean, where it read 1.53 dB better with the loss in
+parallel. The largest differences are -1.8 dB (tt, 431.9 MHz) and +3.1 dB (ff_1v89_105, 432.140625 MHz).
+
+The loop's sampled response to one decision, the comparator input regressed on the past decisions over
+each record, compares the two without the spread of a single record. The model's in-band noise transfer
+from it was 1.2 to 1.6 dB deeper than the transistors' at tt, 2.0 dB at ss_1v71_m40 and 0.9 to 1.1 dB at
+ff_1v89_105 with the loss in parallel, and is 1.0 to 1.2, 1.3 to 1.5 and 0.1 to 0.6 dB now.
 
 What the model leaves out
 -------------------------
 
-The response bench measures the loop's sampled response to one decision on transistors, and the model
-bench prints the same figures for the model beside it (model_ring_mv against ring_mv, and
-model_ring_phase_ps against ring_phase_ps). Two differences are known and not explained yet:
+The response decks start from the operating point and flip their decision 24 periods (42 ns) later, while
+the DAC's bias settles with a time constant of about 40 ns: in the held run the DAC's peak current grows
+from 418 to 473 uA over the 11 periods about the flip at tt. So ring_mv reads a DAC about a fifth weaker
+than the settled one (37.7 mV against the model's 46.5 mV at tt, 28.5 against 39.1 mV at ss_1v71_m40), and
+its ring_phase_ps is taken on a narrower pulse. On the long records, after 0.5 us of power-up, the DAC
+current recovered from the tank voltage equals the dacpulse deck's pulse within 1.4 % at f0 and 12 ps at
+the three corners. The aux path is set against the model's own ringing with the measured ratio, which
+the unsettled bias scales alike.
 
-- The model rings more for one decision than the transistors do: 46.3 mV against 37.7 mV at tt and 38.9 mV
-  against 28.5 mV at ss_1v71_m40 (schematic core). The in-band tone of the two agrees within 0.1 dB at tt
-  and ss_1v71_m40 all the same, so the model's input and DAC keep the circuit's ratio, and the impedance
-  peak gives the tank's L as 20.5 nH, close to the model's 20.31 nH. The aux path is therefore set against
-  the model's own ringing, so that the model keeps the measured ratio of aux path to ringing.
-- The sampled ringing has a different phase: +50 ps in the model against -56 ps on transistors at tt,
-  and +33 ps against -80 ps at ss_1v71_m40, as if the charge of the transistors' pulse came about 100 ps
-  later than the dacpulse deck puts it. The transistors' response also carries a component on the odd
-  samples that stays at about 5 mV over the ten periods read, where the ringing decays. Moving the
-  model's pulse to match the measured phase did not bring the long records closer (doc/long_runs.rst),
-  so the model keeps the pulse as the dacpulse deck measures it.
+Differences that remain, read on the six long records:
+
+- The comparator decides as if it sampled the tank 20 ps (tt), 50 ps (ss_1v71_m40) and 10 ps
+  (ff_1v89_105) after the model's sample_delay: a fit of the largest margin of every decision on the tank
+  voltage at a shifted instant plus an aux term leaves 0 to 10 of about 3600 decisions on the wrong side,
+  each by at most 0.15 mV, where the model's own instant leaves 25 to 134. The aux term read there is
+  within 5 % of the model's (18.3 against 17.8 mV at tt). No block simulation measures that instant in
+  the loop's conditions yet: the aperture deck drives the comparator from a 432 MHz sine through 250 Ohm.
+- The previous decision steers the DAC for about 110 ps into each new period on transistors, where the
+  model switches 68 ps in (the switch drive's crossing in the response decks); that part carries about
+  5 % of a decision's charge at f0.
+- After the first sample the model's sampled ringing is about 3 % larger than the transistors' at tt.

@@ -10,7 +10,6 @@ from keiband import firdac, model, modelfit, stimulus
 
 
 def test_tank_conductance_recovers_a_known_compression():
-    w0l = 1.0
     g0, k = 1 / 90, 2.0  # 1/Q = g0 + k A^2 in units of 1/(w0 L)
     bands = {"q_small": (0.045, 0.02), "q_loaded": (0.14, 0.065), "q_fullscale": (0.2, 0.085)}
     ring = {name: 1 / (g0 + k * modelfit.band_swing2(*band)) for name, band in bands.items()}

@@ -78,64 +78,72 @@ below, and doc/timing.rst explains how far the sine could move.
 ## Results
 
 Every figure below comes from one `signoff run` of the whole configuration in a fresh clone (CI's
-`.ci/run`, 2026-12-21, commit e9c4ef1), unless its line says otherwise; the rows that the earlier runs of
-commits f367692 and a2447c2 also had gave the same figures to the last digit. The core is simulated from its
+`.ci/run`, 2026-12-21, commit 81584e3), unless its line says otherwise. The core is simulated from its
 extraction (C only) in every bench that holds it, and the other blocks from their schematics with junction
 areas and estimated wire loads; the SNDR row is judged on the real-number model (doc/model.rst), whose
-parameters come from block simulations of the same views at the same corner. "min" and "max" are over the three
-corners tt, ss_1v71_m40 (1.71 V, -40 C, slow, res and cap high) and ff_1v89_105 (1.89 V, 105 C, fast, res
-and cap low).
+parameters come from block simulations of the same views at the same corner. "min" and "max" are over the
+three corners tt, ss_1v71_m40 (1.71 V, -40 C, slow, res and cap high) and ff_1v89_105 (1.89 V, 105 C, fast,
+res and cap low).
 
 | figure | bench | view | min | tt | max | limit |
 |---|---|---|---|---|---|---|
-| in-band tone for a -6 dBFS input, 256 cycles | modulator | extracted | -6.21 dBFS (ff) | -6.01 dBFS | -5.56 dBFS (ss) | -7.5 to -4.5 dBFS at tt, -9 to -3 at every corner |
+| in-band tone for a -6 dBFS input, 256 cycles | modulator | extracted | -6.21 dBFS (ff) | -6.01 dBFS | -5.73 dBFS (ss) | -7.5 to -4.5 dBFS at tt, -9 to -3 at every corner |
 | supply power, whole modulator | modulator | extracted | 5.54 mW (ss) | 8.30 mW | 12.48 mW (ff) | at most 10 mW at tt |
-| centre frequency error after trim | trim | extracted | -0.085 % (ff) | +0.093 % | +0.115 % (ss) | within 0.15 % |
+| centre frequency error after trim | trim | extracted | -0.085 % (ff) | +0.093 % | +0.117 % (ss) | within 0.15 % |
 | centre frequency error before trim (code 32) | trim | extracted | -6.30 % (ss) | -0.75 % | +5.31 % (ff) | quoted only |
-| trim codes f_trim, q_trim, p_trim | trim | extracted | 3, 74, 4 (ss) | 28, 50, 7 | 59, 80, 12 (ff) | searches end inside the range |
-| loaded Q, 140 to 65 mV, DAC switching 1010 | trim | extracted | 74.0 (ff) | 74.9 | 79.4 (ss) | 40 to 100 |
-| small-signal Q, 45 to 20 mV | trim | extracted | 85.6 (tt) | 85.6 | 98.1 (ss) | 40 to 100 (own row) |
-| Q from full scale down to 85 mV | trim | extracted | 55.8 (ff) | 58.9 | 63.4 (ss) | 40 to 100 (own row) |
-| working Q change for one q_trim step | trim | extracted | 2.84 % (ss) | 3.32 % | 3.56 % (ff) | under 5 % (own row) |
-| ring-down decay over 100 ns | trim | extracted | 15.4 dB (ss) | 17.0 dB | 17.0 dB (tt) | at least 3 dB |
-| ring-down frequency error | trim | extracted | -0.038 % (ff) | +0.118 % | +0.138 % (ss) | within 0.15 % (own row) |
+| trim codes f_trim, q_trim, p_trim | trim | extracted | 3, 73, 4 (ss) | 28, 50, 7 | 59, 80, 12 (ff) | searches end inside the range |
+| loaded Q, 140 to 65 mV, DAC switching 1010 | trim | extracted | 74.0 (ff) | 74.9 | 77.7 (ss) | 40 to 100 |
+| small-signal Q, 45 to 20 mV | trim | extracted | 85.6 (tt) | 85.6 | 94.6 (ss) | 40 to 100 (own row) |
+| Q from full scale down to 85 mV | trim | extracted | 55.8 (ff) | 58.9 | 59.5 (ss) | 40 to 100 (own row) |
+| working Q change for one q_trim step | trim | extracted | 2.87 % (ss) | 3.32 % | 3.56 % (ff) | under 5 % (own row) |
+| ring-down decay over 100 ns | trim | extracted | 15.7 dB (ss) | 17.0 dB | 17.0 dB (tt) | at least 3 dB |
+| ring-down frequency error | trim | extracted | -0.038 % (ff) | +0.118 % | +0.140 % (ss) | within 0.15 % (own row) |
 | sampling instant less DAC pulse centre | trim | extracted | -7.3 ps (ss) | +6.2 ps | +6.2 ps (tt) | within 15 ps (own row) |
 | DAC differential output resistance at 432 MHz | size | extracted | | | 247 kOhm (ss) | at least 150 kOhm at ss_1v71_m40 |
 | DAC P/N amplitude mismatch, mean and 3 sigma, 40 samples | dacpulse | extracted | -1.96 % | +0.34 % mean | +2.64 % | within 3 % |
 | StrongARM input offset, mean and 3 sigma, 40 samples | offset | schematic | -5.55 mV | +0.25 mV mean | +6.04 mV | within 10 mV (own row, at tt) |
-| DAC switch instant less the current's zero | response | extracted | +53.2 ps (tt) | +53.2 ps | +64.2 ps (ss) | within 150 ps (own row; goal 60 ps, met at tt and ff) |
-| aux path against its nominal weight | response | extracted | 0.667 (ff) | 0.763 | 0.911 (ss) | 0.6 to 0.95 (own row) |
+| DAC switch instant less the current's zero | modulator (response decks) | extracted | +53.3 ps (tt) | +53.3 ps | +64.3 ps (ss) | within 150 ps (own row; goal 60 ps, met at tt and ff) |
+| aux path against its nominal weight | modulator (response decks) | extracted | 0.667 (ff) | 0.763 | 0.911 (ss) | 0.6 to 0.95 (own row) |
 | pair's G drop at 0.1 V | dacac | extracted | 1.64 % (ff) | 1.72 % | 1.73 % (ss) | at most 2 % (own row) |
-| phase of the sampled ringing, as a time | response | extracted | -90 ps (ss) | -59 ps | -56 ps (ff) | quoted only |
+| phase of the sampled ringing, as a time | modulator (response decks) | extracted | -90 ps (ss) | -59 ps | -56 ps (ff) | quoted only |
+| tank's ringing frequency in the loop (comparator clocked) less 432 MHz | model (response decks) | extracted | -0.231 % (ff) | -0.095 % | -0.067 % (ss) | quoted only (signoff/pending) |
 | StrongARM decision on 1 mV | chain | schematic | 187 ps (ff) | 226 ps | 295 ps (ss) | at most 400 ps (own row) |
-| SNDR in 4 MHz at -6 dBFS, lowest of eight tones, 65 536 cycles | model | model, parameters from the extracted core | 41.4 dB (ff) | 42.6 dB | 44.0 dB (ss) | at least 40 dB at every corner (46 dB stretch, missed) |
-| in-band tone, model less transistors, same 256 cycles | agree | model against extracted | -0.25 dB (ff) | -0.17 dB | -0.14 dB (ss) | within 1 dB at every corner |
+| SNDR in 4 MHz at -6 dBFS, lowest of eight tones, 65 536 cycles | model | model, parameters from the extracted core | 42.2 dB (ff) | 42.9 dB | 42.9 dB (tt) | at least 40 dB at every corner (46 dB stretch, missed) |
+| in-band tone, model less transistors, same 256 cycles | modulator | model against extracted | -0.43 dB (ff) | -0.27 dB | +0.04 dB (ss) | within 1 dB at every corner |
 | deserializer: words wrong behind the model, unknown outputs after reset | logic | RTL (Verilator, Icarus) | | 0, 0 | | 0 and 0 |
 | deserializer: worst setup and hold slack, violations | flow | routed, ss_100C_1v60 and ff_n40C_1v95, 5 % derate | | +0.006 ns, +0.056 ns, 0 | | at least 0, at least 0, 0 |
 
-Long records, outside CI (`make sim CORNER=C CYCLES=4096 TONE=F SCHEMATIC=1`, core from its schematic;
-doc/long_runs.rst), against the model on the same tone, level and length with parameters fitted on the
-same view and corner (`python3 -m keiband.compare`, four noise seeds):
+The SNDR is measured without the window's cap: the tone is fitted at its frequency with Hann weights and
+taken out of the record before the band is summed (keiband/spectrum.py). The model bench's tones lie on
+the bins of its records, where the old measure was not capped either.
 
-| tone | corner | transistors | model | circuit |
+Long records near the band centre, outside CI (`make sim CORNER=C CYCLES=4096 TONE=F SCHEMATIC=1` on the
+circuit of commit ead5a77, core from its schematic), against the model of commit 81584e3 on the same tone,
+level and length, with parameters fitted on the same view and corner (`python3 -m keiband.compare`;
+doc/long_runs.rst):
+
+| tone | corner | transistors | model, silent | model, four seeds |
 |---|---|---|---|---|
-| 431.72 MHz (the worst tone at tt of an earlier fit; 0.12 dB above the final model's worst there) | tt | 42.7 dB, -5.97 dBFS | 41.6 to 42.9 dB | commit 49ee014 |
-| 431.72 MHz | ss_1v71_m40 | 40.7 dB, -5.63 dBFS | 42.7 to 44.7 dB | commit 49ee014 |
-| 433.69 MHz (the final model's worst tone at ff) | ff_1v89_105 | 45.9 dB, -6.12 dBFS | 44.4 to 46.7 dB | commit 49ee014 |
-| 433 MHz (143 MHz after folding) | tt | 41.1 dB, -5.88 dBFS | | commit 3c319e1, before the model |
-| 432.25 MHz (143.75 MHz) | tt | 37.4 dB, -5.94 dBFS | | the same |
-| 432.25 MHz | ss_1v71_m40 | 36.8 dB, -5.51 dBFS | | the same |
+| 432.140625 MHz (0.14 MHz from the centre, on a bin) | tt | 41.5 dB, -5.96 dBFS | 40.7 dB | 41.2 to 42.0 dB |
+| 431.9 MHz (0.1 MHz from the centre, off the bins) | tt | 41.8 dB, -5.96 dBFS | 40.0 dB | 39.8 to 40.7 dB |
+| 432.140625 MHz | ss_1v71_m40 | 39.4 dB, -5.64 dBFS | 42.3 dB | 40.7 to 42.1 dB |
+| 431.9 MHz | ss_1v71_m40 | 38.1 dB, -5.65 dBFS | 39.0 dB | 39.5 to 41.2 dB |
+| 432.140625 MHz | ff_1v89_105 | 40.7 dB, -6.15 dBFS | 43.8 dB | 43.2 to 44.6 dB |
+| 431.9 MHz | ff_1v89_105 | 40.0 dB, -6.13 dBFS | 40.8 dB | 40.2 to 42.6 dB |
 
-SNDR against input level (`make model CORNER=tt`, worst tone, model with parameters from the extracted core): 43.8 dB at -10 dBFS and 47.0 dB at full
-scale, but 14 dB at -30 dBFS, and from -55 to -40 dBFS the model's bitstream locks into an idle cycle with no
-tone at all (doc/model.rst). The specification holds the -6 dBFS point only.
+Near the centre the transistors read under 40 dB at ss_1v71_m40, closer to the centre than the sndr row's
+eight tones come (signoff/pending, review-24-band-centre). The model lies within 1.5 dB of the transistors
+on three records of six when silent, and from -1.8 to +3.1 dB on the others, about the spread that one
+record of 4096 cycles has (signoff/pending, model-long-run). It took the coil's loss in parallel with the
+tank until these records showed the difference (doc/failures/model-coil-loss.rst).
+
+SNDR against input level (`make model CORNER=tt`, worst tone, model with parameters from the extracted
+core, run at commit 91e6695 for the datasheet): 45.5 dB at -10 dBFS, 44.7 dB at full scale, 39.3 dB at -20 dBFS and 38.6 dB at -25 dBFS, and from -60 to -30 dBFS the model's bitstream is an idle cycle that carries no tone at all (doc/model.rst). The specification holds the -6 dBFS point only,
+and the loop's small inputs are an open item (signoff/pending, review-18-stuck-state).
 
 ![model, SNDR against input level, tt](doc/model_tt_levels.png)
 
-At ss_1v71_m40 the model reads 1.9 to 3.9 dB better than the transistors on the same record (3.0 dB on the
-mean), at the edge of the 3 dB that it may read better; doc/model.rst lists what it leaves out.
-
-![spectrum, tt, 432.25 MHz, 4096 cycles, commit 3c319e1](doc/spectrum_tt_432p25.png)
+![spectrum, tt, 431.9 MHz, 4096 cycles, schematic core, commit ead5a77](doc/spectrum_tt_431p9.png)
 
 Power-up: after a 10 ns supply ramp the front settles in 166.7 ns at tt, 381.9 ns at ss_1v71_m40 and
 159.7 ns at ff_1v89_105 (powerup bench, schematic leaves, drawn core, `make crossings LOCKED=1` at commit
@@ -149,63 +157,70 @@ Schematic against extracted core, at the rows that the specification judges on t
 | DAC differential output resistance at 432 MHz | size (dacac deck) | ss_1v71_m40 | 242 kOhm | 247 kOhm |
 | the same, core alone with bench bias through 10 kOhm | core configuration (coreac deck) | ss_1v71_m40 | 241 kOhm | 224 kOhm |
 | centre frequency error after trim | trim | tt | +0.104 % | +0.093 % |
-| | | ss_1v71_m40 | +0.065 % | +0.115 % |
+| | | ss_1v71_m40 | +0.065 % | +0.117 % |
 | | | ff_1v89_105 | +0.008 % | -0.085 % |
 | loaded Q, DAC switching 1010 | trim | tt | 75.0 | 74.9 |
-| | | ss_1v71_m40 | 70.2 | 79.4 |
+| | | ss_1v71_m40 | 70.2 | 77.7 |
 | | | ff_1v89_105 | 73.5 | 74.0 |
 | small-signal Q | trim | tt | 88.9 | 85.6 |
-| | | ss_1v71_m40 | 88.6 | 98.1 |
+| | | ss_1v71_m40 | 88.6 | 94.6 |
 | | | ff_1v89_105 | 88.7 | 89.9 |
-| ring-down decay over 100 ns (no oscillation) | trim | tt, ss, ff | 16.6, 16.4, 16.8 dB | 17.0, 15.4, 16.6 dB |
-| q_trim code | trim | tt, ss, ff | 46, 67, 72 | 50, 74, 80 |
+| ring-down decay over 100 ns (no oscillation) | trim | tt, ss, ff | 16.6, 16.4, 16.8 dB | 17.0, 15.7, 16.6 dB |
+| q_trim code | trim | tt, ss, ff | 46, 67, 72 | 50, 73, 80 |
 
 The DAC Rout figures on the schematic core come from `signoff sim` runs of the same decks (commit
 5cf5a37), and the core-alone pair from doc/layout.rst; the extracted core-alone figure is that of `make
 layout`'s signoff run, which is also part of CI. The schematic trim figures come from `signoff sim -j 1
 signoff/keiband.toml trim --corner C --samples 0 --schematic` at commit ff172d1, whose sine still peaked
 45 ps after the clock edge (on the drawn core the trim bench's working Q moved by under 0.2 % between the
-two phases, doc/crossings.rst); the extracted ones from the CI
-run above. The extracted core needs 4 to 8 more q_trim codes of tail than the schematic for the same
-working Q.
+two phases, doc/crossings.rst), with the Q search of two ring-downs; the extracted ones from the CI run
+above, with the search of one (doc/benches.rst). The extracted core needs 4 to 8 more q_trim codes of tail
+than the schematic for the same working Q.
 
-CI time: the `.ci/run` of commit 8a32671 in a fresh clone took 29.5 minutes of wall time on this 8-core
-machine and 177.2 CPU minutes (10533 s user and 101 s system, `/usr/bin/time` around it, empty HOME), with
-nothing else running. It ended SIGNOFF PASS on signoff/core.toml and SIGNOFF PASS on signoff/keiband.toml,
-with all 30 rows met and every figure as in the run of e9c4ef1 that the tables cite; the stretch row
-sndr_stretch (46 dB) is printed as missed. The run of e9c4ef1 took 36.6 minutes and 219.2 CPU minutes with
-nothing else running, and one of eace00c 28.9 minutes and 167.4 CPU minutes; what makes the spread between
-runs of the same work (163.0 to 187.6 CPU minutes before the model came) was not found. The three model
-benches ran 18 to 26 minutes each in the run of e9c4ef1, by the times of their files, and they are the
-largest addition. At 219 CPU minutes CI is over the 3 hours that it aims at, and on a 2-core machine it
-would take at least 110 of the 120 minutes that CI has, which signoff/pending lists. The trim, response, modulator and
-agree benches run their identical decks once a corner (build/shared_runs, keiband/ngspice.py), the agree
-bench's whole-circuit transient among them; the model bench shares none. The model fault
-(tests/faults/core_rsum_narrow.patch) is planted only at a release, because each run of the sndr row
-reruns the model bench at the three corners, so CI does not run it (signoff/pending).
+CI time: the `.ci/run` of commit 81584e3 in a fresh clone took 23.4 minutes of wall time on this 8-core
+machine and 122.5 CPU minutes (7288 s user and 60 s system, `/usr/bin/time` around it, empty HOME, a
+Python virtual environment with only numpy on the PATH, so that make setup installed the rest), with
+nothing else running. It ended SIGNOFF PASS on signoff/core.toml and SIGNOFF PASS on
+signoff/keiband.toml, with every row met and all four faults caught, the model fault at 30.4 dB on
+sndr_typical; the stretch row sndr_stretch (46 dB) is printed as missed. The trim, modulator and model
+benches each run their own searches and share no run (doc/benches.rst). The run of commit d83fbb0, with
+the model before the coil's series loss, took 27.3 minutes and 137.9 CPU minutes with one other job beside
+it. On a 2-core machine CI would need at least an hour of its 120 minutes.
 
 Open items, each with its reason, are in signoff/pending, which CI prints. The crossed corners are in
 doc/crossings.rst: every block bench runs at all five, and every row is met there except at
 ss_1v71_m40_low, where the Q pair's compression (2.45 % G drop at 0.1 V) lifts the small-signal Q to 108.5
 and one Q step to 5.38 % (`make crossings LOCKED=1` at commit ff172d1, trim and response again at 6dbc338).
-The switch timing is in doc/timing.rst, and the long records in doc/long_runs.rst.
+The switch timing is in doc/timing.rst, the long records in doc/long_runs.rst, and the benches with their
+CPU time in doc/benches.rst.
 
 ## Use
 
-The main job, the whole modulator on transistors at one corner (trim searches, 0.5 us of power-up, then
-64 + 256 clock cycles with a -6 dBFS tone at 433 MHz; the spectrum is written to
-build/modulator_CORNER.png):
+The main job, the whole modulator on transistors at one corner: trim searches, 0.5 us of power-up, then
+64 + 256 clock cycles with a -6 dBFS tone at 433 MHz, then the model fitted at the same corner on the same
+stimulus. The spectrum is written to the run's folder, build/sim_CORNER_CYCLES_TONE/spec/modulator/CORNER/
+(spectrum.png, bits.txt and figures.txt):
 
     make sim CORNER=tt
 
-Longer records and other tones, as in doc/long_runs.rst. A 4096-cycle record needs the core from its
-schematic to end inside the bench's 120 minutes, and takes about 55 minutes of one core:
+make sim shows signoff's verdict on each row that reads the modulator bench at that corner, the power row
+too, which the specification states at tt alone, so at ff_1v89_105 it prints that row as missed. It fails
+only where the bench itself did not finish. Longer records and other tones are as in doc/long_runs.rst. A
+4096-cycle record needs the core from its schematic to end inside the bench's 120 minutes, and takes about
+45 minutes of one core; the bench then also prints the model's SNDR on the same stimulus, silent and on
+four noise seeds:
 
-    make sim CORNER=tt CYCLES=4096 TONE=432.25e6 SCHEMATIC=1
+    make sim CORNER=tt CYCLES=4096 TONE=431.9e6 SCHEMATIC=1
 
 Every test and the whole sign-off:
 
     make test
+
+make sim, make test and the other targets that run Python first install the packages that it imports
+(numpy, scipy, matplotlib, pytest) with pip where one is missing (make setup), and .ci/run calls the same
+target. A fresh clone with only numpy installed ran `make sim CORNER=ff_1v89_105` through to its figures,
+with exit code 0 and the power row printed as missed (commit d83fbb0, a Python virtual environment with
+only numpy on the PATH), and `.ci/run` in the same way (commit 81584e3).
 
 | command | what it does |
 |---|---|
@@ -216,7 +231,7 @@ Every test and the whole sign-off:
 | `make model CORNER=tt` | the model bench at one corner: block simulations for the parameters, eight tones of 65 536 cycles, then the worst tone's spectrum and its SNDR against input level in build/model_CORNER_* |
 | `make logic` | the deserializer's self-checking bench behind the model (Verilator) and its reset test (Icarus) |
 | `make flow` | the deserializer through the stock OpenROAD flow (sky130hd, slow and fast corners, 5 % derate), results in build/flow |
-| `make datasheet` | doc/datasheet.md from the last `signoff run` of signoff/keiband.toml and make model's curves at tt |
+| `make datasheet` | doc/datasheet.md from the last `signoff run` of signoff/keiband.toml and make model's curves at tt, running either first where it is missing |
 
 ## Required tools
 
