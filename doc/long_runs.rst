@@ -299,6 +299,13 @@ of the same size: four seeds spread the model by up to 2.4 dB on one record, and
 coil's loss went into the model, moving the tone by up to 600 Hz (0.004 bin) moved the silent model by
 0.8 to 1.5 dB. So one 4096-cycle record a tone cannot settle a difference of 1.5 dB either way. doc/model.rst lists what is known to differ.
 
+Since commit 91e6695 the modulator bench itself runs the model beside a record long enough for an SNDR:
+the same stimulus, silent and on four noise seeds. Its first such run, ``make sim CORNER=tt CYCLES=2048
+TONE=431.9e6 SCHEMATIC=1`` (the bench clock at 12 digits, codes f 30, q 46, p 5 as in the records
+above, 9.3 minutes of transient), read 43.0 dB on the transistors, 40.7 dB on the silent model and 39.5
+to 41.3 dB on the seeded one, and -0.14 dB of tone agreement. On half the record length the model again
+reads worse than the transistors at tt on this tone.
+
 .. image:: spectrum_tt_431p9.png
 
 The spectrum is that of the tt record at 431.9 MHz, as its modulator bench wrote it.
