@@ -200,7 +200,8 @@ their figures from a CI run. Its loop was checked with a behavioural numpy loop 
        (effective f1,1 and f2,1, the aux weight, and the phase of the sampled ringing), and make sim runs
        long records on any tone. The runs and what they ruled in or out are in doc/long_runs.rst. The
        changed circuit's 4096-cycle runs (schematic core) read 41.1 and 37.4 dB at tt and 36.8 dB at
-       ss_1v71_m40, within 1.1 dB of the ideal loop on the same tones.
+       ss_1v71_m40, within 1.1 dB of the ideal loop on the same tones, all read with the window's cap of
+       finding 23 (doc/long_runs.rst).
      - response decks in the modulator and model benches; make sim CYCLES=4096 TONE=...; the model
        against 4096-cycle records on its worst
        tones at tt, ss_1v71_m40 and its worst corner ff_1v89_105: within 1.1 dB at tt and 1.6 dB at

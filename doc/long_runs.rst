@@ -4,7 +4,8 @@ Long records and the loop's sampled response
 The 256-cycle modulator bench shows the function at every corner, but it cannot show the in-band noise of
 a single tone. A 4096-cycle whole-circuit run of the first circuit at tt had given 45.0 dB SNDR for the
 bench's tone (433 MHz, 1 MHz from the band centre after folding) and 29.7 dB for a tone near the centre,
-where the ideal loop gives about 36 dB on the same record length. This note records the runs made to find
+where the ideal loop gives about 36 dB on the same record length (all three read with the window's cap
+described below). This note records the runs made to find
 the effect behind that gap.
 
 Long runs
