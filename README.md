@@ -185,7 +185,9 @@ signoff/keiband.toml, with every row met and all four faults caught, the model f
 sndr_typical; the stretch row sndr_stretch (46 dB) is printed as missed. The trim, modulator and model
 benches each run their own searches and share no run (doc/benches.rst). The run of commit d83fbb0, with
 the model before the coil's series loss, took 27.3 minutes and 137.9 CPU minutes with one other job beside
-it. On a 2-core machine CI would need at least an hour of its 120 minutes.
+it, and the run of commit 5a34a4f (docs and the long-record path changed since 81584e3) 25.8 minutes and
+135.2 CPU minutes with nothing else running. On a 2-core machine CI would need at least an hour of its 120
+minutes.
 
 Open items, each with its reason, are in signoff/pending, which CI prints. The crossed corners are in
 doc/crossings.rst: every block bench runs at all five, and every row is met there except at
