@@ -114,10 +114,7 @@ def decaying_ringing(t, wave, f_guess, q_guess=80.0):
 def clocked_ringing(found, f_guess):
     """Frequency and Q at which the tank rings after one decision in the response decks, whose comparator is
     clocked as in the loop; its input load lowers the frequency against the ring-down, which holds it in reset."""
-    t, held = ngspice.table("held.txt", ["vsum", "vtank", "vdn", "vdp"])
-    t_flipped, flipped = ngspice.table("flipped.txt", ["vsum", "vtank", "vdn", "vdp"])
-    if len(t) != len(t_flipped) or np.any(t != t_flipped):
-        raise ngspice.SimulationError("the response decks were not written on the same time grid")
+    t, held, flipped = response.read_runs()
     after = t >= stimulus.CLOCK_DELAY + (response.FLIP + 3) * stimulus.PERIOD + found["sample_delay"]
     frequency, q, _, _ = decaying_ringing(t[after], (flipped["vtank"] - held["vtank"])[after] / 2, f_guess)
     return frequency, q

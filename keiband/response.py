@@ -134,23 +134,27 @@ def figures(t, sum_difference, tank_difference, centre, f0):
     }
 
 
-def measure(codes, found, f0_error):
-    """Response figures at the working codes, with the p search's figures in found."""
-    runs = {}
-    for flip, name in ((0, "held"), (FLIP, "flipped")):
-        ngspice.run(name, response_deck(codes, flip, name))
-        runs[name] = ngspice.table(f"{name}.txt", ["vsum", "vtank", "vdn", "vdp"])
+def read_runs():
+    """Time and the held and flipped runs' columns, as the two decks wrote them on one time grid."""
+    runs = {name: ngspice.table(f"{name}.txt", ["vsum", "vtank", "vdn", "vdp"]) for name in ("held", "flipped")}
     t = runs["held"][0]
     if len(t) != len(runs["flipped"][0]) or np.any(t != runs["flipped"][0]):
         raise ngspice.SimulationError("the two runs were not written on the same time grid")
-    difference = {key: runs["flipped"][1][key] - runs["held"][1][key] for key in ("vsum", "vtank")}
+    return t, runs["held"][1], runs["flipped"][1]
+
+
+def measure(codes, found, f0_error):
+    """Response figures at the working codes, with the p search's figures in found."""
+    for flip, name in ((0, "held"), (FLIP, "flipped")):
+        ngspice.run(name, response_deck(codes, flip, name))
+    t, held, flipped = read_runs()
+    difference = {key: flipped[key] - held[key] for key in ("vsum", "vtank")}
     centre = stimulus.CLOCK_DELAY + (FLIP + 2) * stimulus.PERIOD + found["sample_delay"]
     result = figures(t, difference["vsum"], difference["vtank"], centre, F0 * (1 + f0_error))
 
     # the switches against the DAC current's zero, half a period before the pulse centre
     t_flip = stimulus.CLOCK_DELAY + FLIP * stimulus.PERIOD
     zero = stimulus.SINE_PEAK + found["centre"] - stimulus.PERIOD / 2
-    flipped = runs["flipped"][1]
     switch_n = first_crossing(t, flipped["vdn"], t_flip + stimulus.PERIOD / 2)
     switch_p = first_crossing(t, flipped["vdp"], t_flip + stimulus.PERIOD / 2)
     result.update({
