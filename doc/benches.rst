@@ -86,7 +86,9 @@ running. It ended SIGNOFF PASS on both configurations, with the four faults caug
 30.4 dB on sndr_typical). Each modulator bench took 12.2 to 15.6 minutes of wall time and the faults check
 6.8 minutes. A second run, at commit 5a34a4f, whose later changes touch docs and the long-record path
 only, took 25.8 minutes and 135.2 CPU minutes (8053 s user and 62 s system), also with nothing else
-running, and ended the same way. The run of commit d83fbb0, whose model still had the coil's loss in parallel, took 27.3
+running, and ended the same way; one at commit 99bd29e took 26.8 minutes and 148.7 CPU minutes (8853 s
+user and 68 s system) and gave every figure of the run of 81584e3 again. What spreads the CPU time of
+runs of the same work by a fifth was not found. The run of commit d83fbb0, whose model still had the coil's loss in parallel, took 27.3
 minutes and 137.9 CPU minutes with one other job of two ngspice runs beside it, and its modulator
 benches 16.0 to 19.6 minutes, of which 6.6 to 6.8 minutes were the whole-circuit transient. The earlier
 structure, in which four benches shared one set of search runs a corner through a store of runs, took

@@ -186,7 +186,9 @@ sndr_typical; the stretch row sndr_stretch (46 dB) is printed as missed. The tri
 benches each run their own searches and share no run (doc/benches.rst). The run of commit d83fbb0, with
 the model before the coil's series loss, took 27.3 minutes and 137.9 CPU minutes with one other job beside
 it, and the run of commit 5a34a4f (docs and the long-record path changed since 81584e3) 25.8 minutes and
-135.2 CPU minutes with nothing else running. On a 2-core machine CI would need at least an hour of its 120
+135.2 CPU minutes with nothing else running, and that of commit 99bd29e (a refactor of the model fit's
+reading of the response decks) 26.8 minutes and 148.7 CPU minutes, with every figure as in the run of
+81584e3. On a 2-core machine CI would need well over an hour of its 120
 minutes.
 
 Open items, each with its reason, are in signoff/pending, which CI prints. The crossed corners are in
