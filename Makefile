@@ -53,6 +53,7 @@ loop: setup
 	$(PYTHON) -m keiband.idealloop --sweep --gdrop 1
 	$(PYTHON) -m keiband.idealloop --corners
 	$(PYTHON) -m keiband.idealloop --qstep
+	$(PYTHON) -m keiband.idealloop --small-inputs --lever none,lowpass,gauss0.2,binary0.1,strong,chosen
 
 # The drawn core: Magic builds the GDS, signoff checks it, KLayout plots it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -93,16 +94,30 @@ logic:
 flow:
 	$(PYTHON) flow/flow.py
 
-# doc/datasheet.md from the last signoff run of signoff/keiband.toml, with make model's curves at tt; either is
-# made first where it is missing
+# The datasheet's AC curves (f0 against f_trim, Q against q_trim, the DAC's Rout against frequency) at the
+# three corners, outside CI: two signoff sim runs at a time, tables in build/curves_*.txt, plots in doc/
+.PHONY: curves
+CURVE_TABLES := build/curves_f0_ftrim.txt build/curves_q_qtrim.txt build/curves_rout.txt build/curves_cpu.txt
+
+curves: netlist setup build/layout/core.gds
+	$(PYTHON) -m keiband.curves run --jobs 2
+
+$(CURVE_TABLES) &:
+	$(MAKE) curves
+
+# doc/datasheet.md from the last signoff run of signoff/keiband.toml, make model's curves at the three corners
+# and make curves; each is made first where it is missing
 build/signoff/keiband/spec/values.csv:
 	$(MAKE) netlist build/layout/core.gds
 	signoff run $(CONFIG)
 
-build/model_tt_spectrum.png build/model_tt_levels.png &:
-	$(MAKE) model CORNER=tt
+DATASHEET_CORNERS := tt ss_1v71_m40 ff_1v89_105
+MODEL_CURVES := $(foreach corner,$(DATASHEET_CORNERS),build/model_$(corner)_levels.txt build/model_$(corner)_tones.txt build/model_$(corner)_spectrum.png)
 
-datasheet: setup build/signoff/keiband/spec/values.csv build/model_tt_spectrum.png build/model_tt_levels.png
+build/model_%_levels.txt build/model_%_tones.txt build/model_%_spectrum.png &:
+	$(MAKE) model CORNER=$*
+
+datasheet: setup build/signoff/keiband/spec/values.csv $(MODEL_CURVES) $(CURVE_TABLES)
 	$(PYTHON) -m keiband.datasheet
 
 clean:

@@ -24,7 +24,9 @@ en sn cm dif 0 -1
 rsp sp sump 250
 rsn sn sumn 250
 
-xsa sump sumn clks outp outn vdd 0 strongarm
+* dither pins tied together at the common mode through 2k, near the dither network's own 1.3k: no dither
+rdit cm dit 2k
+xsa sump sumn dit dit clks outp outn vdd 0 strongarm
 ib1 vdd ib1 20u
 xl1 outp outn q1 q1b clkl clklb ib1 vdd 0 cmlatch
 xcl1 0 clkout 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -40,7 +40,9 @@ ib3 vdd ib3 20u
 ib4 vdd ib4 20u
 
 xclk clk p_trim0 p_trim1 p_trim2 p_trim3 clks clkl clklb clkout vddc 0 clkbuf
-xsa sump sumn clks sap san vdd 0 strongarm
+* dither pins tied together at the common mode through 2k, near the dither network's own 1.3k: no dither
+rdit cm dit 2k
+xsa sump sumn dit dit clks sap san vdd 0 strongarm
 xl1 sap san q1 q1b clkl clklb ib1 vdd 0 cmlatch
 xl2 q1 q1b q2 q2b clklb clkl ib2 vdd 0 cmlatch
 xl3 q2 q2b q3 q3b clkl clklb ib3 vdd 0 cmlatch

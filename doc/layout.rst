@@ -44,7 +44,7 @@ that belongs to tn on the right, so the two halves are mirror images. From top t
 Metal1 straps the devices, metal2 runs vertically (risers from combs over the strips), metal3 runs
 horizontally (buses and tracks), and metal4 carries the tank lines from the band down to the pair and the
 capacitor top plates (x = -31.4 and +31.4), vdd (x = -28 and +28, over the ring sides) and vss (x = -29.6
-and +29.6). The cell is 132.9 um by 239.3 um, 31 796 um² (signoff figure core.area_um2).
+and +29.6). The cell is 132.9 um by 248.3 um, 32 992 um² (signoff figure core.area_um2).
 
 Matching
 --------

@@ -159,3 +159,156 @@ ff_1v89_105, for a working Q of 74.9, 79.4 and 74.0 against the target of 74 (tr
 corners, commit 6dbc338, drawn core; doc/crossings.rst). The crossing ss_1v71_m40_low reads 5.38 %,
 beside the pole, where the pair compresses most.
 
+
+Small inputs and the band centre
+--------------------------------
+
+Without a lever the loop fails weak inputs in two ways. With the comparator offset at either end of its
+3σ spread (-5.55 and +6.04 mV), every record from -80 to -35 dBFS locks with all decisions equal, from
+rest and after a burst. Where it does not lock, the idle cycle carries no tone below -30 dBFS. The same
+idle cycle holds the tones near fs/4 under 40 dB at -6 dBFS. The script tries three levers against
+this, alone and together.
+
+Dither. A 17-stage Fibonacci LFSR (x^17 + x^14 + 1) shifts once a period. Stage 1 takes stage 17 XOR
+stage 14, and every stage is at logic 1 after power-up, which is instant 0 of the warm-up. A stage
+reads +1 at logic 1 and -1 at logic 0. The dither at instant n is A Σ w_k b_k[n], with integer
+resistor weights scaled to sum to 1, so A is the peak in u (keiband/dither.py). Stages are the same
+sequence delayed, so the taps shape the dither's spectrum. Taps 1, 3 and 7 with weights 4, 2 and 1
+give 4 - 2 - 1 at fs/4, which puts 13 dB less of the dither in the band than white dither of the same
+rms. Taps 1, 3 and 5 with equal weights give 1 - 1 + 1 (4.8 dB less). Seeded Gaussian dither is the
+reference.
+
+Low-pass. y[n] = y[n-1] + a (d[n] - y[n-1]) with a = 1 - exp(-2π × pole/fs), and the comparator sees
+the sampled value less k y[n-1]. A run of equal decisions then pulls the comparator back.
+
+Working Q. The third lever is a higher working Q, with the same G drop.
+
+The comparator also has 1 mV rms of noise, as in the rest of this page.
+
+Corner settings
+~~~~~~~~~~~~~~~
+
+Each corner takes the working Q and aux weight from the trim bench. The G drop at 0.1 V is solved so
+that the script's small-signal Q equals the trim bench's, which the quadratic pair model meets exactly.
+
+============  =========  =====  ==========  ==============
+corner        working Q  aux    G drop      small-signal Q
+============  =========  =====  ==========  ==============
+tt            74.9       0.763  1.473 %     85.6
+ss_1v71_m40   77.7       0.911  2.009 %     94.6
+ff_1v89_105   74.0       0.667  2.101 %     89.9
+============  =========  =====  ==========  ==============
+
+Tones and cases
+~~~~~~~~~~~~~~~
+
+The rule was fixed before the first run (``tone_set`` in keiband/idealloop.py). The eight band tones
+above are kept. Eight more sit within 0.2 MHz of fs/4: the centre itself, on bins nearest -0.04,
+-0.08 and -0.15 MHz, and half a bin above the bins nearest +0.02, +0.06, +0.11 and +0.2 MHz. With the
+band tones at ±0.25 MHz this covers the 0.5 MHz around the centre with 16 tones. A record shorter
+than 16 384 cycles merges some near-centre tones, and each frequency is then kept once.
+
+Each lever is run at -6 and -40 dBFS on 65 536 cycles, and at every level from -80 to 0 dBFS in 5 dB
+steps on 16 384 cycles. Each level is run from rest and after 256 cycles at 0 dBFS, which are the first
+256 of the 1024 warm-up cycles. Each is run with the comparator offset at 0, -5.55 and +6.04 mV. The
+figures are the longest run of equal decisions in the record, over all tones and cases, and the
+lowest tone. A record that carries no tone at its frequency is "no tone". The centre tone without
+dither locks to a pattern of period 8 that leaves nothing in the band but the tone at its right
+level, which counts as clean.
+
+Levers
+~~~~~~
+
+The longest run is over the whole level sweep. The -40 and -6 dBFS figures are the lowest tone over
+the 16 tones and three offsets on 65 536 cycles. All rows come from
+``python3 -m keiband.idealloop --small-inputs --lever NAME`` (about 9 s a lever and corner), and the
+combinations from the same command with ``--dither lfsr --dither-rms R --taps 1,3,7 --weights 4,2,1
+--lowpass K``.
+
+==========================================  ==================  ==================  ==================
+lever (name)                                tt                  ss_1v71_m40         ff_1v89_105
+                                            run, -40, -6        run, -40, -6        run, -40, -6
+==========================================  ==================  ==================  ==================
+none                                        16384, --, 37.6     16384, --, 37.6     16384, --, 38.6
+low-pass k 0.5, pole 0.02 (lowpass)         31, --, 37.0        43, --, 36.9        19, --, 37.6
+Gaussian 0.1 u rms (gauss0.1)               16384, --, 39.8     16384, --, 39.2     16384, --, 40.7
+Gaussian 0.2 u rms (gauss0.2)               1331, -7.0, 39.1    5084, --, 39.2      749, -1.6, 39.6
+LFSR stage 1, 0.1 u (one0.1)                16384, --, 40.1     16384, --, 39.3     16384, --, 40.3
+LFSR stage 1, 0.2 u (one0.2)                16384, --, 39.3     16384, --, 39.8     16384, --, 39.8
+LFSR 1,3,5 equal, 0.1 u rms (equal0.1)      16384, --, 39.9     16384, --, 39.7     16384, --, 40.4
+LFSR 1,3,5 equal, 0.2 u rms (equal0.2)      16384, -8.9, 39.1   16384, --, 39.1     16384, -3.1, 39.4
+LFSR 1,3,7 4:2:1, 0.1 u rms (binary0.1)     16384, --, 40.4     16384, --, 39.9     16384, --, 40.8
+LFSR 1,3,7 4:2:1, 0.2 u rms (binary0.2)     16384, --, 39.7     16384, --, 40.1     16384, -2.4, 40.1
+k 1.0 and 4:2:1 at 0.1 u rms (strong)       11, --, 38.6        11, --, 38.1        11, --, 39.5
+k 1.0 and 4:2:1 at 0.3 u rms (chosen)       16, 0.7, 38.2       20, 0.4, 38.3       17, 0.7, 38.4
+==========================================  ==================  ==================  ==================
+
+"--" is no tone. More combinations were run with the same functions from a scratch script, each of
+which the command above repeats with its own options (low-pass k 0.5 and
+1.0, poles 0.01 to 0.05 fs, LFSR and Gaussian dither of 0.1 to 0.6 u rms, k 1.5). With k 0.5 no
+dither level keeps every run at 32 or under at all three corners (the worst reached 41 to 51 at
+ss_1v71_m40). Dither alone never frees the stuck state with the offsets, even at 0.6 u rms (runs of
+90 to 242). Gaussian dither at 0.3 u rms with k 0.5 gave 2.1 dB at -40 dBFS but 37.5 dB at -6 dBFS
+at tt and a run of 33 at ss_1v71_m40. The held-out study's figures are only partly borne out: 0.2 u
+rms of Gaussian dither does not remove the stuck state here, because the offsets keep the loop locked.
+
+A higher working Q, with the corner's G drop and the small-signal Q then over 100
+(``--small-inputs --corner tt --corner-q 85 --lever binary0.1,chosen``, and 95):
+
+=========  ==============  =================  ====================
+working Q  small-signal Q  binary0.1: -6 dB   chosen: run, -40, -6
+=========  ==============  =================  ====================
+74.9       85.6            40.4 (stuck)       16, 0.7, 38.2
+85         99.3            41.3 (stuck)       20, 1.7, 38.8
+95         113.4           41.8 (stuck)       18, 2.4, 39.8
+=========  ==============  =================  ====================
+
+At ss_1v71_m40 a working Q of 90 (small-signal Q 113.9) gives 19, 1.6 and 39.3 dB with the chosen lever.
+
+More levers
+~~~~~~~~~~~
+
+Three more levers were run after the table above, at -6 and -40 dBFS on 65 536 cycles and with the
+offset also at -10 and +10 mV, the bound that the offset row puts on 3σ
+(``--small-inputs --no-levels --offsets-mv 0,-5.55,6.04,-10,10`` with the options named).
+
+The mean of the last 4, 8 or 16 decisions in place of the one-pole low-pass (``--window N --lowpass
+K``) has its zeros at fs/4, so it adds nothing at the band centre. It still costs more than the
+one-pole low-pass: with k 0.5 u and 0.2 u rms of 4:2:1 dither the lowest tone at -6 dBFS is 37.8,
+37.4 and 38.2 dB at tt for windows of 4, 8 and 16, and with k 1.0 u it falls to 35.5 to 36.9 dB. The
+decisions carry most of their power near DC in a bandpass loop, and any path that feeds them back
+moves the comparator's threshold by that power.
+
+A run breaker (``--breaker N --kick K``) pushes the comparator by K against a run once it has reached
+N equal decisions. It holds every run of the level sweep at tt to N to N + 3 for N of 12, 16 and 24
+and K of 1 or 2 u (``--small-inputs --corner tt``), but it does not cure the dead zone with the
+offsets. With 0.3 u rms of 4:2:1 dither the lowest tone at -40 dBFS is -2.1 to -3.1 dB
+at tt.
+
+The offset is what the one-pole low-pass cures at -40 dBFS. Without it, 0.3 u rms of 4:2:1 dither
+gives 3.0 dB at -40 dBFS at tt with no offset, -0.9 and -1.2 dB at -5.55 and +6.04 mV, and -9.2 and
+-7.8 dB at -10 and +10 mV. The low-pass acts as a servo on the decisions' mean and holds the
+chosen lever at 0.3 to 1.2 dB over all five offsets at every corner. A slower low-pass (pole
+0.005 or 0.002 fs) with a breaker for the runs gains about 1 dB at -6 dBFS (39.3 to 40.0 dB with
+k 0.5 u, pole 0.005 fs, 0.2 u rms and a breaker of 16 at 2 u) but loses the -40 dBFS point at
+ss_1v71_m40 and ff_1v89_105 (no tone, or -0.9 to -1.0 dB).
+
+At -6 dBFS over the five offsets the best dither alone (4:2:1 at 0.1 to 0.15 u rms) gives 38.4 to
+39.6 dB at ±10 mV and 40.2 to 41.3 dB at 0 mV, and taps that null fs/4 (1 and 3 equal, or 1, 3 and 5
+at 1:2:1) do no better. So no setting of these levers holds 40 dB at -6 dBFS over the tone set with
+the offset at ±10 mV, while the chosen lever holds 37.9 to 38.5 dB there, against 35.8 to 37.8 dB
+for the loop without a lever.
+
+Choice
+~~~~~~
+
+The low-pass at k 1.0 u with its pole at 0.02 fs and LFSR dither from taps 1, 3 and 7 with weights
+4, 2 and 1 at 0.3 u rms (A = 0.458 u peak, 22.9 mV) meet the first two goals at every corner with the
+offsets. The longest run is 16 to 20, and the lowest tone at -40 dBFS is 0.4 to 0.7 dB. It misses the
+third. The lowest tone at -6 dBFS is 38.2 to 38.4 dB against the 40 dB it must clear with margin, and
+a higher working Q recovers only about 1.5 dB at Q 95, where the small-signal Q passes 100. The
+low-pass alone frees the stuck state but leaves the dead zone, and dither alone cannot free it with
+the offsets, so both levers are needed. A mode pin does not help either. The low-pass must stay on in
+both modes to hold the runs, and with it a strong-signal mode at 0.1 u rms gives 38.1 to 39.5 dB,
+still under 40. The -6 dBFS row therefore needs a lever beyond these three. The -40 dBFS figure on
+16 384 cycles is about 1 dB lower (-0.4 dB at tt), so a bench on the shorter record would not show 0 dB.

@@ -29,7 +29,7 @@ def clock_delays(vdd):
 xclk clk p_trim0 p_trim1 p_trim2 p_trim3 clks clkl clklb clkout vdd vss clkbuf
 * next stages: the StrongARM on clks and four latches on clkl and clklb
 vcm cm 0 {{vdd/2}}
-xsa cm cm clks sap san vdd vss strongarm
+xsa cm cm cm cm clks sap san vdd vss strongarm
 iib vdd ibias 80u
 xl1 sap san q1 q1b clkl clklb ibias vdd vss cmlatch
 xl2 q1 q1b q2 q2b clklb clkl ibias vdd vss cmlatch

@@ -8,7 +8,7 @@ from functools import lru_cache
 
 import numpy as np
 
-from . import firdac, spectrum, tank
+from . import dither, firdac, spectrum, tank
 
 # Time is in periods T and impedance in w0 L of the nominal tank. A voltage of 1 is then the comparator
 # unit u, because one main pulse of weight f1,1 rings the tank to 0.309 x 3.23 = 1.0.
@@ -40,6 +40,21 @@ AUX_GRID = (0.8, 0.9, 1.0, 1.1, 1.2)
 
 NODES, WEIGHTS = np.polynomial.legendre.leggauss(48)
 
+# Small inputs and the band centre
+LEVELS = tuple(range(-80, 1, 5))
+OFFSETS_MV = (0.0, -5.55, 6.04)
+BURST = 256
+LEVEL_CYCLES = 16384
+RUN_LIMIT = 32
+WEAK_DBFS = -40.0
+
+# Working Q, aux weight and small-signal Q with the DAC switching, from the trim bench at each corner
+CORNERS = {
+    "tt": (74.9, 0.763, 85.6),
+    "ss_1v71_m40": (77.7, 0.911, 94.6),
+    "ff_1v89_105": (74.0, 0.667, 89.9),
+}
+
 
 @lru_cache(maxsize=None)
 def coefficients():
@@ -57,6 +72,21 @@ def tone_frequencies(cycles=CYCLES, count=TONES):
     edge = CENTRE - BAND / 2
     wanted = [edge + (k + 0.5) * BAND / count for k in range(count)]
     return [round(f / FS * cycles) * FS / cycles for f in wanted]
+
+
+def tone_set(cycles=CYCLES):
+    """The eight band tones, then eight tones within 0.2 MHz of fs/4: the centre, on bins at -0.04, -0.08 and
+    -0.15 MHz, and half a bin above the bins at +0.02, +0.06, +0.11 and +0.2 MHz. A short record can merge
+    near-centre tones, and each frequency is kept once.
+    """
+    if cycles % 4:
+        raise ValueError(f"fs/4 falls on a bin only for a record of a multiple of 4 cycles, got {cycles}")
+    width = FS / cycles
+    near = [CENTRE]
+    for offset in (0.02e6, -0.04e6, 0.06e6, -0.08e6, 0.11e6, -0.15e6, 0.2e6):
+        f = CENTRE + round(offset / width) * width
+        near.append(f + width / 2 if offset > 0 else f)
+    return list(dict.fromkeys(tone_frequencies(cycles, TONES) + near))
 
 
 # Pair and tank conductance
@@ -87,6 +117,19 @@ def conductances(q, gdrop):
     if net < -1e-12:
         raise ValueError(f"a working Q of {q} with a {gdrop} % drop leaves the tank growing at small swing")
     return coil, pair, max(net, 0.0)
+
+
+def gdrop_for(q, q_small):
+    """The pair's G drop at 0.1 V (%) that gives small-signal Q q_small to a tank at working Q q."""
+    coil = 1 / tank.Q_COIL
+    if not 0 < q <= q_small or not coil > 1 / q:
+        raise ValueError(f"no G drop takes working Q {q} to small-signal Q {q_small}")
+    return 100 * (1 - (coil - 1 / q) / (coil - 1 / q_small))
+
+
+def corner_setting(corner):
+    q, aux, q_small = CORNERS[corner]
+    return Setting(q=q, aux=aux, gdrop=round(gdrop_for(q, q_small), 4))
 
 
 def q_at(q, gdrop, swing):
@@ -165,48 +208,136 @@ def input_current(q, dbfs=INPUT_DBFS, pulse=firdac.raised_cosine):
     return 10 ** (dbfs / 20) * tank.full_scale_current(f0_weight, f_main, q=q)
 
 
+# Levers against the stuck state, the dead zone and the centre tones
+
+@dataclass(frozen=True)
+class Lever:
+    """Dither at the comparator (none, lfsr or gauss) of a given rms in u, and a low-pass of the decisions
+    subtracted there (weight k in u, pole as a fraction of fs; k 0 is off). With a window of N decisions the
+    low-pass is their mean instead, which has its zeros at the multiples of fs / N."""
+    dither: str = "none"
+    rms: float = 0.0
+    taps: tuple = ()
+    weights: tuple = ()
+    lowpass: float = 0.0
+    pole: float = 0.02
+    window: int = 0
+    breaker: int = 0
+    kick: float = 0.0
+
+    def __post_init__(self):
+        if self.dither not in ("none", "lfsr", "gauss"):
+            raise ValueError(f"no dither of kind {self.dither}")
+        if not self.rms >= 0 or not self.lowpass >= 0 or not 0 < self.pole < 0.5:
+            raise ValueError("the dither rms and low-pass weight must be zero or positive, the pole within 0 .. fs/2")
+        if self.dither == "lfsr":
+            dither.rms_per_peak(self.taps, self.weights)
+        if self.dither == "none" and self.rms:
+            raise ValueError("a dither rms was given with no dither")
+        if self.window < 0 or self.breaker < 0 or not self.kick >= 0:
+            raise ValueError("the window, the breaker's run and its push must be zero or positive")
+
+    @property
+    def peak(self):
+        """Peak of the LFSR dither in u (the amplitude A)."""
+        return self.rms / dither.rms_per_peak(self.taps, self.weights) if self.dither == "lfsr" else math.nan
+
+    def label(self):
+        parts = []
+        if self.dither == "lfsr":
+            taps = ",".join(map(str, self.taps))
+            weights = ",".join(map(str, self.weights))
+            parts.append(f"LFSR taps {taps} weights {weights}, {self.rms:g} u rms, {self.peak:.3f} u peak")
+        elif self.dither == "gauss":
+            parts.append(f"Gaussian dither {self.rms:g} u rms")
+        if self.breaker:
+            parts.append(f"push of {self.kick:g} u after {self.breaker} equal decisions")
+        if self.lowpass and self.window:
+            parts.append(f"mean of the last {self.window} decisions, k {self.lowpass:g} u")
+        elif self.lowpass:
+            parts.append(f"low-pass k {self.lowpass:g} u, pole {self.pole:g} fs")
+        return "; ".join(parts) or "no lever"
+
+
+def _lfsr(rms, taps, weights):
+    return Lever("lfsr", rms, taps, weights)
+
+
+LEVERS = {
+    "none": Lever(),
+    "lowpass": Lever(lowpass=0.5),
+    "gauss0.1": Lever("gauss", 0.1),
+    "gauss0.2": Lever("gauss", 0.2),
+    "one0.1": _lfsr(0.1, (1,), (1,)),
+    "one0.2": _lfsr(0.2, (1,), (1,)),
+    "equal0.1": _lfsr(0.1, (1, 3, 5), (1, 1, 1)),
+    "equal0.2": _lfsr(0.2, (1, 3, 5), (1, 1, 1)),
+    "binary0.1": _lfsr(0.1, (1, 3, 7), (4, 2, 1)),
+    "binary0.2": _lfsr(0.2, (1, 3, 7), (4, 2, 1)),
+    "strong": Lever("lfsr", 0.1, (1, 3, 7), (4, 2, 1), lowpass=1.0),
+    "chosen": Lever("lfsr", 0.3, (1, 3, 7), (4, 2, 1), lowpass=1.0),
+}
+
+
+@dataclass(frozen=True)
+class Case:
+    """Input level (None is off), comparator offset in u, and the cycles at 0 dBFS before the level from rest."""
+    dbfs: float = INPUT_DBFS
+    offset: float = 0.0
+    burst: int = 0
+
+
 # The loop
 
-def _lanes(settings, tones, dbfs, pulse, switch_offset, sample_offset):
+def _lanes(settings, tones, cases, pulse, switch_offset, sample_offset):
     f_main, _ = coefficients()
     gate = gates(switch_offset, sample_offset)
     lanes = []
     for setting in settings:
         _, pair, net = conductances(setting.q, setting.gdrop)
         omega = OMEGA * (1 + setting.f0_error / 100)
-        amplitude = 0.0 if dbfs is None else input_current(setting.q, dbfs, pulse)
+        full_scale = input_current(setting.q, 0.0, pulse)
         maps = []
         for g in (net, net + pair * setting.gdrop / 100):
             a, b = _tank(g, omega)
             dac = {lag: _pulse_map(a, b, pulse, start, sample_offset) for lag, start in gate.items()}
             maps.append((_expm(a, 1.0), {lag: f_main * m for lag, m in dac.items() if m is not None}, a, b))
-        for k, f in enumerate(tones):
-            omega_in = 2 * math.pi * (FS - f) / FS
-            drive = [amplitude * np.exp(1j * omega_in * sample_offset) * _input_map(a, b, omega_in) if amplitude else np.zeros(2, complex)
-                     for _, _, a, b in maps]
-            lanes.append(dict(setting=setting, tone=k, frequency=f, omega_in=omega_in, maps=maps, drive=drive,
-                              aux=aux_weights(setting.aux, pulse, switch_offset, sample_offset), omega=omega))
+        for case in cases:
+            level = 0.0 if case.dbfs is None else 10 ** (case.dbfs / 20)
+            for k, f in enumerate(tones):
+                omega_in = 2 * math.pi * (FS - f) / FS
+                drive = [full_scale * np.exp(1j * omega_in * sample_offset) * _input_map(a, b, omega_in) for _, _, a, b in maps]
+                lanes.append(dict(setting=setting, case=case, tone=k, frequency=f, omega_in=omega_in, maps=maps,
+                                  drive=drive, level=level, aux=aux_weights(setting.aux, pulse, switch_offset, sample_offset),
+                                  omega=omega))
     return lanes
 
 
 def run(settings, tones, cycles=CYCLES, warmup=WARMUP, dbfs=INPUT_DBFS, offset=0.0, noise=NOISE, seed=SEED,
-        switch_offset=0.0, sample_offset=0.0, pulse=firdac.raised_cosine, decisions=None):
-    """Run every setting on every tone side by side; return the bitstreams (cycles x lanes) and the tank envelope.
+        switch_offset=0.0, sample_offset=0.0, pulse=firdac.raised_cosine, decisions=None, cases=None, lever=Lever()):
+    """Run every setting on every case and tone side by side; return the bitstreams (cycles x lanes) and the tank envelope.
 
-    With decisions (one value a cycle, shared by all lanes) the loop is opened: the quantizer is bypassed
-    and the quantizer input is returned instead of the bits, for the loop's sampled response.
+    Without cases there is one, at dbfs and offset from rest. The lever's dither and low-pass act from the
+    first cycle of the warm-up, which is the power-up of the LFSR. With decisions (one value a cycle,
+    shared by all lanes) the loop is opened: the quantizer is bypassed and the quantizer input is returned
+    instead of the bits, for the loop's sampled response.
     """
     settings, tones = list(settings), list(tones)
+    cases = [Case(dbfs, offset)] if cases is None else list(cases)
     if not settings:
         raise ValueError("no loop setting was given")
     if not tones:
         raise ValueError("no tone was given")
+    if not cases:
+        raise ValueError("no case was given")
     for f in tones:
         if not abs(f - CENTRE) < BAND / 2:
             raise ValueError(f"the tone at {f / 1e6:.3f} MHz lies outside the band")
     if cycles < 16 or warmup < 0:
         raise ValueError("a run needs 16 cycles or more and no negative warm-up")
-    lanes = _lanes(settings, tones, dbfs, pulse, switch_offset, sample_offset)
+    if any(case.burst < 0 or case.burst > warmup for case in cases):
+        raise ValueError("a burst must lie within the warm-up")
+    lanes = _lanes(settings, tones, cases, pulse, switch_offset, sample_offset)
     count = len(lanes)
 
     def column(get):
@@ -228,6 +359,9 @@ def run(settings, tones, cycles=CYCLES, warmup=WARMUP, dbfs=INPUT_DBFS, offset=0
     drive1 = column(lambda lane: lane["drive"][1]) - drive0
     omega_in = column(lambda lane: lane["omega_in"])
     inductive = column(lambda lane: lane["omega"] / OMEGA)
+    level = column(lambda lane: lane["level"])
+    burst = column(lambda lane: lane["case"].burst)
+    bias = column(lambda lane: lane["case"].offset)
     compression = (UNIT / WORKING_SWING) ** 2
 
     total = warmup + cycles
@@ -237,29 +371,53 @@ def run(settings, tones, cycles=CYCLES, warmup=WARMUP, dbfs=INPUT_DBFS, offset=0
             raise ValueError(f"an open loop needs {total} decisions")
     generators = [np.random.default_rng([seed, k]) for k in range(len(tones))]
     tone_of_lane = column(lambda lane: lane["tone"])
+    if lever.dither == "lfsr":
+        shared = dither.sequence(total, lever.taps, lever.weights, lever.peak)
+    elif lever.dither == "gauss":
+        # own generators, so that the comparator noise stays the same draw with or without dither
+        dither_generators = [np.random.default_rng([seed, k, 1]) for k in range(len(tones))]
+    smoothing = 1 - math.exp(-2 * math.pi * lever.pole)
 
     v, i = np.zeros(count), np.zeros(count)
+    lowpassed = np.zeros(count)
+    recent = np.zeros((max(lever.window, 1), count))
+    run_length, last = np.zeros(count), np.zeros(count)
     history = [np.zeros(count) for _ in range(4)]
     out = np.zeros((cycles, count), dtype=float if decisions is not None else np.int8)
     envelope, peak = np.zeros(count), np.zeros(count)
     block = 1024
     for first in range(0, total, block):
         steps = np.arange(first, min(first + block, total))
-        rotation = np.exp(1j * np.outer(steps, omega_in))
+        gain = np.where(steps[:, None] < burst[None, :], 1.0, level[None, :])
+        rotation = gain * np.exp(1j * np.outer(steps, omega_in))
         in0, in1 = rotation * drive0[:, 0], rotation * drive0[:, 1]
         inc0, inc1 = rotation * drive1[:, 0], rotation * drive1[:, 1]
         in0, in1, inc0, inc1 = in0.real, in1.real, inc0.real, inc1.real
         draws = np.stack([g.standard_normal(len(steps)) for g in generators], axis=1)
-        jitter = offset + noise / UNIT * draws[:, tone_of_lane]
+        jitter = bias + noise / UNIT * draws[:, tone_of_lane]
+        if lever.dither == "lfsr":
+            jitter += shared[steps][:, None]
+        elif lever.dither == "gauss":
+            jitter += lever.rms * np.stack([g.standard_normal(len(steps)) for g in dither_generators], axis=1)[:, tone_of_lane]
         for row, n in enumerate(steps):
             sampled = v.copy()
             for lag in aux_lags:
                 sampled += aux[lag] * history[lag - 1]
             if decisions is None:
-                decision = np.where(sampled + jitter[row] >= 0, 1.0, -1.0)
+                push = lever.lowpass * lowpassed
+                if lever.breaker:
+                    push = push + np.where(run_length >= lever.breaker, lever.kick * last, 0.0)
+                decision = np.where(sampled + jitter[row] - push >= 0, 1.0, -1.0)
+                run_length = np.where(decision == last, run_length + 1, 1)
+                last = decision
             else:
                 decision = np.full(count, decisions[n])
             history = [decision] + history[:3]
+            if lever.lowpass and lever.window:
+                recent[n % lever.window] = decision
+                lowpassed = recent.mean(axis=0)
+            elif lever.lowpass:
+                lowpassed += smoothing * (decision - lowpassed)
 
             # pair G against the envelope, as a fraction of its drop at the working swing
             square = v * v + (inductive * i) ** 2
@@ -308,6 +466,69 @@ def lowest(rows):
     if not rows:
         raise ValueError("no tone to take the lowest of")
     return min(rows, key=lambda row: row[2])
+
+
+def longest_runs(bits):
+    """Longest run of equal decisions in each column of a record (cycles x lanes)."""
+    bits = np.asarray(bits)
+    if bits.ndim != 2 or len(bits) < 1:
+        raise ValueError("longest runs need a record of cycles x lanes")
+    runs = []
+    for column in bits.T:
+        edges = np.flatnonzero(column[1:] != column[:-1])
+        bounds = np.concatenate(([-1], edges, [len(column) - 1]))
+        runs.append(int(np.max(np.diff(bounds))))
+    return np.array(runs)
+
+
+def sndr_or_none(bits, frequency, dbfs=None):
+    """SNDR in dB, None where the record carries no tone at that frequency (a stuck record carries none).
+
+    A record can lock to a short period that leaves nothing in the band but the tone (the centre tone
+    without dither does). Its SNDR is infinite if the tone reads within 1 dB of dbfs, and None otherwise.
+    """
+    bits = np.asarray(bits)
+    if len(bits) and np.all(bits == bits[0]):
+        return None
+    try:
+        return spectrum.sndr_db(bits, FS, frequency)
+    except ValueError as error:
+        if "no tone" in str(error) or "stronger than the tone" in str(error):
+            return None
+        if "holds no noise" in str(error) and dbfs is not None:
+            return math.inf if abs(spectrum.tone_dbfs(bits, FS, frequency) - dbfs) <= 1 else None
+        raise
+
+
+def worst(values):
+    """Lowest SNDR of a group, None (no tone) if any member carries none."""
+    values = list(values)
+    return None if any(v is None for v in values) else min(values)
+
+
+def small_inputs(setting, lever, levels=LEVELS, offsets_mv=OFFSETS_MV, bursts=(0, BURST), cycles=LEVEL_CYCLES,
+                 **options):
+    """Longest run after warm-up and lowest tone (dB or None) over the tone set, by (level, burst, offset in mV)."""
+    tones = tone_set(cycles)
+    cases = {(dbfs, burst, mv): Case(dbfs, mv * 1e-3 / UNIT, burst) for dbfs in levels for burst in bursts for mv in offsets_mv}
+    bits, lanes, _ = run([setting], tones, cycles=cycles, cases=list(cases.values()), lever=lever, **options)
+    runs = longest_runs(bits)
+    by_case = {}
+    for column, lane in enumerate(lanes):
+        entry = by_case.setdefault(lane["case"], dict(run=0, sndr=[], tones={}))
+        sndr = sndr_or_none(bits[:, column], lane["frequency"], lane["case"].dbfs)
+        entry["run"] = max(entry["run"], int(runs[column]))
+        entry["sndr"].append(sndr)
+        entry["tones"][lane["frequency"]] = sndr
+    return {key: dict(run=by_case[case]["run"], lowest=worst(by_case[case]["sndr"]), tones=by_case[case]["tones"])
+            for key, case in cases.items()}
+
+
+def _worst_tone(entries):
+    """Lowest tone over several entries of small_inputs, with its frequency and key (None for no tone)."""
+    rows = [(sndr, f, key) for key, entry in entries.items() for f, sndr in entry["tones"].items()]
+    missing = [row for row in rows if row[0] is None]
+    return missing[0] if missing else min(rows, key=lambda row: row[0])
 
 
 # Q window and Q step
@@ -375,6 +596,64 @@ def _print_sweep(q_grid, aux_grid, result, gdrop):
         print(f"  {q:<5g} " + "   ".join(cells))
 
 
+def _mv(mv):
+    return f"{mv:+g} mV" if mv else "0 mV"
+
+
+def _db(value):
+    if value is None:
+        return "no tone"
+    return "clean" if value == math.inf else f"{value:.1f}"
+
+
+def _print_small_inputs(corner, setting, lever, point_cycles, level_cycles, sweep_levels, offsets_mv=OFFSETS_MV, **options):
+    q_small = q_at(setting.q, setting.gdrop, 0.0)
+    print(f"{corner}: working Q {setting.q:g}, aux {setting.aux:g}, pair G drop {setting.gdrop:g} % at 0.1 V "
+          f"(small-signal Q {q_small:.1f}); {lever.label()}")
+    points = small_inputs(setting, lever, levels=(INPUT_DBFS, WEAK_DBFS), bursts=(0,), cycles=point_cycles,
+                          offsets_mv=offsets_mv, **options)
+    for dbfs in (INPUT_DBFS, WEAK_DBFS):
+        entries = {key: entry for key, entry in points.items() if key[0] == dbfs}
+        sndr, frequency, key = _worst_tone(entries)
+        unit = " dB" if sndr is not None and sndr != math.inf else ""
+        by_offset = ", ".join(f"{_mv(mv)} {_db(entries[dbfs, 0, mv]['lowest'])}" for mv in offsets_mv)
+        longest = max(entry["run"] for entry in entries.values())
+        print(f"  {dbfs:g} dBFS, {point_cycles} cycles, {len(tone_set(point_cycles))} tones: lowest {_db(sndr)}{unit} "
+              f"at {frequency / 1e6:.4f} MHz, {_mv(key[2])} (by offset: {by_offset}), longest run {longest}")
+    if not sweep_levels:
+        return
+    table = small_inputs(setting, lever, cycles=level_cycles, offsets_mv=offsets_mv, **options)
+    columns = [(burst, mv) for burst in (0, BURST) for mv in offsets_mv]
+    print(f"  levels, {level_cycles} cycles, {len(tone_set(level_cycles))} tones: longest run / lowest tone (dB), "
+          f"from rest and after {BURST} cycles at 0 dBFS")
+    print("  dBFS  " + "".join(f"{('rest' if not burst else 'burst') + ' ' + _mv(mv):>18}" for burst, mv in columns))
+    for dbfs in LEVELS:
+        cells = [f"{table[dbfs, burst, mv]['run']:>5d} / {_db(table[dbfs, burst, mv]['lowest']):>8}" for burst, mv in columns]
+        print(f"  {dbfs:>4d}  " + "".join(f"{cell:>18}" for cell in cells))
+    longest = max(table.values(), key=lambda entry: entry["run"])["run"]
+    where = [key for key, entry in table.items() if entry["run"] == longest][0]
+    print(f"  longest run {longest} at {where[0]} dBFS{' after the burst' if where[1] else ''}, {_mv(where[2])}; "
+          f"{'within' if longest <= RUN_LIMIT else 'over'} {RUN_LIMIT}")
+
+
+def _lever_from(args):
+    if args.dither == "none" and not args.lowpass and not args.breaker:
+        return None
+    taps = tuple(int(t) for t in args.taps.split(",")) if args.taps else ()
+    weights = tuple(int(w) for w in args.weights.split(",")) if args.weights else ()
+    return Lever(args.dither, args.dither_rms, taps, weights, args.lowpass, args.pole, args.window, args.breaker, args.kick)
+
+
+def _offsets(text):
+    try:
+        values = tuple(float(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of offsets: {text}") from None
+    if not values:
+        raise argparse.ArgumentTypeError("no offset given")
+    return values
+
+
 def _grid(text):
     try:
         values = tuple(float(part) for part in text.split(","))
@@ -404,8 +683,41 @@ def main(argv=None):
     parser.add_argument("--aux-grid", type=_grid, default=AUX_GRID, help="aux weights of the sweep, comma separated")
     parser.add_argument("--corners", action="store_true", help="also run the aux weight moved by its corner spread")
     parser.add_argument("--qstep", action="store_true", help="Q window and trim step at --q")
+    parser.add_argument("--small-inputs", action="store_true",
+                        help="at each corner setting and lever: -6 and -40 dBFS on the tone set, and the level sweep")
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="corner setting (default all)")
+    parser.add_argument("--corner-q", type=float, help="working Q instead of the corner's, with the corner's G drop")
+    parser.add_argument("--lever", default="", help=f"lever names, comma separated: {', '.join(LEVERS)}")
+    parser.add_argument("--dither", choices=("none", "lfsr", "gauss"), default="none", help="a lever of its own: dither kind")
+    parser.add_argument("--dither-rms", type=float, default=0.0, help="dither rms, u")
+    parser.add_argument("--taps", default="", help="LFSR stages summed, comma separated")
+    parser.add_argument("--weights", default="", help="resistor weights of the taps, comma separated")
+    parser.add_argument("--lowpass", type=float, default=0.0, help="low-pass of the decisions against the comparator, u")
+    parser.add_argument("--pole", type=float, default=0.02, help="pole of that low-pass, fs")
+    parser.add_argument("--window", type=int, default=0, help="low-pass as the mean of this many decisions")
+    parser.add_argument("--breaker", type=int, default=0, help="after this many equal decisions, push against them")
+    parser.add_argument("--kick", type=float, default=0.0, help="that push, u")
+    parser.add_argument("--offsets-mv", type=_offsets, default=OFFSETS_MV, help="comparator offsets of --small-inputs, mV")
+    parser.add_argument("--point-cycles", type=int, default=CYCLES, help="record of the -6 and -40 dBFS points")
+    parser.add_argument("--level-cycles", type=int, default=LEVEL_CYCLES, help="record of the level sweep")
+    parser.add_argument("--no-levels", action="store_true", help="only the -6 and -40 dBFS points")
     args = parser.parse_args(argv)
     try:
+        if args.small_inputs:
+            levers = [LEVERS[name] if name in LEVERS else None for name in args.lever.split(",") if name]
+            if None in levers:
+                raise ValueError(f"no lever named in {args.lever}; the levers are {', '.join(LEVERS)}")
+            own = _lever_from(args)
+            levers += [own] if own else []
+            for corner in args.corner or CORNERS:
+                setting = corner_setting(corner)
+                if args.corner_q:
+                    setting = Setting(q=args.corner_q, aux=setting.aux, gdrop=setting.gdrop)
+                for lever in levers or [Lever()]:
+                    _print_small_inputs(corner, setting, lever, args.point_cycles, args.level_cycles, not args.no_levels,
+                                        offsets_mv=args.offsets_mv, noise=args.noise_mv * 1e-3, seed=args.seed)
+                    sys.stdout.flush()
+            return 0
         options = dict(offset=args.offset_mv * 1e-3 / UNIT, noise=args.noise_mv * 1e-3, seed=args.seed,
                        switch_offset=args.switch_offset, sample_offset=args.sample_offset, dbfs=args.dbfs)
         if args.sweep:

@@ -16,7 +16,8 @@ WARMUP = 1024
 # the model's parameter names, as model/keiband.sv reads them
 NAMES = ("f0", "l_tank", "r_coil", "q_small", "q_work", "a_work", "tank_noise", "gm", "gm_c3", "aux_ohm",
          "pulse_centre", "sample_delay", "latch_delay", "dout_delay", "clkout_delay", "offset", "comparator_noise",
-         "seed", "open_loop", "impulse_at")
+         "seed", "open_loop", "impulse_at", "dither_amplitude", "dither_tap0", "dither_tap1", "dither_tap2",
+         "dither_weight0", "dither_weight1", "dither_weight2", "lfsr_state", "feedback_gain", "feedback_coefficient", "feedback_delay")
 
 
 class ModelError(RuntimeError):
@@ -60,11 +61,14 @@ def launch(binary, folder, name, arguments):
     return done.stdout
 
 
-def run(binary, folder, name, amplitude, frequency, cycles, warmup=WARMUP, parameters=None):
-    """Run the model on one tone; return the bits (+1/-1) as dout gives them."""
+def run(binary, folder, name, amplitude, frequency, cycles, warmup=WARMUP, parameters=None, burst=0,
+        burst_amplitude=0.0):
+    """Run the model on one tone; return the bits (+1/-1) as dout gives them. The first `burst` cycles of the
+    warm-up carry burst_amplitude in place of amplitude."""
     bits_path = (Path(folder) / f"{name}.bits").resolve()
     arguments = [f"+amplitude={amplitude:.12g}", f"+frequency={frequency:.12g}", f"+cycles={cycles}",
-                 f"+warmup={warmup}", f"+bits={bits_path}"]
+                 f"+warmup={warmup}", f"+bits={bits_path}", f"+burst={burst}",
+                 f"+burst_amplitude={burst_amplitude:.12g}"]
     if parameters:
         arguments.append(f"+params={Path(parameters).resolve()}")
     launch(binary, folder, name, arguments)
@@ -127,6 +131,16 @@ def ideal_amplitude(setting, dbfs, gm=1e-3):
 def tones(cycles, count=idealloop.TONES):
     """The input frequencies of the ideal loop's tones: each folded tone comes from fs less it."""
     return [FS - f for f in idealloop.tone_frequencies(cycles, count)]
+
+
+def longest_run(bits):
+    """Length of the longest run of equal decisions."""
+    bits = np.asarray(bits)
+    if bits.size == 0:
+        raise ModelError("no decisions to take a run length of")
+    edges = np.flatnonzero(np.diff(bits) != 0)
+    bounds = np.concatenate([[-1], edges, [bits.size - 1]])
+    return int(np.max(np.diff(bounds)))
 
 
 def tone_figures(bits, frequency):

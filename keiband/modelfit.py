@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import alignment, model, ngspice, response, searches, stimulus, tankac
+from . import alignment, dither, model, ngspice, response, searches, stimulus, tankac
 from .tank import F0
 
 WORKING_SWING = 0.10
@@ -176,11 +176,102 @@ print tank_v
     return values["tank_v"] / values["tank_z"], c3, block["gm_ms"] * 1e-3
 
 
-def comparator_offset():
-    values = ngspice.run("offset", ngspice.deck("StrongARM offset", ngspice.bench_body("benches/offset.sp"), includes=()))
+# The dither generator's taps, as spice/keiband.spice wires them
+DITHER_TAPS = (1, 3, 7)
+DITHER_RELEASE = 20e-9  # the bench's power-up pulse ends here
+DITHER_SKIP = 64  # the low-pass settles from power-up over about 8 time constants first
+DITHER_CYCLES = 64
+DITHER_STEP = 24  # dout rises after this many of the fitted sampling instants
+DITHER_GAIN_SPAN = 0.1  # V between the dither pins either way, for the comparator's gain from them
+
+
+def comparator_trip(vx, name):
+    """The StrongARM's trip point (V at the sum nodes) with its dither pins held vx apart, from the offset deck."""
+    body = ngspice.bench_body("benches/offset.sp", replace={
+        "rdit": (f"vdxp dxp cm {vx / 2:.6g}\nvdxn cm dxn {vx / 2:.6g}\n"
+                 "rdxp dxp ditp 2.7k\nrdxn dxn ditn 2.7k"),
+        "xsa": "xsa sump sumn ditp ditn clks outp outn vdd 0 strongarm"})
+    if "vdxp" not in body or "xsa sump sumn ditp ditn" not in body:
+        raise ngspice.SimulationError("the offset deck has no dither tie to replace, so the dither gain cannot be read")
+    values = ngspice.run(name, ngspice.deck(f"StrongARM trip point, dither pins {vx:.3g} V apart", body, includes=()))
     if "offset_mv" not in values:
-        raise ngspice.SimulationError("the offset deck printed no offset_mv")
+        raise ngspice.SimulationError(f"the {name} deck printed no offset_mv")
     return values["offset_mv"] * 1e-3
+
+
+def dither_network(sample_delay):
+    """The generator's output v(ditp, ditn) at the sampling instants after its preset, with dout low and then
+    stepped high: the voltage of each tap, of the decisions' low-pass for y = 1, the low-pass's time
+    constant and the network's own offset, fitted by least squares on the LFSR's sequence."""
+    stop = stimulus.CLOCK_DELAY + DITHER_RELEASE + (DITHER_SKIP + DITHER_CYCLES + 2) * stimulus.PERIOD
+    first = math.ceil((DITHER_RELEASE - stimulus.CLOCK_DELAY) / stimulus.PERIOD) + 1 + DITHER_SKIP
+    step_at = stimulus.CLOCK_DELAY + (first + DITHER_STEP) * stimulus.PERIOD + stimulus.PERIOD / 2
+    body = f"""
+{stimulus.supply(10e-9)}
+{stimulus.clock()}
+vpu pu_src 0 pwl(0 {{vdd}} {DITHER_RELEASE:.6g} {{vdd}} {DITHER_RELEASE + 50e-12:.6g} 0)
+rpu pu_src pu {stimulus.R_SOURCE}
+vdout dout_src 0 pwl(0 0 {step_at:.6g} 0 {step_at + stimulus.EDGE:.6g} {{vdd}})
+rdout dout_src dout {stimulus.R_SOURCE}
+xgen clk pu dout ditp ditn vdd vss dithergen
+cwditp ditp vss 10f
+cwditn ditn vss 10f
+.control
+save v(ditp) v(ditn)
+tran 10p {stop:.6g}
+let vdit = v(ditp) - v(ditn)
+wrdata dither.txt vdit
+.endc
+"""
+    ngspice.run("dither", ngspice.deck("dither generator: sequence and low-pass", body))
+    t, columns = ngspice.table("dither.txt", ["vdit"])
+    instants = stimulus.CLOCK_DELAY + (first + np.arange(DITHER_CYCLES)) * stimulus.PERIOD + sample_delay
+    if instants[-1] > t[-1]:
+        raise ngspice.SimulationError("the dither deck ends before its last sampling instant")
+    return fit_dither(instants, np.interp(instants, t, columns["vdit"]), step_at, skip=DITHER_SKIP)
+
+
+def fit_dither(instants, samples, step_at, taps=DITHER_TAPS, skip=0):
+    """Least squares of samples = c0 + sum c_k b_k[n] - c_lp y[n] over the register's alignment (about skip
+    shifts after the preset) and the low-pass's time constant, with y = -1 before dout steps up at step_at
+    and 1 - 2 exp(-(t - step_at)/tau) after. Returns the tap voltages, c_lp, tau, c0 and the residual
+    against the dither's peak."""
+    samples = np.asarray(samples, float)
+    best = None
+    sequence = dither.stages(len(samples) + skip + 4)
+    for shift in range(max(skip - 2, 0), skip + 4):
+        bits = sequence[shift:shift + len(samples), [k - 1 for k in taps]].astype(float)
+        for tau in np.arange(2e-9, 60e-9, 0.1e-9):
+            elapsed = np.maximum(np.asarray(instants) - step_at, 0.0)
+            y = np.where(np.asarray(instants) > step_at, 1 - 2 * np.exp(-elapsed / tau), -1.0)
+            basis = np.column_stack([np.ones(len(samples)), bits, -y])
+            coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+            residual = float(np.sqrt(np.mean((basis @ coefficients - samples) ** 2)))
+            if best is None or residual < best[0]:
+                best = (residual, coefficients, tau, shift)
+    residual, coefficients, tau, shift = best
+    peak = float(np.sum(np.abs(coefficients[1:1 + len(taps)])))
+    if not peak > 0:
+        raise ValueError("the dither network shows no tap")
+    if residual > 0.05 * peak:
+        raise ValueError(f"the dither network's output does not follow the LFSR's taps {taps}: residual "
+                         f"{residual * 1e3:.2f} mV against a peak of {peak * 1e3:.1f} mV")
+    return dict(taps=coefficients[1:1 + len(taps)], lowpass=coefficients[-1], tau=tau, offset=coefficients[0],
+                residual=residual / peak, shift=shift)
+
+
+def comparator_dither(sample_delay):
+    """Offset and dither at the comparator: the trip point with the dither pins tied, and its gain from the
+    dither pins."""
+    network = dither_network(sample_delay)
+    # The offset deck bisects within 30 mV of zero, which the network's whole range (about 0.35 V, 70 mV at
+    # the input) would leave, so the gain is read at 0.1 V; it falls by under 3 % out to 0.37 V.
+    span = DITHER_GAIN_SPAN
+    offset = comparator_trip(0.0, "offset")
+    gain = (comparator_trip(-span, "trip_low") - comparator_trip(span, "trip_high")) / (2 * span)
+    if not gain > 0:
+        raise ngspice.SimulationError("the dither pins do not move the comparator's trip point the way the sum nodes do")
+    return offset, gain, network
 
 
 def noise(codes, f0):
@@ -227,22 +318,33 @@ def fit(codes, found):
     f_clocked, q_clocked = clocked_ringing(found, ring["f_ring"])
     l_coil, r_coil = coil(F0)
     gm, c3, gm_block = input_transconductor(codes, ring["f_ring"])
-    offset = comparator_offset()
+    sample_delay = found["sample_delay"]
+    offset, dither_gain, network = comparator_dither(sample_delay)
     tank_noise, comparator_noise = noise(codes, F0 * (1 + f0_error))
 
     # timing after each clock edge: the sine peaks SINE_PEAK - CLOCK_DELAY after it, and the dacpulse deck's
     # period centres lie `lead` after its own sine's peaks
     pulse_centre = stimulus.SINE_PEAK - stimulus.CLOCK_DELAY + pulse_lead()
-    sample_delay = found["sample_delay"]
     latch_delay = measured["switch_after_flip_ps"] * 1e-12 - sample_delay
     model_ring = sum(ringing(table, f_clocked, q_small, l_coil, r_coil) for table in (plus, minus)) / 2
     parameters = {
         "f0": f_clocked, "l_tank": l_coil, "r_coil": r_coil, "q_small": q_small, "q_work": q_work,
         "a_work": WORKING_SWING,
         "tank_noise": tank_noise, "gm": gm, "gm_c3": c3, "aux_ohm": 0.0, "pulse_centre": pulse_centre,
-        "sample_delay": sample_delay, "latch_delay": latch_delay, "offset": offset,
+        "sample_delay": sample_delay, "latch_delay": latch_delay,
+        "offset": offset + dither_gain * network["offset"],
         "comparator_noise": comparator_noise, "seed": 1,
     }
+    # the dither and the decisions' low-pass as the comparator sees them
+    amplitude = dither_gain * float(np.sum(np.abs(network["taps"])))
+    parameters["dither_amplitude"] = amplitude
+    for k, (tap, volts) in enumerate(zip(DITHER_TAPS, network["taps"])):
+        parameters[f"dither_tap{k}"] = tap
+        parameters[f"dither_weight{k}"] = dither_gain * float(volts) / amplitude
+    parameters["feedback_gain"] = dither_gain * float(network["lowpass"])
+    parameters["feedback_coefficient"] = 1 - math.exp(-stimulus.PERIOD / network["tau"])
+    # dout, which the low-pass filters, comes from the second latch, about a period after its decision
+    parameters["feedback_delay"] = 1
     figures = {
         "f_code": codes["f_code"], "q_code": codes["q_code"], "p_code": codes["p_code"],
         "f0_error_pct": (ring["f_ring"] / F0 - 1) * 100, "f0_clocked_error_pct": (f_clocked / F0 - 1) * 100,
@@ -254,7 +356,11 @@ def fit(codes, found):
         "ring_phase_ps": measured["ring_phase_ps"],
         "align_ps": found["offset"] * 1e12, "latch_delay_ps": latch_delay * 1e12,
         "i_plus_ua": float(np.mean(plus)) * 1e6, "i_minus_ua": float(np.mean(minus)) * 1e6,
-        "offset_mv": offset * 1e3, "tank_noise_estimate_pa": tank_noise * 1e12,
+        "offset_mv": offset * 1e3, "dither_gain": dither_gain, "dither_mv": amplitude * 1e3,
+        "dither_rms_mv": dither_gain * float(np.sqrt(np.sum(np.square(network["taps"])))) * 1e3,
+        "lowpass_mv": parameters["feedback_gain"] * 1e3, "lowpass_ns": network["tau"] * 1e9,
+        "dither_offset_mv": dither_gain * network["offset"] * 1e3, "dither_residual": network["residual"],
+        "tank_noise_estimate_pa": tank_noise * 1e12,
         "comparator_noise_estimate_mv": comparator_noise * 1e3,
     }
     return parameters, plus, minus, figures

@@ -1,5 +1,5 @@
-"""The whole modulator on transistors: trim searches, then 64 + 256 clock cycles with a -6 dBFS tone, then the model
-with this corner's parameters on the same stimulus."""
+"""The whole modulator on transistors: trim searches, then 64 + 256 clock cycles with a -6 dBFS tone and an escape
+from the stuck state, then the model with this corner's parameters on the same stimulus."""
 
 import math
 import os
@@ -20,15 +20,57 @@ NOISE_SEEDS = 4  # model runs with seeded noise beside a long record
 # 64 warm-up cycles after power-up, then the 256 that are read
 WARMUP = 64 + math.ceil((POWER_UP - stimulus.CLOCK_DELAY) / stimulus.PERIOD)
 
+# Escape from the stuck state, after the record: the tone drops to -40 dBFS and a strong input at fs, which the
+# sampling folds to DC, holds every decision at +1 for FORCE cycles, as a weak input left alone can on a loop
+# without a cure. After the release no run of equal decisions may pass 32 cycles; a loop without a cure
+# that is let go at -1 falls into the +1 state.
+WEAK_DBFS = -40.0
+FORCE = 48
+FORCE_AMPLITUDE = 0.6  # V peak differential, about four times full scale; 0.3 V did not hold the cured loop at tt
+FORCE_PHASE = 0.0  # degrees of the fs input at the sampling instants; 180 degrees held -1 at tt
+HELD = 16  # forced cycles that must all carry one decision
+ESCAPE = 64
 
-def whole_circuit_deck(codes, tone_amplitude):
-    stop = stimulus.CLOCK_DELAY + (WARMUP + CYCLES) * stimulus.PERIOD
+
+def segment_start():
+    """Clock cycle, counted like WARMUP, at which the escape segment starts."""
+    return WARMUP + CYCLES
+
+
+def input_sources(tone_amplitude, weak_amplitude, sample_delay):
+    """The input: the tone, then from the segment's start the weak tone with the fs input over FORCE cycles.
+
+    Each change is a sine source in series that starts at a zero crossing of the sine it adds, so the input
+    stays continuous.
+    """
+    start = stimulus.CLOCK_DELAY + segment_start() * stimulus.PERIOD
+    step_at = math.ceil(start * F_INPUT) / F_INPUT
+    # fs input with FORCE_PHASE at the sampling instants; it starts and stops at its own zero crossings
+    theta = math.radians(FORCE_PHASE) - 2 * math.pi * stimulus.FS * (stimulus.CLOCK_DELAY + sample_delay)
+    first = math.ceil(start * stimulus.FS + theta / (2 * math.pi))
+    force_on = (first - theta / (2 * math.pi)) / stimulus.FS
+    force_off = force_on + FORCE * stimulus.PERIOD
+    lines = []
+    for pin, sign in (("inp", 1), ("inn", -1)):
+        lines += [f"v{pin} {pin}_a 0 sin(0 {sign * tone_amplitude / 2:.6g} {F_INPUT:.12g} 0 0 0)",
+                  f"v{pin}_weak {pin}_b {pin}_a sin(0 {-sign * (tone_amplitude - weak_amplitude) / 2:.6g} "
+                  f"{F_INPUT:.12g} {step_at:.12g} 0 0)",
+                  f"v{pin}_force {pin}_c {pin}_b sin(0 {sign * FORCE_AMPLITUDE / 2:.6g} {stimulus.FS:.12g} {force_on:.12g} 0 0)",
+                  f"v{pin}_release {pin}_src {pin}_c sin(0 {-sign * FORCE_AMPLITUDE / 2:.6g} {stimulus.FS:.12g} "
+                  f"{force_off:.12g} 0 0)",
+                  f"r{pin} {pin}_src {pin} {stimulus.R_SOURCE}"]
+    return "\n".join(lines) + "\n", force_off
+
+
+def whole_circuit_deck(codes, tone_amplitude, sample_delay):
+    weak = tone_amplitude * 10 ** ((WEAK_DBFS + 6.0) / 20)  # tone_amplitude is -6 dBFS
+    inputs, _ = input_sources(tone_amplitude, weak, sample_delay)
+    stop = stimulus.CLOCK_DELAY + (segment_start() + FORCE + ESCAPE + 1) * stimulus.PERIOD
     body = f"""
 {stimulus.supply(SUPPLY_RAMP)}
 {stimulus.clock()}
 {stimulus.sine(stimulus.SINE_AMPLITUDE, stimulus.SINE_PEAK)}
-{stimulus.tone(tone_amplitude, F_INPUT)}
-{stimulus.pins('f_trim', codes['f_code'])}{stimulus.pins('q_trim', codes['q_code'])}{stimulus.pins('p_trim', codes['p_code'])}
+{inputs}{stimulus.pins('f_trim', codes['f_code'])}{stimulus.pins('q_trim', codes['q_code'])}{stimulus.pins('p_trim', codes['p_code'])}
 xdut vdd vss inp inn lp ln lct clk sinp sinn
 + f_trim0 f_trim1 f_trim2 f_trim3 f_trim4 f_trim5 q_trim0 q_trim1 q_trim2 q_trim3 q_trim4 q_trim5 q_trim6
 + p_trim0 p_trim1 p_trim2 p_trim3 dout clkout keiband
@@ -46,22 +88,35 @@ wrdata whole.txt v(dout) vtank isupply
     return ngspice.deck("modulator: whole circuit, -6 dBFS tone", body)
 
 
-def bits_from_dout(t, dout, vdd, cycles=CYCLES):
-    """One decision a clock period, read where dout is furthest from its edges."""
+def bits_from_dout(t, dout, vdd, cycles=CYCLES, start=WARMUP, read=None):
+    """One decision a clock period from cycle start on, read where dout is furthest from its edges (over the
+    record from WARMUP), or at the read phase given."""
     first = stimulus.CLOCK_DELAY
-    high = dout > vdd / 2
-    edges = t[1:][high[1:] != high[:-1]]
-    edges = edges[edges > first + WARMUP * stimulus.PERIOD]
-    if len(edges) < 8:
-        raise ngspice.SimulationError("dout hardly moves, so the loop is not working")
-    phases = np.mod(edges - first, stimulus.PERIOD) / stimulus.PERIOD
-    # the read phase is half a period from the circular mean of the edges
-    mean_edge = math.atan2(np.mean(np.sin(2 * math.pi * phases)), np.mean(np.cos(2 * math.pi * phases))) / (2 * math.pi)
-    read = np.mod(mean_edge + 0.5, 1.0)
-    times = first + (WARMUP + np.arange(cycles) + read) * stimulus.PERIOD
+    if read is None:
+        high = dout > vdd / 2
+        edges = t[1:][high[1:] != high[:-1]]
+        edges = edges[(edges > first + WARMUP * stimulus.PERIOD) & (edges < first + (WARMUP + CYCLES) * stimulus.PERIOD)]
+        if len(edges) < 8:
+            raise ngspice.SimulationError("dout hardly moves, so the loop is not working")
+        phases = np.mod(edges - first, stimulus.PERIOD) / stimulus.PERIOD
+        # the read phase is half a period from the circular mean of the edges
+        mean_edge = math.atan2(np.mean(np.sin(2 * math.pi * phases)), np.mean(np.cos(2 * math.pi * phases))) / (2 * math.pi)
+        read = np.mod(mean_edge + 0.5, 1.0)
+    times = first + (start + np.arange(cycles) + read) * stimulus.PERIOD
     if times[-1] > t[-1]:
-        times -= stimulus.PERIOD
+        raise ngspice.SimulationError("the transient ends before the last decision to be read")
     return np.where(np.interp(times, t, dout) > vdd / 2, 1.0, -1.0), read
+
+
+def escape(t, dout, vdd, read):
+    """The forced decision, the cycles after the release until the loop first takes the other one, and the
+    decisions after the release."""
+    forced, _ = bits_from_dout(t, dout, vdd, HELD, segment_start() + FORCE - HELD, read)
+    if not np.all(forced == forced[0]):
+        raise ngspice.SimulationError(f"the fs input did not hold one decision over the last {HELD} forced cycles")
+    after, _ = bits_from_dout(t, dout, vdd, ESCAPE, segment_start() + FORCE, read)
+    other = np.flatnonzero(after != forced[0])
+    return forced[0], (int(other[0]) if other.size else ESCAPE), after
 
 
 def plot(bits, fs, path, title):
@@ -101,12 +156,14 @@ def main():
     transient_started = time.time()
     # The drawn core's extraction made this transient run past a 25-minute guard on a loaded machine (about
     # 13 jobs on 8 cores), so the guard is wider; the figure does not depend on it.
-    ngspice.run("whole", whole_circuit_deck(codes, stimulus.TONE_AMPLITUDE), minutes=70 * (WARMUP + CYCLES) / (WARMUP + 256))
+    ngspice.run("whole", whole_circuit_deck(codes, stimulus.TONE_AMPLITUDE, found["sample_delay"]),
+                minutes=70 * (WARMUP + CYCLES + FORCE + ESCAPE) / (WARMUP + 256))
     transient_minutes = (time.time() - transient_started) / 60
     t, columns = ngspice.table("whole.txt", ["dout", "vtank", "isupply"])
-    bits, _ = bits_from_dout(t, columns["dout"], vdd)
+    bits, read = bits_from_dout(t, columns["dout"], vdd)
+    forced, escape_cycles, after = escape(t, columns["dout"], vdd, read)
     f_tone = spectrum.alias(F_INPUT, stimulus.FS)
-    window = t >= stimulus.CLOCK_DELAY + WARMUP * stimulus.PERIOD
+    window = (t >= stimulus.CLOCK_DELAY + WARMUP * stimulus.PERIOD) & (t < stimulus.CLOCK_DELAY + segment_start() * stimulus.PERIOD)
     figures = {
         "tone_dbfs": spectrum.tone_dbfs(bits, stimulus.FS, f_tone),
         "power_mw": float(np.mean(columns["isupply"][window]) * vdd * 1e3),
@@ -114,6 +171,7 @@ def main():
         "tank_peak_v": float(np.max(np.abs(columns["vtank"][window]))),
         "f_code": codes["f_code"], "q_code": codes["q_code"], "p_code": codes["p_code"],
         "transient_minutes": transient_minutes,
+        "forced_decision": forced, "escape_cycles": escape_cycles, "escape_run": model.longest_run(after),
     }
     # 256 cycles resolve the 4 MHz band in about two bins, all inside the tone's lobe; longer records
     # (make sim CYCLES=4096) also give the SNDR

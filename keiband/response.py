@@ -42,7 +42,7 @@ xfront vdd vss inp inn lp ln lct sinp sinn sump sumn dn dnb dp dpb
 xcoil lp ln lct coil
 * comparator on the sum nodes with its first latch, as in the loop
 xclk clk {p_pins} clks clkl clklb clkout vdd vss clkbuf
-xsa sump sumn clks sap san vdd vss strongarm
+xsa sump sumn fn fn clks sap san vdd vss strongarm
 xl1 sap san q1 q1b clkl clklb ibias_l1 vdd vss cmlatch
 xd2 ibias_l2 ibias_l2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd3 ibias_l3 ibias_l3 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -53,7 +53,7 @@ vforce fp_src fn {wave}
 rforce fp_src fp 50
 vforcecm fn 0 {{vdd/2}}
 xclkf clk {p_pins} clksf clklf clklbf clkoutf vdd vss clkbuf
-xsaf fp fn clksf fap fan vdd vss strongarm
+xsaf fp fn fn fn clksf fap fan vdd vss strongarm
 iibf vdd ibf 80u
 xlf1 fap fan f1 f1b clklf clklbf ibf vdd vss cmlatch
 xlf2 f1 f1b f2 f2b clklbf clklf ibf vdd vss cmlatch

@@ -17,7 +17,7 @@ FRONT = """xfront vdd vss inp inn lp ln lct sinp sinn sump sumn dn dnb dp dpb
 xcoil lp ln lct coil
 * the comparator, held in reset, and the latches load the front as in the loop
 vclks clks 0 0
-xsa sump sumn clks sap san vdd vss strongarm
+xsa sump sumn lct lct clks sap san vdd vss strongarm
 xl1 sap san q1 q1b vdd vss ibias_l1 vdd vss cmlatch
 xl2 q1 q1b q2 q2b vss vdd ibias_l2 vdd vss cmlatch
 xl3 q2 q2b q3 q3b vdd vss ibias_l3 vdd vss cmlatch

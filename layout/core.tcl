@@ -551,13 +551,14 @@ hwire m2 -6.24 -5.5 $yhl 0.32
 hwire m2 5.5 6.24 $yhi 0.32
 hwire m3 -5.7 5.7 $yibb 0.4
 
-# switches: MNU in a tap ring, MPU in a well under it
-set ymn -131.0
-set ymp -137.7
+# switches: MNU in a tap ring, MPU in a well under it; both four times the first width, because
+# at ss_1v71_m40 the 2 um PMOS alone carried the pair's gates, which then trailed ibias_q by 60 ns
+set ymn -132.5
+set ymp -143.7
 foreach m {-1 1} side {2 1} {
     set x [expr {$m * 2.5}]
-    device MNU$side $nfet {w 1 l 0.15 nf 1 guard 0} $x $ymn
-    device MPU$side $pfet {w 2 l 0.15 nf 1 guard 0} $x $ymp
+    device MNU$side $nfet {w 4 l 0.15 nf 1 guard 0} $x $ymn
+    device MPU$side $pfet {w 8 l 0.15 nf 1 guard 0} $x $ymp
     foreach y [list $ymn $ymp] {
         # outer strip qg, inner strip ibias
         rect m1 [expr {$m * 3.86}] [expr {$y - 0.1}] [expr {$m * 2.605}] [expr {$y + 0.1}]
@@ -571,20 +572,20 @@ foreach m {-1 1} side {2 1} {
 }
 vwire m2 0.0 $ymp $yibb 0.32
 via2 0.0 $yibb
-foreach y [list [expr {$ymn + 0.775}] [expr {$ymn - 0.775}] [expr {$ymp + 1.32}] [expr {$ymp - 1.32}]] {
+foreach y [list [expr {$ymn + 2.275}] [expr {$ymn - 2.275}] [expr {$ymp + 4.32}] [expr {$ymp - 4.32}]] {
     hwire m1 -2.645 2.645 $y 0.23
 }
 # pu and pub out to the left
-hwire m1 -5.0 -2.5 [expr {$ymn + 0.775}] 0.23
-via12 -5.0 [expr {$ymn + 0.775}]
-hwire m3 -$xport -5.0 [expr {$ymn + 0.775}] 0.4
-hwire m1 -5.0 -2.5 [expr {$ymp + 1.32}] 0.23
-via12 -5.0 [expr {$ymp + 1.32}]
-hwire m3 -$xport -5.0 [expr {$ymp + 1.32}] 0.4
+hwire m1 -5.0 -2.5 [expr {$ymn + 2.275}] 0.23
+via12 -5.0 [expr {$ymn + 2.275}]
+hwire m3 -$xport -5.0 [expr {$ymn + 2.275}] 0.4
+hwire m1 -5.0 -2.5 [expr {$ymp + 4.32}] 0.23
+via12 -5.0 [expr {$ymp + 4.32}]
+hwire m3 -$xport -5.0 [expr {$ymp + 4.32}] 0.4
 
-ring p -6.0 -133.4 6.0 -128.6
-ring n -6.0 -140.8 6.0 -134.6
-rect nwell -6.385 -141.185 6.385 -134.215
+ring p -6.0 -136.4 6.0 -128.6
+ring n -6.0 -149.8 6.0 -137.6
+rect nwell -6.385 -150.185 6.385 -137.215
 vwire m1 0.0 -128.6 $ringq_bot 0.5
 
 # ---------------------------------------------------------------- supplies
@@ -599,7 +600,7 @@ foreach m {-1 1} {
         hwire m3 [expr {$m * $ringx}] [expr {$m * $xvss}] $y 0.4
         via3 [expr {$m * $xvss}] $y
     }
-    vwire m4 [expr {$m * $xvdd}] -141.3 $ytop 1.0
+    vwire m4 [expr {$m * $xvdd}] -150.3 $ytop 1.0
     foreach y {10.0 26.0 45.0} {
         via12 [expr {$m * $ringpx}] $y
         hwire m3 [expr {$m * $ringpx}] [expr {$m * $xvdd}] $y 0.4
@@ -608,9 +609,9 @@ foreach m {-1 1} {
     via1 [expr {$m * 26.0}] $yfarp
     hwire m2 [expr {$m * 26.0}] [expr {$m * $xvdd}] $yfarp 0.32
     via23 [expr {$m * $xvdd}] $yfarp
-    via123 [expr {$m * 3.0}] -140.8
+    via123 [expr {$m * 3.0}] -149.8
 }
-hwire m4 -28.5 28.5 -140.8 1.0
+hwire m4 -28.5 28.5 -149.8 1.0
 
 # ibias decoupling under CQ2: top plate to ibias, bottom plate to vss
 device CDV sky130_fd_pr__cap_mim_m3_1 {w 20 l 20} -53.0 -126.0 h
@@ -638,7 +639,7 @@ set ports {
     tail m3 -33.0 -82.5
     dump m3 33.0 -114.0
     pu   m3 -33.0 -130.225
-    pub  m3 -33.0 -136.38
+    pub  m3 -33.0 -139.38
     ibias m3 -33.0 -106.6
     vdd  m4 -28.0 80.0
     vss  m4 -29.6 -50.0

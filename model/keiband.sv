@@ -49,6 +49,22 @@ module keiband_model (
     real comparator_noise = 0.0;
     longint unsigned seed = 64'd1;
 
+    // dither at the comparator: stage outputs (+1 for a one) of a 17-stage LFSR, x^17 + x^14 + 1, shifted
+    // once a period after each decision and preset at power-up, summed with weights into dither_amplitude
+    localparam int DITHER_TAPS = 3;
+    real dither_amplitude = 0.0;
+    int dither_tap [DITHER_TAPS] = '{1, 7, 13};
+    real dither_weight [DITHER_TAPS] = '{1.0 / 3.0, 1.0 / 3.0, 1.0 / 3.0};
+    logic [16:0] lfsr = '1;
+
+    // decisions low-passed, y += a (d - y) each period, and fed back against the comparator as gain y; the
+    // low-pass can take each decision feedback_delay periods late (0 or 1)
+    real feedback_gain = 0.0;
+    real feedback_coefficient = 0.0;
+    int feedback_delay = 0;
+    real feedback = 0.0;
+    int previous = 0;
+
     // open loop: one decision of +1 at cycle impulse_at and no DAC current otherwise
     int open_loop = 0;
     int impulse_at = 4;
@@ -111,6 +127,17 @@ module keiband_model (
                 "offset": offset = value;
                 "comparator_noise": comparator_noise = value;
                 "seed": seed = longint'(value);
+                "dither_amplitude": dither_amplitude = value;
+                "dither_tap0": dither_tap[0] = int'(value);
+                "dither_tap1": dither_tap[1] = int'(value);
+                "dither_tap2": dither_tap[2] = int'(value);
+                "dither_weight0": dither_weight[0] = value;
+                "dither_weight1": dither_weight[1] = value;
+                "dither_weight2": dither_weight[2] = value;
+                "lfsr_state": lfsr = 17'(longint'(value));
+                "feedback_gain": feedback_gain = value;
+                "feedback_coefficient": feedback_coefficient = value;
+                "feedback_delay": feedback_delay = int'(value);
                 "open_loop": open_loop = int'(value);
                 "impulse_at": impulse_at = int'(value);
                 default: $fatal(1, "keiband_model: unknown parameter %s in %s", name, path);
@@ -129,6 +156,14 @@ module keiband_model (
 
     function automatic real gaussian();
         return $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * PI * uniform());
+    endfunction
+
+    function automatic real dither();
+        real sum;
+        sum = 0.0;
+        for (int k = 0; k < DITHER_TAPS; k++)
+            sum += dither_weight[k] * (lfsr[dither_tap[k] - 1] ? 1.0 : -1.0);
+        return dither_amplitude * sum;
     endfunction
 
     // DAC current at time t, steered by the decision whose switch instant came last
@@ -213,6 +248,10 @@ module keiband_model (
                                   - (2.0 * alpha_small - r_coil / l_tank) * r_coil / l_tank));
         g_small = c_tank * (2.0 * alpha_small - r_coil / l_tank);
         g_slope = 2.0 * c_tank * (alpha_work - alpha_small) / (a_work * a_work);
+        if (lfsr == 17'd0) $fatal(1, "keiband_model: the LFSR cannot start from all zeros");
+        if (feedback_delay != 0 && feedback_delay != 1) $fatal(1, "keiband_model: a feedback delay of %0d periods", feedback_delay);
+        for (int k = 0; k < DITHER_TAPS; k++)
+            if (dither_tap[k] < 1 || dither_tap[k] > 17) $fatal(1, "keiband_model: no LFSR stage %0d", dither_tap[k]);
         t_now = sample_delay - T;
     end
 
@@ -226,8 +265,11 @@ module keiband_model (
             d = (n == impulse_at) ? 1 : 0;
             $display("sample %0d %.9e", n, sampled);
         end else begin
-            d = (sampled + offset + comparator_noise * gaussian() >= 0.0) ? 1 : -1;
+            d = (sampled + offset + dither() - feedback_gain * feedback + comparator_noise * gaussian() >= 0.0) ? 1 : -1;
         end
+        feedback += feedback_coefficient * ((feedback_delay != 0 ? previous : d) - feedback);
+        previous = d;
+        lfsr = {lfsr[15:0], lfsr[16] ^ lfsr[13]};
 
         // switched decisions are in force; the latch chain steers this one latch_delay after the sampling instant
         while (waiting > 0 && wait_time[0] <= t_now) begin

@@ -7,11 +7,11 @@ module keiband_tb;
 
     logic clk = 1'b0;
     logic dout, clkout;
-    real amplitude = 0.0, frequency = 433.0e6;
-    int cycles = 1024, warmup = 1024, fd, count = 0;
+    real amplitude = 0.0, frequency = 433.0e6, burst_amplitude = 0.0, drive = 0.0;
+    int cycles = 1024, warmup = 1024, burst = 0, fd, count = 0;
     string path = "bits.txt";
 
-    keiband_model dut (.clk, .in_amplitude(amplitude), .in_frequency(frequency), .dout, .clkout);
+    keiband_model dut (.clk, .in_amplitude(drive), .in_frequency(frequency), .dout, .clkout);
 
     initial begin
         void'($value$plusargs("amplitude=%f", amplitude));
@@ -19,10 +19,14 @@ module keiband_tb;
         void'($value$plusargs("cycles=%d", cycles));
         void'($value$plusargs("warmup=%d", warmup));
         void'($value$plusargs("bits=%s", path));
+        void'($value$plusargs("burst=%d", burst));
+        void'($value$plusargs("burst_amplitude=%f", burst_amplitude));
+        if (burst > warmup) $fatal(1, "keiband_tb: a burst of %0d cycles runs past the warm-up", burst);
         fd = $fopen(path, "w");
         if (fd == 0) $fatal(1, "keiband_tb: cannot write %s", path);
-        // rising edges at n T from n = 0
+        // rising edges at n T from n = 0; the first burst cycles carry burst_amplitude
         for (int n = 0; n < warmup + cycles + 2; n++) begin
+            drive = (n < burst) ? burst_amplitude : amplitude;
             clk = 1'b1;
             #(PERIOD / 2.0);
             clk = 1'b0;

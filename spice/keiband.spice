@@ -32,10 +32,69 @@ cwpu pu vss 5f
 cwpub pub vss 5f
 .ends keiband_front
 
+.subckt dithergen clk pu dout ditp ditn vdd vss
+* The taps and the feedback are wiring: the dither sums stages 1, 3 and 7 at 4:2:1, and d1 = s17 xor s14 (x^17 + x^14 + 1).
+* Each stage feeds the next from qs, so q and qb carry only the dither resistors (and the feedback's gates).
+xnet clk pu dout s17 q17b s14 q14b q1 q1b q3 q3b q7 q7b ck ckb set setb d1 ditp ditn vdd vss dither
+xr1 d1 ck ckb set setb q1 q1b s1 vdd vss dff
+xr2 s1 ck ckb set setb q2 q2b s2 vdd vss dff
+xr3 s2 ck ckb set setb q3 q3b s3 vdd vss dff
+xr4 s3 ck ckb set setb q4 q4b s4 vdd vss dff
+xr5 s4 ck ckb set setb q5 q5b s5 vdd vss dff
+xr6 s5 ck ckb set setb q6 q6b s6 vdd vss dff
+xr7 s6 ck ckb set setb q7 q7b s7 vdd vss dff
+xr8 s7 ck ckb set setb q8 q8b s8 vdd vss dff
+xr9 s8 ck ckb set setb q9 q9b s9 vdd vss dff
+xr10 s9 ck ckb set setb q10 q10b s10 vdd vss dff
+xr11 s10 ck ckb set setb q11 q11b s11 vdd vss dff
+xr12 s11 ck ckb set setb q12 q12b s12 vdd vss dff
+xr13 s12 ck ckb set setb q13 q13b s13 vdd vss dff
+xr14 s13 ck ckb set setb q14 q14b s14 vdd vss dff
+xr15 s14 ck ckb set setb q15 q15b s15 vdd vss dff
+xr16 s15 ck ckb set setb q16 q16b s16 vdd vss dff
+xr17 s16 ck ckb set setb q17 q17b s17 vdd vss dff
+
+* wire loads: clocks and preset run along the register, taps out to the dither resistors, 14 and 17 back to the feedback
+cwck ck vss 20f
+cwckb ckb vss 20f
+cwset set vss 15f
+cwsetb setb vss 15f
+cwd1 d1 vss 3f
+cws1 s1 vss 2f
+cws2 s2 vss 2f
+cws3 s3 vss 2f
+cws4 s4 vss 2f
+cws5 s5 vss 2f
+cws6 s6 vss 2f
+cws7 s7 vss 2f
+cws8 s8 vss 2f
+cws9 s9 vss 2f
+cws10 s10 vss 2f
+cws11 s11 vss 2f
+cws12 s12 vss 2f
+cws13 s13 vss 2f
+cws14 s14 vss 5f
+cws15 s15 vss 2f
+cws16 s16 vss 2f
+cws17 s17 vss 5f
+cwq1 q1 vss 5f
+cwq3 q3 vss 5f
+cwq7 q7 vss 5f
+cwq1b q1b vss 5f
+cwq3b q3b vss 5f
+cwq7b q7b vss 5f
+cwq14b q14b vss 5f
+cwq17b q17b vss 5f
+.ends dithergen
+
 .subckt keiband_loop vdd vss clk p_trim0 p_trim1 p_trim2 p_trim3 sump sumn dn dnb dp dpb
 + ibias_l1 ibias_l2 ibias_l3 ibias_l4 dout clkout
 xclk clk p_trim0 p_trim1 p_trim2 p_trim3 clks clkl clklb clkout vdd vss clkbuf
-xsa sump sumn clks sap san vdd vss strongarm
+xsa sump sumn ditp ditn clks sap san vdd vss strongarm
+* The loop's own power-up pulse presets the dither register, so the front keeps its ports.
+xpor pu pub vdd vss por
+* The low-pass of the decisions takes dout, so it sees them as the pin does.
+xdit clk pu dout ditp ditn vdd vss dithergen
 xl1 sap san q1 q1b clkl clklb ibias_l1 vdd vss cmlatch
 xl2 q1 q1b q2 q2b clklb clkl ibias_l2 vdd vss cmlatch
 xl3 q2 q2b q3 q3b clkl clklb ibias_l3 vdd vss cmlatch
@@ -50,6 +109,10 @@ cwclkl clkl vss 25f
 cwclklb clklb vss 25f
 cwsap sap vss 5f
 cwsan san vss 5f
+cwditp ditp vss 10f
+cwditn ditn vss 10f
+cwpu pu vss 3f
+cwdout dout vss 5f
 cwq1 q1 vss 5f
 cwq1b q1b vss 5f
 cwq2 q2 vss 8f

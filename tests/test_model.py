@@ -68,3 +68,37 @@ def test_series_coil_delays_the_sampled_ringing_by_atan_one_over_q_coil(binary, 
     expected = math.atan(1 / 8) / (2 * math.pi * f0)
     assert (phases[0] - phases[1]) * 1e12 == pytest.approx(expected * 1e12, abs=3.0)
     assert rings[1] == pytest.approx(rings[0], rel=0.03)
+
+
+def test_dither_follows_the_lfsr_taps_and_weights(binary, tmp_path):
+    # a dither far above the tank's swing decides every sample, so the bits are the sign of the weighted taps
+    parameters, pulse, _ = model.ideal_parameters(SETTING)
+    taps, weights = (1, 3, 7), (4, 2, 1)
+    parameters.update(dither_amplitude=10.0, lfsr_state=2 ** 17 - 1)
+    for k, (tap, weight) in enumerate(zip(taps, weights)):
+        parameters.update({f"dither_tap{k}": tap, f"dither_weight{k}": weight / sum(weights)})
+    model.write_parameters(tmp_path / "dither.txt", parameters, pulse, pulse)
+    bits = model.run(binary, tmp_path, "dither", 0.0, 433e6, 200, warmup=0, parameters=tmp_path / "dither.txt")
+    expected = np.sign(modelfit.dither.sequence(200, taps, weights, 1.0))
+    assert np.array_equal(bits, expected)
+
+
+def test_lowpass_against_the_decisions_breaks_a_forced_run(binary, tmp_path):
+    # an offset of half a unit holds every decision at +1; a low-pass of 1 u against them must break it
+    parameters, pulse, _ = model.ideal_parameters(SETTING)
+    parameters["offset"] = 0.5 * model.U
+    model.write_parameters(tmp_path / "held.txt", parameters, pulse, pulse)
+    held = model.run(binary, tmp_path, "held", 0.0, 433e6, 512, parameters=tmp_path / "held.txt")
+    parameters.update(feedback_gain=1.0 * model.U, feedback_coefficient=0.118)
+    model.write_parameters(tmp_path / "freed.txt", parameters, pulse, pulse)
+    freed = model.run(binary, tmp_path, "freed", 0.0, 433e6, 512, parameters=tmp_path / "freed.txt")
+    assert model.longest_run(held) == 512
+    assert model.longest_run(freed) < 64
+
+
+def test_longest_run_counts_equal_decisions():
+    assert model.longest_run([1, 1, -1, -1, -1, 1]) == 3
+    assert model.longest_run([-1, 1, -1]) == 1
+    assert model.longest_run([1] * 7) == 7
+    with pytest.raises(model.ModelError):
+        model.longest_run([])

@@ -135,3 +135,32 @@ def test_ring_phase_reads_a_late_pulse_as_negative_time():
     assert modelfit.ring_phase(early, period, f0) * 1e12 == pytest.approx(30, abs=0.5)
     with pytest.raises(ValueError):
         modelfit.ring_phase(samples[:5], period, f0)
+
+
+def _dither_samples(taps, volts, lowpass, tau, offset, shift=0, cycles=64):
+    instants = 30e-9 + np.arange(cycles) * stimulus.PERIOD
+    step_at = instants[24] + stimulus.PERIOD / 2
+    bits = modelfit.dither.stages(cycles + shift)[shift:, [k - 1 for k in taps]]
+    y = np.where(instants > step_at, 1 - 2 * np.exp(-np.maximum(instants - step_at, 0) / tau), -1.0)
+    return instants, offset + bits @ np.array(volts) - lowpass * y, step_at
+
+
+def test_fit_dither_recovers_taps_lowpass_and_time_constant():
+    instants, samples, step_at = _dither_samples((1, 3, 7), [0.2, 0.1, 0.05], 0.4, 13.8e-9, 0.003, shift=2)
+    found = modelfit.fit_dither(instants, samples, step_at)
+    assert np.allclose(found["taps"], [0.2, 0.1, 0.05], atol=1e-4)
+    assert found["lowpass"] == pytest.approx(0.4, abs=2e-3)
+    assert found["tau"] == pytest.approx(13.8e-9, abs=0.15e-9)
+    assert found["offset"] == pytest.approx(0.003, abs=1e-3)
+    assert found["shift"] == 2
+
+
+def test_fit_dither_refuses_a_network_on_other_taps():
+    instants, samples, step_at = _dither_samples((1, 7, 13), [0.2, 0.1, 0.05], 0.4, 13.8e-9, 0.0)
+    with pytest.raises(ValueError, match="does not follow"):
+        modelfit.fit_dither(instants, samples, step_at)
+
+
+def test_fit_dither_keeps_the_sign_of_the_lowpass():
+    instants, samples, step_at = _dither_samples((1, 3, 7), [0.2, 0.1, 0.05], -0.4, 13.8e-9, 0.0)
+    assert modelfit.fit_dither(instants, samples, step_at)["lowpass"] == pytest.approx(-0.4, abs=2e-3)

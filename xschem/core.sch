@@ -416,25 +416,25 @@ C {lab_pin.sym} 200 2810 0 0 {name=l263 lab=ibias}
 C {lab_pin.sym} 200 2870 0 0 {name=l264 lab=vss}
 T {holds gate bias at RF} 270 2880 0 0 0.2 0.2 {}
 T {Power-up switches across the gate resistors} 0 2920 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 3040 0 0 {name=MPU1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3040 0 0 {name=MPU1 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 3010 0 0 {name=l265 lab=qg1}
 C {lab_pin.sym} 180 3040 0 0 {name=l266 lab=pub}
 C {lab_pin.sym} 220 3070 0 0 {name=l267 lab=ibias}
 C {lab_pin.sym} 220 3040 0 0 {name=l268 lab=vdd}
 T {charges CQ1 at power-up} 270 3080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 3040 0 0 {name=MNU1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 3040 0 0 {name=MNU1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 3010 0 0 {name=l269 lab=qg1}
 C {lab_pin.sym} 740 3040 0 0 {name=l270 lab=pu}
 C {lab_pin.sym} 780 3070 0 0 {name=l271 lab=ibias}
 C {lab_pin.sym} 780 3040 0 0 {name=l272 lab=vss}
 T {charges CQ1 at power-up} 830 3080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 3040 0 0 {name=MPU2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 3040 0 0 {name=MPU2 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 3010 0 0 {name=l273 lab=qg2}
 C {lab_pin.sym} 1300 3040 0 0 {name=l274 lab=pub}
 C {lab_pin.sym} 1340 3070 0 0 {name=l275 lab=ibias}
 C {lab_pin.sym} 1340 3040 0 0 {name=l276 lab=vdd}
 T {charges CQ2 at power-up} 1390 3080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 3040 0 0 {name=MNU2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 3040 0 0 {name=MNU2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 3010 0 0 {name=l277 lab=qg2}
 C {lab_pin.sym} 1860 3040 0 0 {name=l278 lab=pu}
 C {lab_pin.sym} 1900 3070 0 0 {name=l279 lab=ibias}

@@ -109,8 +109,24 @@ C {lab_pin.sym} 930 200 0 0 {name=l58 lab=lp}
 C {lab_pin.sym} 970 230 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 970 200 0 1 {name=l60 lab=vss}
 
+T {dither pair, LVT for a wide linear range: 0.2 of the main pair's gain, within 3 % out to 0.37 V on ditp/ditn} -360 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 800 0 0 {name=M16 L=0.3 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -180 770 0 1 {name=l61 lab=xp}
+C {lab_pin.sym} -220 800 0 0 {name=l62 lab=ditp}
+C {lab_pin.sym} -180 830 0 1 {name=l63 lab=tail}
+C {lab_pin.sym} -180 800 0 1 {name=l64 lab=vss}
+
+T {dither pair, matched to M16} 240 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 800 0 0 {name=M17 L=0.3 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 770 0 1 {name=l65 lab=xn}
+C {lab_pin.sym} 180 800 0 0 {name=l66 lab=ditn}
+C {lab_pin.sym} 220 830 0 1 {name=l67 lab=tail}
+C {lab_pin.sym} 220 800 0 1 {name=l68 lab=vss}
+
 C {ipin.sym} -800 -200 0 0 {name=p1 lab=sump}
 C {ipin.sym} -800 -160 0 0 {name=p2 lab=sumn}
+C {ipin.sym} -700 -200 0 0 {name=p8 lab=ditp}
+C {ipin.sym} -700 -160 0 0 {name=p9 lab=ditn}
 C {ipin.sym} -800 -120 0 0 {name=p3 lab=clks}
 C {opin.sym} -600 -200 0 0 {name=p4 lab=outp}
 C {opin.sym} -600 -160 0 0 {name=p5 lab=outn}

@@ -84,3 +84,41 @@ the q_trim gate node, and the powerup deck now holds code 49, the same 1.37 mA o
 at ff_1v89_105, with the pair's gate the last node at all three. Which of the changes shortened tt by 55 ns
 was not separated. The 200 ns aim is met at tt and ff_1v89_105 and missed at ss_1v71_m40, so the item
 stays open with that figure.
+
+Wider power-up switches
+-----------------------
+
+The pair's gates had been left trailing ibias_q at ss_1v71_m40 after the pulse started. The pulse ends
+there only at 571 ns, so the gates were not waiting for it: at that corner the NMOS half of each
+transmission gate is off at the gates' 1.16 V, and the 2 um PMOS alone carried both coupling MIMs, with
+the gates 15 mV behind ibias_q at 280 ns and a time constant near 60 ns (waveforms of the powerup deck,
+averaged over two clock periods). The switches were therefore made four times wider in the schematic and
+the drawn core (MPU 8 um, MNU 4 um, both still one finger of 0.15 um). Their rings in layout/core.tcl
+grow downwards, so the cell is 9 um taller, 32 992 um² against 31 796 um². ``make layout`` passes DRC,
+LVS and extraction.
+
+The figures below are ``signoff sim signoff/keiband.toml powerup --corner C``, drawn core, on a copy of
+commit c9b942d with and without the change. Without it the three corners give exactly the figures of
+``make crossings LOCKED=1`` at ff172d1.
+
+=============  ========  ============  =========  =========  =======  ========
+corner         MPU W     t_powerup_ns  t_pair_ns  t_bias_ns  t_cm_ns  t_dac_ns
+=============  ========  ============  =========  =========  =======  ========
+tt             2 um      166.7         166.7      163.2      149.3    118.1
+tt             8 um      163.2         142.4      142.4      163.2    118.1
+ss_1v71_m40    2 um      381.9         381.9      329.9      277.8    225.7
+ss_1v71_m40    8 um      225.7         208.3      208.3      218.8    225.7
+ff_1v89_105    2 um      159.7         159.7      152.8      111.1    121.5
+ff_1v89_105    8 um      145.8         145.8      142.4      114.6    121.5
+=============  ========  ============  =========  =========  =======  ========
+
+The pair's gates now follow ibias_q within 3 mV at 208 ns at ss_1v71_m40, and ibias_q settles with them, because the gates no longer draw on it for as long.
+The slow corner still misses the 200 ns aim, now by the DAC levels (vgn and vgp of dacbias, 225.7 ns
+before and after), which this change does not touch; the next step there is the DAC's own reference.
+
+The rows that see the core stay met. At tt the dacac bench reads a pair compression of 1.704 % against
+1.717 %, with the pair's G at 2.259 mS against 2.269 mS and the DAC output capacitance at 224.5 fF against
+221.1 fF. The size bench at ss_1v71_m40, where the dac_rout row is stated, reads 247.9 kOhm against
+247.4 kOhm. The dacpulse bench at tt (``--samples 0``, so the P/N mismatch row itself was not judged) gives
+the same figures to the last digit. The change is offered as a patch for the core and its layout and is
+not yet in the tree.

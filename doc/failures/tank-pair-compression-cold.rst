@@ -43,3 +43,50 @@ bank), and with it the q_small and q_step rows there.
 What would close it is a pair whose G per unit of current moves less with temperature and resistance, so
 that the bank's range can pay for more degeneration: a tail that rises with temperature (a PTAT part in
 the fixed tail), or degeneration large enough that G follows 1/R. Neither is built.
+
+A Widlar share in the fixed tail
+--------------------------------
+
+The fifth attempt paired the second change above (RQ and RDU L 1 to 1.5 um) with a share of the fixed tail
+meant to rise with temperature, so that the hot crossings could pay for the lost G. The share is a Widlar
+source in qtrim: 1000 units of W = 1, L = 0.25 um on the mirror gate node, with a res_high_po of W = 2,
+L = 1 um in its source, beside the unchanged 0.88 mA mirror. Its current is the step between the 2 uA
+units of the mirror diode and its own, over that resistor. It adds about 0.22 mA at tt.
+
+The dacac bench ran on the schematic core,
+``signoff sim -j 1 crossings/crossings.toml dacac --corner C --samples 0 --schematic``, in copies of
+commit c9b942d with and without the change (seven-bit bank, code 49).
+
+================  =========  ============  ==========  ===========  ============  ===============
+corner            change     G drop 0.1 V  G code 49   G code 0     G code 127    tank I, code 0
+================  =========  ============  ==========  ===========  ============  ===============
+ss_1v71_m40_low   none       2.53 %        2.716 mS    2.194 mS     3.312 mS      1.846 mA
+ss_1v71_m40_low   attempt    1.36 %        2.625 mS    2.284 mS     3.056 mS      2.066 mA
+tt                none       1.77 %        2.311 mS    1.848 mS     2.862 mS      1.984 mA
+tt                attempt    1.01 %        2.210 mS    1.904 mS     2.615 mS      2.199 mA
+ff_1v89_105_high  none       1.60 %        1.831 mS    1.428 mS     2.353 mS      2.127 mA
+ff_1v89_105_high  attempt    1.13 %        1.739 mS    1.469 mS     2.132 mS      2.340 mA
+================  =========  ============  ==========  ===========  ============  ===============
+
+The compression row is met with room at all three, partly because code 49 now carries 0.22 mA more.
+The share does not rise with temperature where it matters, though. The tank current at code 0 grows by
+0.220, 0.215 and 0.213 mA at ss_1v71_m40_low, tt and ff_1v89_105_high. The step across the source
+resistor does grow from the cold to the hot crossing (83 to 98 mV in an operating point of qtrim alone,
+a scratch deck outside signoff), but the resistor grows more, from 306 to 424 Ohm, because these two
+crossings pair the cold with low resistance and the heat with high resistance. Any share of the form
+voltage over poly resistance meets the same spread, and the mirror diode's 2 uA units sit in moderate
+inversion, where the step is far from proportional to temperature.
+
+The top of the bank then falls short at ff_1v89_105_high. There the Q search ended at code 120, about
+1.93 mA of real tail with the bias block's 18.5 uA (startup bench, crossings run at ff172d1), which the
+dacac figures above put at about 2.21 mS of pair G. With the change the largest real tail there is about
+0.93 × 2.15 + 0.21 = 2.21 mA, and G read as a power of the tail between codes 0 and 127 gives about
+2.07 mS, 7 % short. Closing that gap takes about 0.34 mA more share, which would lift the code-0 tail at
+ss_1v71_m40_low from about 1.16 mA to 1.5 mA, above the 1.23 mA that its working Q needs by the same
+reading. These are estimates from the dacac bench's G against tail, not trim runs. The trim bench was
+not run, because the estimate put ff_1v89_105_high past code 127. The attempt was not taken, and the
+row stays open at this crossing.
+
+A share that would help must grow with poly resistance as well as with temperature, or the pair's G must
+be tied to a resistor (a constant-G bias of the pair itself), so that the working tail moves with what
+the tank needs rather than against it.
