@@ -161,7 +161,12 @@ def main():
     transient_minutes = (time.time() - transient_started) / 60
     t, columns = ngspice.table("whole.txt", ["dout", "vtank", "isupply"])
     bits, read = bits_from_dout(t, columns["dout"], vdd)
-    forced, escape_cycles, after = escape(t, columns["dout"], vdd, read)
+    try:
+        forced, escape_cycles, after = escape(t, columns["dout"], vdd, read)
+    except ngspice.SimulationError as error:
+        # the escape figures are left out, so that their row fails and the record's rows still stand
+        log(f"# no escape figures: {error}")
+        forced = None
     f_tone = spectrum.alias(F_INPUT, stimulus.FS)
     window = (t >= stimulus.CLOCK_DELAY + WARMUP * stimulus.PERIOD) & (t < stimulus.CLOCK_DELAY + segment_start() * stimulus.PERIOD)
     figures = {
@@ -171,8 +176,9 @@ def main():
         "tank_peak_v": float(np.max(np.abs(columns["vtank"][window]))),
         "f_code": codes["f_code"], "q_code": codes["q_code"], "p_code": codes["p_code"],
         "transient_minutes": transient_minutes,
-        "forced_decision": forced, "escape_cycles": escape_cycles, "escape_run": model.longest_run(after),
     }
+    if forced is not None:
+        figures.update({"forced_decision": forced, "escape_cycles": escape_cycles, "escape_run": model.longest_run(after)})
     # 256 cycles resolve the 4 MHz band in about two bins, all inside the tone's lobe; longer records
     # (make sim CYCLES=4096) also give the SNDR
     spare = spectrum.noise_bins(len(bits), stimulus.FS, f_tone)
