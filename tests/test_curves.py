@@ -7,7 +7,7 @@ import pytest
 
 from keiband import curves
 
-CASES = curves.ROOT / "tests" / "cases" / "datasheet" / "build"
+CASES = curves.ROOT / "tests" / "cases" / "datasheet" / "made"
 
 
 def test_model_table_with_two_dither_modes():

@@ -125,7 +125,7 @@ def fixture_build(tmp_path):
     import shutil
 
     build = tmp_path / "build"
-    shutil.copytree(CASES / "build", build)
+    shutil.copytree(CASES / "made", build)
     for corner in datasheet.CORNERS:
         (build / f"model_{corner}_spectrum.png").write_bytes((datasheet.ROOT / "doc" / "core_layout.png").read_bytes())
     doc = tmp_path / "doc"
