@@ -16,13 +16,19 @@ each of them runs the trim searches (keiband/searches.py, ``trimmed``) for itsel
      - f, Q, p searches and f again, then the ring-down at the working codes
      - f0_trimmed, q_trimmed, no_oscillation, alignment, q_small, q_fullscale, q_step, ring_frequency
    * - modulator
-     - the searches, the whole circuit from a supply ramp for 0.5 us plus 64 + 256 cycles, then the
-       model fit (ring-down, response decks, input Gm, offset and noise decks) and the model on the same
-       tone, level and record length
-     - function_typical, function_corners, power, tone_agreement, switch_timing, aux_weight
+     - the searches, the whole circuit from a supply ramp for 0.5 us plus 64 + 256 cycles, then 48
+       cycles of a -40 dBFS tone with an input at fs that holds every decision at +1 and 64 cycles after
+       its release, then the model fit (ring-down, response decks, input Gm, dither generator, comparator
+       trip points and noise decks) and the model on the same tone, level and record length
+     - function_typical, function_corners, power, tone_agreement, switch_timing, aux_weight, stuck_escape
    * - model
-     - the searches, the model fit, then eight tones of 65 536 cycles on the model
-     - sndr, sndr_stretch, sndr_typical
+     - the searches, the model fit, then 16 tones of 65 536 cycles at -6 and -40 dBFS with the offset at
+       its mean and 10 mV either side, and 4096-cycle records at every level from -80 to 0 dBFS, from
+       rest and after a full-scale burst
+     - sndr, sndr_stretch, stuck_state, stuck_state_typical, weak_signal
+   * - dither
+     - deck: the dither generator from power-up, 130 clock periods, then a step on dout
+     - dither_preset, dither_sequence, dither_levels, dither_settling, dither_lowpass_sign
 
 The three benches at a corner run the same searches on the same netlists, so they land on the same codes;
 in the CI runs of commits d83fbb0 and 81584e3 they did so at every corner (command.log of each bench). The response

@@ -251,16 +251,25 @@ each measured without the window's cap of finding 23.
        driven only at fs and its harmonics, and the sampled loop has positive feedback at DC. Below about
        -35 dBFS the idle cycle carries no tone where it does not stick.
      - serious
-     - Not built. The cure (dither from a pseudo-random sequence, a low-pass of the decisions fed back,
-       or both) is settled on the ideal loop, then the model and the transistors, with the next change
-       of the loop.
-     - signoff/pending (review-18-stuck-state); make model's level curve shows the dead zone
+     - Settled on the ideal loop (doc/loop.rst): a 17-stage LFSR's taps 1, 3 and 7 at 4:2:1 as dither
+       (0.3 u rms) and a low-pass of the decisions (1 u, pole 0.02 fs) against them, both on a second
+       input pair of the StrongARM, built on transistors (dithergen) and carried by the model. Dither
+       alone cannot free the stuck state with the offsets, and the low-pass alone leaves the dead zone.
+       The model reads a longest run of 19 at tt over every level; the -40 dBFS point reads -2.7 dB at
+       tt against 0 dB and stays open.
+     - own rows stuck_state and weak_signal (model bench, every level from -80 to 0 dBFS, from rest and
+       after a burst), stuck_escape (modulator bench: the whole circuit forced to +1 with a -40 dBFS
+       input, doc/failures/loop-stuck-state.rst), the dither bench's rows; signoff/pending
+       (keiband:spec:weak_signal)
    * - 19
      - The model takes the comparator's systematic offset (0.25 mV), while the offset row measures 3
        sigma of about 6 mV, worth about 1 dB on the lowest tone in the ideal loop.
      - moderate
-     - Not built. The sndr row is to be judged at the offset's mean and plus and minus 3 sigma.
-     - signoff/pending (review-19-offset-spread)
+     - The model bench judges the sndr, stuck-state and weak-signal figures with the offset at its mean
+       and 10 mV either side, the bound that the offset row puts on 3 sigma, since a bench cannot draw
+       mismatch. The decisions' low-pass acts as a servo on the offset, so the chosen lever moves by
+       under 1 dB across the three offsets at -6 dBFS.
+     - model bench (sndr, stuck_state, weak_signal), each printing its figure by offset
    * - 20
      - The trim, response, modulator and agree benches shared their simulations through a store of runs
        in build/shared_runs, keyed by a hash of the deck, so a figure depended on which bench ran first
@@ -275,9 +284,13 @@ each measured without the window's cap of finding 23.
      - The model fault ran only at a release, because the model bench is long, so CI never showed that a
        circuit slip moves a figure of the model.
      - moderate
-     - The fault (R_sum drawn at half its width) runs in every CI run on the project's row
-       sndr_typical, the sndr figure at tt alone, so that it reruns one model bench.
-     - signoff run's faults check: caught at 31.5 dB on sndr_typical (CI run of commit d83fbb0)
+     - The fault (R_sum drawn at half its width) ran in every CI run on the project's row
+       sndr_typical, the sndr figure at tt alone. With the wider tone set of finding 24 that figure is
+       under 40 dB without the fault, so the fault could show nothing and was taken out with its row.
+       The model fault is now the filter drivers of the decisions' low-pass fed from each other's
+       input, on the row stuck_state_typical (the stuck-state figure at tt alone).
+     - signoff run's faults check (tests/faults/dither_lowpass_sign.patch); signoff/pending
+       (fault-rsum-retired)
    * - 22
      - The plan's pin list gave q_trim[5:0]; the circuit has seven bits.
      - minor
@@ -297,9 +310,13 @@ each measured without the window's cap of finding 23.
      - The sndr row's eight tones come no closer than 0.25 MHz to the band centre, where the idle cycle
        is strongest and the ideal loop at a working Q of 74 falls under 40 dB.
      - serious
-     - Not built. The tone set is to cover the 0.5 MHz about the centre, with the cure of finding 18. The
-       transistors read 38.1 to 41.8 dB near the centre (doc/long_runs.rst).
-     - signoff/pending (review-24-band-centre); make sim CYCLES=4096 records near the centre
+     - The model bench's tone set adds eight tones within 0.2 MHz of the centre, on and off the bins
+       (keiband.idealloop.tone_set), and its sndr figure is the lowest of the 16 over the three offsets.
+       No setting of dither, low-pass, window, run breaker or working Q holds 40 dB on that set even in
+       the ideal loop (37.9 to 38.5 dB with the chosen lever at 10 mV of offset), and the model reads
+       36.8 dB at tt, so the sndr row stays open with three attempts recorded in doc/loop.rst. The
+       near-centre transistor records were not rerun with the dither generator.
+     - model bench (sndr on the wider set); signoff/pending (keiband:spec:sndr, near-centre-long-runs)
    * - 25
      - The model read 2.2 to 3.9 dB better than the transistors on a near-centre tone.
      - serious

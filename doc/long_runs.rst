@@ -317,3 +317,14 @@ model ran again with the sampling instant 20, 50 and 10 ps later at tt, ss_1v71_
 (the parameter files edited by hand, the switch instant held). It read 41.91 and 39.72 dB silent at tt,
 36.75 and 40.24 dB at ss_1v71_m40 and 42.98 and 43.06 dB at ff_1v89_105 (432.14 and 431.9 MHz), no
 closer on the whole, and no block simulation measures that instant yet.
+
+With the dither generator
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The records above are of the circuit without the cure for weak inputs. The dither generator's seventeen
+flops, which switch every period, make the whole-circuit transient about four times slower: the modulator
+bench's 432 cycles took about 20 minutes at tt beside three other runs, against 4.2 minutes before. A
+4096-cycle record would then take about three hours of one core, so the near-centre records were not
+rerun with the generator in this change, and the model's agreement on them with the cure is not known
+(signoff/pending, near-centre-long-runs). The 256-cycle tone agreement of the modulator bench is in the
+README.

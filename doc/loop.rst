@@ -312,3 +312,45 @@ the offsets, so both levers are needed. A mode pin does not help either. The low
 both modes to hold the runs, and with it a strong-signal mode at 0.1 u rms gives 38.1 to 39.5 dB,
 still under 40. The -6 dBFS row therefore needs a lever beyond these three. The -40 dBFS figure on
 16 384 cycles is about 1 dB lower (-0.4 dB at tt), so a bench on the shorter record would not show 0 dB.
+
+With the offset at 10 mV either side of zero, the bound that the offset row puts on 3σ and the spread
+at which the model bench judges the loop, the chosen lever gives runs of 17, 20 and 20, -40 dBFS
+figures of 0.3, 0.4 and 0.4 dB and -6 dBFS figures of 37.9, 38.1 and 38.3 dB at tt, ss_1v71_m40 and
+ff_1v89_105 (``--small-inputs --lever chosen --offsets-mv 0,-10,10``).
+
+On transistors and in the model
+-------------------------------
+
+The chosen lever is built as the dithergen block of spice/keiband.spice. Seventeen transmission-gate
+flops (xschem/dff.sch) shift on the falling clock edge and are preset to all ones by the loop's own
+power-up pulse. A resistor network (xschem/dither.sch) sums stages 1, 3 and 7 through one, two and four
+33 kOhm units on each side into ditp and ditn, and a 3.3 kOhm shunt sets the amplitude. dout is
+buffered and filtered by an RC of about 14 ns (a 4.2 pF MIM across the two filter nodes) before it is
+summed into the same nodes against the decision. The StrongARM takes ditp and ditn on a second input
+pair (nfet_01v8_lvt, W 3.2 um, L 0.3 um) beside its main pair, so no dither current reaches the tank or
+the sum nodes. The dither bench checks the preset, the sequence and the levels against keiband/dither.py
+at the three corners, and the settling at the sampling edge (289 to 495 ps of margin).
+
+The model bench fits the same structure from two block simulations at its corner. A transient of the
+generator alone, with dout stepped by a bench source, gives the voltage of each tap, the low-pass's
+step and its time constant by least squares on the LFSR's sequence, and three trip-point bisections of
+the comparator give its gain from the dither pins (0.196 at tt, read at ±0.1 V). At tt this comes to
+21.7 mV of dither peak and 14.1 mV rms (4:2:1 to within 6 %), 47.5 mV of low-pass for y = 1 and a
+pole of 0.019 fs (``signoff sim signoff/keiband.toml model --corner tt`` on the tree of commit 521f71a).
+
+dout comes from the second latch, so the low-pass on transistors sees each decision about a period later
+than the ideal loop's, and the model takes that delay. It costs the weak tones about 2 dB. With the
+fitted parameters at tt the lowest tone at -40 dBFS reads -2.7 dB with the delay and -0.5 dB without it,
+and the lowest tone at -6 dBFS reads 36.8 dB over the 16 tones and the three offsets, where the model
+without a lever read 33.6 dB at 10 mV of offset and 37.6 dB without offset. The longest run over every
+level, tone, offset and start is 19. Taking the low-pass from the StrongARM's outputs, which carry the
+decision in the same period, is the next step for the weak tones, but it does not reach 0 dB either on
+this figure.
+
+Three further attempts on the model at tt, with the parameters of the circuit before the generator and
+the chosen lever typed in, are recorded here: 0.2, 0.25, 0.35 and 0.4 u rms of 4:2:1 dither gave
+-2.9 dB (no tone on 16 records), -6.2, -0.9 and -1.7 dB at -40 dBFS; taps 1 and 3 at equal weight,
+which null fs/4, gave -0.3 dB at 0.3 u and +0.4 dB at 0.4 u rms, but 36.8 and 35.7 dB at -6 dBFS; and a
+low-pass of k 1.5 u gave -0.3 dB at 0.3 u and +0.1 dB at 0.35 u rms, with 36.4 and 35.8 dB at -6 dBFS.
+So the -40 dBFS row and the sndr row are not held together by any setting of these levers, and both stay
+open (signoff/pending) with their best figures.

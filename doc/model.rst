@@ -146,26 +146,32 @@ on the lowest tone and -0.17, -0.01 and -0.25 dB of tone agreement.
 SNDR against input level
 ------------------------
 
-``make model CORNER=tt`` also runs the worst tone from -60 dBFS to full scale in 5 dB steps. With the
-model of commit 91e6695 (run for the datasheet) the SNDR passes 40 dB between -20 and -15 dBFS (39.3 and
-42.5 dB; 45.5 dB at -10 dBFS and 44.7 dB at full scale), reads 38.6 dB at -25 dBFS, and from -60 to -30
-dBFS the bitstream is an idle cycle that carries no tone at all: the tone fitted at its frequency holds no
-power. The model before the coil's series loss still carried a tone of 14 dB at -30 dBFS (read with the
-window's cap). The model's noise estimates (about 18 pA/rtHz into the tank and 0.3 mV at the comparator)
-do not break that cycle. The specification holds only the -6 dBFS point; the stuck state and the dead
-zone are open (design review, finding 18), and no bench has looked at small inputs on transistors.
+``make model CORNER=C`` also runs the worst tone at every level from -80 dBFS to full scale in 5 dB steps,
+and 33 tones across the band at -6 dBFS, with the dither and the decisions' low-pass in the model. At the
+tree of commit cb6e318 the worst tone's SNDR rises steadily from -55 or -50 dBFS: it crosses 0 dB between
+-45 and -40 dBFS at every corner (0.6, 2.0 and 1.7 dB at -40 dBFS at tt, ss_1v71_m40 and ff_1v89_105)
+and reaches 40.8, 40.6 and 40.8 dB at full scale. Below that no tone is found in the record. Before the
+cure the same curve at tt had no tone at all from -60 to -30 dBFS. The weak_signal row takes the lowest of
+the 16 tones and three offsets at -40 dBFS, which is -2.7, -1.1 and -3.6 dB, so that row stays open. The
+plots of every corner are in the datasheet.
 
-.. image:: model_tt_levels.png
+.. image:: datasheet_levels.png
 
 Planted fault
 -------------
 
-tests/faults/core_rsum_narrow.patch draws R_sum at half its width in the core's layout, so it measures
-about twice its 181 Ohm and the aux path about twice its weight, while the schematic keeps W = 5. The model
-bench on a patched copy at tt (its response decks read an aux weight of 1.51 against 0.76) gives 31.5 dB on
-its lowest tone, under 40 dB. The fault runs in every CI run, on the project's own row sndr_typical: the
-sndr row's figure at tt alone, because a fault reruns its row at each of the row's corners and the model
-bench runs its own searches and block simulations (CI run of commit d83fbb0: caught at 31.5 dB).
+tests/faults/dither_lowpass_sign.patch feeds the two filter drivers of the decisions' low-pass from each
+other's input, so the low-pass adds to the comparator's input instead of working against it. The model
+fit reads the low-pass's sign from its block simulation of the generator (keiband/modelfit.py keeps the
+sign, tests/test_modelfit.py), and the model then holds one decision, which the project's own row
+stuck_state_typical catches: the stuck-state figure at tt alone, because a fault reruns its row at each of
+the row's corners and the model bench runs its own searches and block simulations. Until the wider tone
+set, the model fault drew R_sum at half its width and was caught on the sndr figure at tt (31.5 dB at
+commit d83fbb0); that figure is now under 40 dB without it, so the fault was taken out.
+
+The model also carries the dither and the decisions' low-pass that cure the stuck state (doc/loop.rst,
+"On transistors and in the model"): a 17-stage LFSR from its all-ones preset, stages 1, 3 and 7 with
+fitted weights, and a one-pole low-pass of the decisions, taken one period late as dout gives it.
 
 Three design failures of the model and its fit have their notes: "Model's DAC current taken at one tank
 node", "Model's input Gm from a bench with an ideal bias" and "Model's coil loss in parallel with the

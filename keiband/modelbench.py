@@ -50,7 +50,7 @@ def plot_levels(levels, sndr, path, title):
     if missing.any():
         floor = np.nanmin(sndr) - 5 if (~missing).any() else 0.0
         axes.plot(levels[missing], np.full(missing.sum(), floor), "x", color="C3", ms=5,
-                  label="no tone in the record (idle cycle)")
+                  label="no tone found in the record")
         axes.legend(fontsize=8, loc="upper left")
     modulator.finish_plot(figure, axes, path, title, "input level (dBFS)", "SNDR in 4 MHz (dB)")
 

@@ -17,10 +17,11 @@ Bandpass Sigma-Delta Modulators" (Section III).
                                 sum <-R_sum-+          por --> pair gate bias at power-up
                                  |
  clk --> clkbuf --(p_trim[3:0])--> strongarm --> L1 --> L2 --> L3 --> L4 --> swdrv --> DAC switches
-            |                                           |
-            +-- clkout                                  +--> outbuf --> dout
-                  |                                                      |
-                  +--------------------> deser (rtl/deser.sv) <----------+--> word[7:0], wclk
+            |                          ^ditp,ditn               |
+            |                          |                        +--> outbuf --> dout
+            +--> dithergen: LFSR taps 1, 3, 7 at 4:2:1 + low-pass of dout <--------+
+            |    (own flops, preset by the loop's por)                              |
+            +-- clkout ----------------------> deser (rtl/deser.sv) <---------------+--> word[7:0], wclk
 ```
 
 The cell core (DAC switching core, R_sum and the Q-enhancement pair) is drawn in Magic
@@ -35,6 +36,9 @@ The cell core (DAC switching core, R_sum and the Q-enhancement pair) is drawn in
   3fs/4) into the tank and f2,1 = 1/4 just before sampling, from "Using Finite Impulse Response Feedback
   DACs to design Sigma-Delta modulators based on LC filters" (Section III.B, Table II)
 - Working Q and aux weight settled on the lowest of eight tones by an ideal loop (doc/loop.rst)
+- Dither from a 17-stage LFSR and a low-pass of the decisions, both on a second input pair of the
+  StrongARM, against the stuck state and the dead zone of a 1-bit bandpass loop at weak inputs
+  (doc/loop.rst, "Small inputs and the band centre")
 - Cascoded, degenerated sinusoidal DAC with its own reference; P and N amplitudes track by construction
 - Trim pins: 6-bit tank capacitance (f_trim), 7-bit Q-enhancement tail in 10 uA steps (q_trim), 4-bit
   sampling delay (p_trim), found by the searches in keiband/searches.py and keiband/alignment.py
