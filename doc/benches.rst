@@ -86,6 +86,16 @@ bench's corner header and cells, without its .spiceinit, so their figures compar
 CI time
 -------
 
+With the dither generator in the loop, the ``.ci/run`` of commit cb6e318 in a fresh clone took 58.1
+minutes of wall time and 209.6 CPU minutes, with three ``make model`` runs and two scratch transients
+beside it for part of the time, and the faults check took 19.1 minutes of it. That is over the 3 hours
+that CI aims at (signoff/pending, ci-time). The generator's seventeen flops, which switch every period,
+make the whole-circuit transient about four times slower (about 20 minutes a corner on the loaded
+machine, against 4.2 minutes before). The model bench
+gained the wider tone set, the -40 dBFS records and the stuck-state sweep (about 1 200 model runs of 4096
+cycles a corner), and the dither bench takes about 2 minutes a corner. The runs before the generator
+follow.
+
 A fresh clone's ``.ci/run`` (``/usr/bin/time`` around it, empty HOME) at commit 81584e3 took 23.4 minutes
 of wall time on this 8-core machine and 122.5 CPU minutes (7288 s user and 60 s system), with nothing else
 running. It ended SIGNOFF PASS on both configurations, with the four faults caught (the model fault at

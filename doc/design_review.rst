@@ -255,12 +255,14 @@ each measured without the window's cap of finding 23.
        (0.3 u rms) and a low-pass of the decisions (1 u, pole 0.02 fs) against them, both on a second
        input pair of the StrongARM, built on transistors (dithergen) and carried by the model. Dither
        alone cannot free the stuck state with the offsets, and the low-pass alone leaves the dead zone.
-       The model reads a longest run of 19 at tt over every level; the -40 dBFS point reads -2.7 dB at
-       tt against 0 dB and stays open.
+       The model reads a longest run of 17 to 19 over every level at the three corners, and the whole
+       circuit a run of 5 after its release at tt and ff_1v89_105 (CI run of commit cb6e318); at
+       ss_1v71_m40 the loop broke the forcing input before the release, so that figure is not certified.
+       The -40 dBFS point reads -3.6 to -1.1 dB against 0 dB and stays open.
      - own rows stuck_state and weak_signal (model bench, every level from -80 to 0 dBFS, from rest and
        after a burst), stuck_escape (modulator bench: the whole circuit forced to +1 with a -40 dBFS
        input, doc/failures/loop-stuck-state.rst), the dither bench's rows; signoff/pending
-       (keiband:spec:weak_signal)
+       (keiband:spec:weak_signal, keiband:spec:stuck_escape)
    * - 19
      - The model takes the comparator's systematic offset (0.25 mV), while the offset row measures 3
        sigma of about 6 mV, worth about 1 dB on the lowest tone in the ideal loop.
@@ -314,7 +316,7 @@ each measured without the window's cap of finding 23.
        (keiband.idealloop.tone_set), and its sndr figure is the lowest of the 16 over the three offsets.
        No setting of dither, low-pass, window, run breaker or working Q holds 40 dB on that set even in
        the ideal loop (37.9 to 38.5 dB with the chosen lever at 10 mV of offset), and the model reads
-       36.8 dB at tt, so the sndr row stays open with three attempts recorded in doc/loop.rst. The
+       36.8 to 37.8 dB, so the sndr row stays open with three attempts recorded in doc/loop.rst. The
        near-centre transistor records were not rerun with the dither generator.
      - model bench (sndr on the wider set); signoff/pending (keiband:spec:sndr, near-centre-long-runs)
    * - 25

@@ -470,8 +470,11 @@ DIAGRAM = """```
                                 sum <-R_sum-+          por --> pair gate bias at power-up
                                  |
  clk --> clkbuf --(p_trim[3:0])--> strongarm --> L1 --> L2 --> L3 --> L4 --> swdrv --> DAC switches
-            |                                           |
-            +-- clkout                                  +--> outbuf --> dout
+            |                          ^ditp,ditn               |
+            |                          |                        +--> outbuf --> dout
+            +--> dithergen: LFSR taps 1, 3, 7 at 4:2:1 + low-pass of dout <--------+
+            |    (own flops, preset by the loop's por)
+            +-- clkout
 ```"""
 
 
@@ -538,7 +541,8 @@ def document(run, build, doc, spec_rows=None, pins_path=ROOT / "spice" / "keiban
         "- sine-shaped feedback with one period of excess loop delay (f1,1 into the tank, f2,1 = 1/4 before sampling)",
         "- cascoded, degenerated sinusoidal DAC with its own reference",
         "- trim pins for the tank capacitance (6 bits), the Q-enhancement tail (7 bits) and the sampling delay (4 bits)",
-        "- LFSR dither and a low-pass of the decisions at the comparator: no stuck state, a tone down to -40 dBFS",
+        "- LFSR dither and a low-pass of the decisions at the comparator against the stuck state of weak inputs "
+        "(the -40 dBFS row is open, see below)",
         "- 1.71 to 1.89 V, -40 to 105 C, SKY130 devices only (nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1, "
         "res_high_po)",
         "- real-number SystemVerilog model (Verilator) whose parameters come from block simulations at each corner",

@@ -82,49 +82,70 @@ below, and doc/timing.rst explains how far the sine could move.
 ## Results
 
 Every figure below comes from one `signoff run` of the whole configuration in a fresh clone (CI's
-`.ci/run`, 2026-12-21, commit 81584e3), unless its line says otherwise. The core is simulated from its
+`.ci/run`, 2026-12-22, commit cb6e318), unless its line says otherwise. The core is simulated from its
 extraction (C only) in every bench that holds it, and the other blocks from their schematics with junction
-areas and estimated wire loads; the SNDR row is judged on the real-number model (doc/model.rst), whose
+areas and estimated wire loads; the SNDR rows are judged on the real-number model (doc/model.rst), whose
 parameters come from block simulations of the same views at the same corner. "min" and "max" are over the
 three corners tt, ss_1v71_m40 (1.71 V, -40 C, slow, res and cap high) and ff_1v89_105 (1.89 V, 105 C, fast,
-res and cap low).
+res and cap low). The sndr, weak_signal and stuck_escape rows are missed and stand in signoff/pending
+with their reasons.
 
 | figure | bench | view | min | tt | max | limit |
 |---|---|---|---|---|---|---|
-| in-band tone for a -6 dBFS input, 256 cycles | modulator | extracted | -6.21 dBFS (ff) | -6.01 dBFS | -5.73 dBFS (ss) | -7.5 to -4.5 dBFS at tt, -9 to -3 at every corner |
-| supply power, whole modulator | modulator | extracted | 5.54 mW (ss) | 8.30 mW | 12.48 mW (ff) | at most 10 mW at tt |
-| centre frequency error after trim | trim | extracted | -0.085 % (ff) | +0.093 % | +0.117 % (ss) | within 0.15 % |
-| centre frequency error before trim (code 32) | trim | extracted | -6.30 % (ss) | -0.75 % | +5.31 % (ff) | quoted only |
-| trim codes f_trim, q_trim, p_trim | trim | extracted | 3, 73, 4 (ss) | 28, 50, 7 | 59, 80, 12 (ff) | searches end inside the range |
-| loaded Q, 140 to 65 mV, DAC switching 1010 | trim | extracted | 74.0 (ff) | 74.9 | 77.7 (ss) | 40 to 100 |
-| small-signal Q, 45 to 20 mV | trim | extracted | 85.6 (tt) | 85.6 | 94.6 (ss) | 40 to 100 (own row) |
-| Q from full scale down to 85 mV | trim | extracted | 55.8 (ff) | 58.9 | 59.5 (ss) | 40 to 100 (own row) |
-| working Q change for one q_trim step | trim | extracted | 2.87 % (ss) | 3.32 % | 3.56 % (ff) | under 5 % (own row) |
-| ring-down decay over 100 ns | trim | extracted | 15.7 dB (ss) | 17.0 dB | 17.0 dB (tt) | at least 3 dB |
-| ring-down frequency error | trim | extracted | -0.038 % (ff) | +0.118 % | +0.140 % (ss) | within 0.15 % (own row) |
-| sampling instant less DAC pulse centre | trim | extracted | -7.3 ps (ss) | +6.2 ps | +6.2 ps (tt) | within 15 ps (own row) |
-| DAC differential output resistance at 432 MHz | size | extracted | | | 247 kOhm (ss) | at least 150 kOhm at ss_1v71_m40 |
-| DAC P/N amplitude mismatch, mean and 3 sigma, 40 samples | dacpulse | extracted | -1.96 % | +0.34 % mean | +2.64 % | within 3 % |
-| StrongARM input offset, mean and 3 sigma, 40 samples | offset | schematic | -5.55 mV | +0.25 mV mean | +6.04 mV | within 10 mV (own row, at tt) |
-| DAC switch instant less the current's zero | modulator (response decks) | extracted | +53.3 ps (tt) | +53.3 ps | +64.3 ps (ss) | within 150 ps (own row; goal 60 ps, met at tt and ff) |
-| aux path against its nominal weight | modulator (response decks) | extracted | 0.667 (ff) | 0.763 | 0.911 (ss) | 0.6 to 0.95 (own row) |
-| pair's G drop at 0.1 V | dacac | extracted | 1.64 % (ff) | 1.72 % | 1.73 % (ss) | at most 2 % (own row) |
-| phase of the sampled ringing, as a time | modulator (response decks) | extracted | -90 ps (ss) | -59 ps | -56 ps (ff) | quoted only |
-| tank's ringing frequency in the loop (comparator clocked) less 432 MHz | model (response decks) | extracted | -0.231 % (ff) | -0.095 % | -0.067 % (ss) | quoted only (signoff/pending) |
-| StrongARM decision on 1 mV | chain | schematic | 187 ps (ff) | 226 ps | 295 ps (ss) | at most 400 ps (own row) |
-| SNDR in 4 MHz at -6 dBFS, lowest of eight tones, 65 536 cycles | model | model, parameters from the extracted core | 42.2 dB (ff) | 42.9 dB | 42.9 dB (tt) | at least 40 dB at every corner (46 dB stretch, missed) |
-| in-band tone, model less transistors, same 256 cycles | modulator | model against extracted | -0.43 dB (ff) | -0.27 dB | +0.04 dB (ss) | within 1 dB at every corner |
+| in-band tone for a -6 dBFS input, 256 cycles | modulator | extracted | -6.25 dBFS (ff) | -5.95 dBFS | -5.69 dBFS (ss) | -7.5 to -4.5 dBFS at tt, -9 to -3 at every corner |
+| supply power, whole modulator | modulator | extracted | 6.67 mW (ss) | 9.67 mW | 14.24 mW (ff) | at most 10 mW at tt |
+| centre frequency error after trim | trim | extracted | +0.071 % (tt) | +0.071 % | +0.091 % (ss) | within 0.15 % |
+| centre frequency error before trim (code 32) | trim | extracted | -6.32 % (ss) | -0.77 % | +5.29 % (ff) | quoted only |
+| trim codes f_trim, q_trim, p_trim | trim | extracted | 3, 75, 4 (ss) | 28, 51, 7 | 58, 81, 12 (ff) | searches end inside the range |
+| loaded Q, 140 to 65 mV, DAC switching 1010 | trim | extracted | 74.2 (tt) | 74.2 | 78.5 (ss) | 40 to 100 |
+| small-signal Q, 45 to 20 mV | trim | extracted | 84.3 (tt) | 84.3 | 96.5 (ss) | 40 to 100 (own row) |
+| Q from full scale down to 85 mV | trim | extracted | 58.6 (tt) | 58.6 | 62.9 (ss) | 40 to 100 (own row) |
+| working Q change for one q_trim step | trim | extracted | 2.68 % (ss) | 3.14 % | 3.68 % (ff) | under 5 % (own row) |
+| ring-down decay over 100 ns | trim | extracted | 15.6 dB (ss) | 17.1 dB | 17.1 dB (tt) | at least 3 dB |
+| ring-down frequency error | trim | extracted | +0.096 % (tt) | +0.096 % | +0.123 % (ff) | within 0.15 % (own row) |
+| sampling instant less DAC pulse centre | trim | extracted | -8.5 ps (ss) | +5.8 ps | +5.8 ps (tt) | within 15 ps (own row) |
+| DAC differential output resistance at 432 MHz | size | extracted | | | 248 kOhm (ss) | at least 150 kOhm at ss_1v71_m40 |
+| DAC P/N amplitude mismatch, mean and 3 sigma, 40 samples | dacpulse | extracted | -1.98 % | | +2.69 % | within 3 % |
+| StrongARM input offset, mean and 3 sigma, 40 samples | offset | schematic | -6.91 mV | | +7.05 mV | within 10 mV (own row, at tt) |
+| DAC switch instant less the current's zero | modulator (response decks) | extracted | +53.3 ps (tt) | +53.3 ps | +64.2 ps (ss) | within 150 ps (own row; goal 60 ps, met at tt and ff) |
+| aux path against its nominal weight | modulator (response decks) | extracted | 0.667 (ff) | 0.762 | 0.911 (ss) | 0.6 to 0.95 (own row) |
+| pair's G drop at 0.1 V | dacac | extracted | 1.63 % (ff) | 1.70 % | 1.72 % (ss) | at most 2 % (own row) |
+| StrongARM decision on 1 mV | chain | schematic | 187 ps (ff) | 225 ps | 292 ps (ss) | at most 400 ps (own row) |
+| dither generator: preset, sequence and level errors | dither | schematic | | 0, 0, 0 | | 0 at every corner (own rows) |
+| dither settling before the sampling edge, 1 % of the taps' full step | dither | schematic | 289 ps (ss) | 411 ps | 495 ps (ff) | at least 150 ps (own row) |
+| SNDR in 4 MHz at -6 dBFS, lowest of 16 tones (the band and the 0.5 MHz about its centre) with the offset at its mean and 10 mV either side, 65 536 cycles | model | model, parameters from the extracted core | 36.8 dB (tt) | 36.8 dB | 37.8 dB (ss) | at least 40 dB at every corner: missed (signoff/pending) |
+| longest run of equal decisions, -80 to 0 dBFS, 16 tones, three offsets, from rest and after a burst | model | model | 17 (ff) | 19 | 19 | at most 32 (own row) |
+| SNDR at -40 dBFS, lowest of 16 tones and three offsets | model | model | -3.6 dB (ff) | -2.7 dB | -1.1 dB (ss) | at least 0 dB (own row): missed (signoff/pending) |
+| longest run after an input at fs held every decision at +1, -40 dBFS tone, 64 cycles | modulator | extracted | 5 (tt, ff) | 5 | 5 (ff) | at most 32 (own row); not certified at ss_1v71_m40 (signoff/pending) |
+| in-band tone, model less transistors, same 256 cycles | modulator | model against extracted | -0.23 dB (tt) | -0.23 dB | +0.08 dB (ss) | within 1 dB at every corner |
 | deserializer: words wrong behind the model, unknown outputs after reset | logic | RTL (Verilator, Icarus) | | 0, 0 | | 0 and 0 |
 | deserializer: worst setup and hold slack, violations | flow | routed, ss_100C_1v60 and ff_n40C_1v95, 5 % derate | | +0.006 ns, +0.056 ns, 0 | | at least 0, at least 0, 0 |
 
 The SNDR is measured without the window's cap: the tone is fitted at its frequency with Hann weights and
-taken out of the record before the band is summed (keiband/spectrum.py). The model bench's tones lie on
-the bins of its records, where the old measure was not capped either.
+taken out of the record before the band is summed (keiband/spectrum.py). The model bench's tone set now
+covers the 0.5 MHz about the band centre, where the idle cycle of a 1-bit bandpass loop is strongest, and
+judges the comparator offset at 10 mV either side of its mean. On that set no setting of the levers tried
+(dither, a low-pass of the decisions, a decision window, a run breaker, a higher working Q) holds 40 dB
+even on the ideal loop, so the sndr row stays open with its three attempts in doc/loop.rst. On the eight
+band tones with the offset at its mean the same loop without the cure read 42.2 to 42.9 dB (CI run of
+commit 81584e3).
 
-Long records near the band centre, outside CI (`make sim CORNER=C CYCLES=4096 TONE=F SCHEMATIC=1` on the
-circuit of commit ead5a77, core from its schematic), against the model of commit 81584e3 on the same tone,
-level and length, with parameters fitted on the same view and corner (`python3 -m keiband.compare`;
-doc/long_runs.rst):
+The loop carries a cure for weak inputs (doc/loop.rst, "Small inputs and the band centre"). Without it
+every decision sticks at one value for weak inputs (doc/failures/loop-stuck-state.rst) and the idle cycle
+carries no tone below about -35 dBFS. With it the model's worst tone keeps a tone down to -55 dBFS and
+crosses 0 dB between -45 and -40 dBFS at every corner (`make model CORNER=C`, tree of commit cb6e318),
+and the longest run of equal decisions is 17 to 19 over every level. The lowest of the 16 tones and
+three offsets at -40 dBFS still reads under 0 dB.
+
+![model, SNDR against input level at every corner](doc/datasheet_levels.png)
+
+![model, SNDR against tone frequency at every corner](doc/datasheet_tones.png)
+
+Long records near the band centre of the circuit without the cure, outside CI (`make sim CORNER=C
+CYCLES=4096 TONE=F SCHEMATIC=1` on the circuit of commit ead5a77, core from its schematic), against the
+model of commit 81584e3 on the same tone, level and length (`python3 -m keiband.compare`;
+doc/long_runs.rst). They were not rerun with the dither generator, which makes the whole-circuit
+transient about four times slower (signoff/pending, near-centre-long-runs).
 
 | tone | corner | transistors | model, silent | model, four seeds |
 |---|---|---|---|---|
@@ -135,24 +156,13 @@ doc/long_runs.rst):
 | 432.140625 MHz | ff_1v89_105 | 40.7 dB, -6.15 dBFS | 43.8 dB | 43.2 to 44.6 dB |
 | 431.9 MHz | ff_1v89_105 | 40.0 dB, -6.13 dBFS | 40.8 dB | 40.2 to 42.6 dB |
 
-Near the centre the transistors read under 40 dB at ss_1v71_m40, closer to the centre than the sndr row's
-eight tones come (signoff/pending, review-24-band-centre). The model lies within 1.5 dB of the transistors
-on three records of six when silent, and from -1.8 to +3.1 dB on the others, about the spread that one
-record of 4096 cycles has (signoff/pending, model-long-run). It took the coil's loss in parallel with the
-tank until these records showed the difference (doc/failures/model-coil-loss.rst).
-
-SNDR against input level (`make model CORNER=tt`, worst tone, model with parameters from the extracted
-core, run at commit 91e6695 for the datasheet): 45.5 dB at -10 dBFS, 44.7 dB at full scale, 39.3 dB at -20 dBFS and 38.6 dB at -25 dBFS, and from -60 to -30 dBFS the model's bitstream is an idle cycle that carries no tone at all (doc/model.rst). The specification holds the -6 dBFS point only,
-and the loop's small inputs are an open item (signoff/pending, review-18-stuck-state).
-
-![model, SNDR against input level, tt](doc/model_tt_levels.png)
-
 ![spectrum, tt, 431.9 MHz, 4096 cycles, schematic core, commit ead5a77](doc/spectrum_tt_431p9.png)
 
-Power-up: after a 10 ns supply ramp the front settles in 166.7 ns at tt, 381.9 ns at ss_1v71_m40 and
-159.7 ns at ff_1v89_105 (powerup bench, schematic leaves, drawn core, `make crossings LOCKED=1` at commit
-ff172d1; the lct, DAC level, bias and pair-gate nodes within 5 to 10 mV). The 200 ns aim is met at tt and
-ff_1v89_105 and missed at ss_1v71_m40, which stays open in signoff/pending. The modulator bench allows 0.5 us.
+Power-up: after a 10 ns supply ramp the front settles in 163.2 ns at tt, 225.7 ns at ss_1v71_m40 and
+145.8 ns at ff_1v89_105 (powerup bench, drawn core, `signoff sim` at each corner, with the core's wider
+power-up switches). The 200 ns aim is missed at ss_1v71_m40 by the DAC's own reference, which stays open
+in signoff/pending. The modulator bench allows 0.5 us, and the dither register is released by the loop's
+power-up pulse at 446 to 562 ns (dither bench).
 
 Schematic against extracted core, at the rows that the specification judges on the extraction:
 
@@ -181,19 +191,18 @@ two phases, doc/crossings.rst), with the Q search of two ring-downs; the extract
 above, with the search of one (doc/benches.rst). The extracted core needs 4 to 8 more q_trim codes of tail
 than the schematic for the same working Q.
 
-CI time: the `.ci/run` of commit 81584e3 in a fresh clone took 23.4 minutes of wall time on this 8-core
-machine and 122.5 CPU minutes (7288 s user and 60 s system, `/usr/bin/time` around it, empty HOME, a
-Python virtual environment with only numpy on the PATH, so that make setup installed the rest), with
-nothing else running. It ended SIGNOFF PASS on signoff/core.toml and SIGNOFF PASS on
-signoff/keiband.toml, with every row met and all four faults caught, the model fault at 30.4 dB on
-sndr_typical; the stretch row sndr_stretch (46 dB) is printed as missed. The trim, modulator and model
-benches each run their own searches and share no run (doc/benches.rst). The run of commit d83fbb0, with
-the model before the coil's series loss, took 27.3 minutes and 137.9 CPU minutes with one other job beside
-it, and the run of commit 5a34a4f (docs and the long-record path changed since 81584e3) 25.8 minutes and
-135.2 CPU minutes with nothing else running, and that of commit 99bd29e (a refactor of the model fit's
-reading of the response decks) 26.8 minutes and 148.7 CPU minutes, with every figure as in the run of
-81584e3. On a 2-core machine CI would need well over an hour of its 120
-minutes.
+CI time: the `.ci/run` of commit cb6e318 in a fresh clone took 58.1 minutes of wall time on this 8-core
+machine and 209.6 CPU minutes (12 494 s user and 82 s system, `/usr/bin/time` around it, empty HOME), with
+three `make model` runs and two scratch transients beside it for part of the time. That is over the
+3 hours that CI aims at (signoff/pending, ci-time). It ended SIGNOFF PASS on signoff/core.toml and SIGNOFF
+FAIL on signoff/keiband.toml, on the stuck_escape figure at ss_1v71_m40 alone beside the rows that
+signoff/pending then held, and with all three of its faults caught (the model fault, the decisions'
+low-pass with its filter drivers swapped, on stuck_state_typical). That row is now pending too
+(commit d286783), and every other figure above is that run's. A run of commit d286783 was stopped part
+way, because a cleanup of scratch transients that shared the deck's name also ended its modulator
+benches, so no clean-clone run of the present state has finished yet. The dither generator makes the
+whole-circuit transient about four times slower, and the modulator bench is now the longest. The run of
+commit 81584e3, before the cure, took 23.4 minutes and 122.5 CPU minutes.
 
 Open items, each with its reason, are in signoff/pending, which CI prints. The crossed corners are in
 doc/crossings.rst: every block bench runs at all five, and every row is met there except at
@@ -233,13 +242,14 @@ only numpy on the PATH), and `.ci/run` in the same way (commit 81584e3).
 | command | what it does |
 |---|---|
 | `make size CORNER=ss_1v71_m40` | the DAC's Rout and Cout, and the pair's Gm and the tank's Cp from them |
-| `make loop` | the ideal loop's sweep of working Q and aux weight, and the Q step it asks for (doc/loop.rst) |
+| `make loop` | the ideal loop's sweep of working Q and aux weight, the Q step it asks for, and the levers against the stuck state at every level (doc/loop.rst) |
 | `make layout` | the core in Magic, then `signoff run signoff/core.toml` (DRC, LVS, C-only extraction, the core's own Rout row and the layout fault) and doc/core_layout.png |
 | `make crossings` | each block's short bench at the five crossed corners, outside CI (doc/crossings.rst) |
-| `make model CORNER=tt` | the model bench at one corner: block simulations for the parameters, eight tones of 65 536 cycles, then the worst tone's spectrum and its SNDR against input level in build/model_CORNER_* |
+| `make model CORNER=tt` | the model bench at one corner: block simulations for the parameters, 16 tones of 65 536 cycles at -6 and -40 dBFS with three offsets, the stuck-state sweep, then the worst tone's spectrum, its SNDR against input level and the SNDR against tone frequency in build/model_CORNER_* |
 | `make logic` | the deserializer's self-checking bench behind the model (Verilator) and its reset test (Icarus) |
 | `make flow` | the deserializer through the stock OpenROAD flow (sky130hd, slow and fast corners, 5 % derate), results in build/flow |
-| `make datasheet` | doc/datasheet.md from the last `signoff run` of signoff/keiband.toml and make model's curves at tt, running either first where it is missing |
+| `make curves` | f0 against f_trim, Q against q_trim and the DAC's Rout against frequency at three corners, outside CI (about 2 CPU minutes) |
+| `make datasheet` | doc/datasheet.md from the last `signoff run` of signoff/keiband.toml, make model's curves at the three corners and make curves, running each first where it is missing |
 
 ## Required tools
 
