@@ -57,14 +57,15 @@ vpu pu 0 0
 vpub pub 0 {vdd}
 
 .control
-save i(vtp) i(vsump) i(vsupb) v(vgn) v(vgp)
+save i(vtp) i(vtn) i(vsump) i(vsumn) i(vsupb) v(vgn) v(vgp)
 let per = 1.7361111e-9
 * vgn settles from the operating point with a time constant of about 35 ns (tt); 200 ns leave it within
 * 0.05 mV of its final level. A 20 ps step limit (86 points a period) moved one mismatch sample's
-* pn_mismatch_pct by 0.05 % against 10 ps, less than moving the four read periods does (up to 0.37 %).
-tran 1p 208n 200n 20p
-linearize i(vtp) i(vsump) i(vsupb)
+* pn_charge_pct by 0.05 % against 10 ps, less than moving the four read periods does (up to 0.37 %).
+tran 1p 215n 200n 20p
+linearize i(vtp) i(vtn) i(vsump) i(vsumn) i(vsupb)
 let w0 = 2 * pi * 432e6
+let ws = 2 * pi * 576e6
 let q = vector(4)
 let qa = vector(4)
 let pk = vector(4)
@@ -78,7 +79,6 @@ foreach k 0 1 2 3
   let win = (time ge (n - 0.5) * per) * (time lt (n + 0.5) * per)
   let ip = -sgn * i(vtp) * win
   let ia = -sgn * i(vsump) * win
-  let npt = mean(win) * length(win)
   let qk = mean(ip) * length(ip) * 1e-12
   let q[$k] = qk
   let qa[$k] = mean(ia) * length(ia) * 1e-12
@@ -89,9 +89,32 @@ foreach k 0 1 2 3
   let fw[$k] = mean(ip * cos(w0 * (time - tck))) * length(ip) * 1e-12 / qk
 end
 
+* Each source's own current over 116T to 123T: the P source feeds tp in even periods and tn in odd
+* ones, the N source the other node. Its amplitude is the fundamental at fs, which the pulse charge
+* does not see, because the reference sets the mean current alone.
+let cycle = floor(time / per + 0.5)
+let odd = 2 * (cycle / 2 - floor(cycle / 2))
+let win8 = (time ge 115.5 * per) * (time lt 123.5 * per)
+let ip8 = -(i(vtp) * (1 - odd) + i(vtn) * odd) * win8
+let in8 = (i(vtn) * (1 - odd) + i(vtp) * odd) * win8
+let ipa8 = -(i(vsump) * (1 - odd) + i(vsumn) * odd) * win8
+let ina8 = (i(vsumn) * (1 - odd) + i(vsump) * odd) * win8
+let scale = 2 * length(time) * 1e-12 / (8 * per)
+let fund_p = scale * sqrt(mean(ip8 * cos(ws * time))^2 + mean(ip8 * sin(ws * time))^2)
+let fund_n = scale * sqrt(mean(in8 * cos(ws * time))^2 + mean(in8 * sin(ws * time))^2)
+let fund_pa = scale * sqrt(mean(ipa8 * cos(ws * time))^2 + mean(ipa8 * sin(ws * time))^2)
+let fund_na = scale * sqrt(mean(ina8 * cos(ws * time))^2 + mean(ina8 * sin(ws * time))^2)
+
+let pn_mismatch_pct = 100 * (fund_p - fund_n) / ((fund_p + fund_n) / 2)
+let pn_aux_pct = 100 * (fund_pa - fund_na) / ((fund_pa + fund_na) / 2)
+let fund_p_ua = 1e6 * fund_p
+let fund_n_ua = 1e6 * fund_n
 let qp = (q[0] + q[2]) / 2
 let qn = (q[1] + q[3]) / 2
-let pn_mismatch_pct = 100 * (qp - qn) / ((qp + qn) / 2)
+let pn_charge_pct = 100 * (qp - qn) / ((qp + qn) / 2)
+let fp = (q[0] * fw[0] + q[2] * fw[2]) / 2
+let fn = (q[1] * fw[1] + q[3] * fw[3]) / 2
+let pn_f0_pct = 100 * (fp - fn) / ((fp + fn) / 2)
 let peak_to_mean = mean(pk)
 let f0_weight = mean(fw)
 let centre_ps = mean(tc)
@@ -102,7 +125,8 @@ let peak_to_mean_n = (pk[1] + pk[3]) / 2
 let i2_ua = 1e6 * mean(qa) / per
 let i1_ua = 1e6 * mean(q) / per + i2_ua
 let dacbias_ua = -1e6 * mean(i(vsupb))
-print pn_mismatch_pct peak_to_mean f0_weight centre_ps i1_ua i2_ua dacbias_ua
+print pn_mismatch_pct pn_aux_pct fund_p_ua fund_n_ua pn_charge_pct pn_f0_pct
+print peak_to_mean f0_weight centre_ps i1_ua i2_ua dacbias_ua
 print centre_p_ps centre_n_ps peak_to_mean_p peak_to_mean_n
 .endc
 .end

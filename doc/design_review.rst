@@ -43,9 +43,9 @@ First review
      - Sine-driven square-law sources give (1 + cos)² pulses (peak 2.67 I1, f0 weight 0.798), so the aux
        path is 15% high and a -6 dBFS input reads -8.8 dBFS. P/N amplitude drifts with mobility.
      - serious
-     - Degenerated sources with equal res_high_po for P and N give a linear V-to-I whose amplitudes
-       track. The mean current is biased with the sine present. Aux weight and full scale are sized from
-       the measured pulse.
+     - Degenerated sources with equal res_high_po for P and N. The mean current is biased with the sine
+       present. Aux weight and full scale are sized from the measured pulse. The P and N amplitudes do
+       not track by themselves (row 26).
      - dacpulse bench at every corner (dac_pn_mismatch, peak_to_mean, f0_weight); modulator bench
        (function_typical)
    * - 5
@@ -328,3 +328,22 @@ each measured without the window's cap of finding 23.
        mean, but not within 1.5 dB on every record (-1.8 to +3.1 dB silent), about the spread of one
        record.
      - doc/long_runs.rst (near-centre records); signoff/pending (model-long-run)
+
+Later finding
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The P/N row read pulse charge, which the reference sets. The sources' fundamentals at fs were 6 to
+       15 % apart at every corner.
+     - serious
+     - Units resized, cascode levels shifted, P coupling MIM resized (doc/failures/dac-pn-mismatch.rst).
+     - dacpulse bench (dac_pn_mismatch, dac_pn_mismatch_corners)

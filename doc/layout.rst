@@ -27,12 +27,12 @@ that belongs to tn on the right, so the two halves are mirror images. From top t
      - P degeneration resistors (27 columns, res_high_po W = 1, L = 38) in their own p-tap ring, vdd rail
        over the far ends
    * - 4 to 52
-     - n-well with an n-tap ring: P source array (27 columns, W = 12, L = 0.5), P cascodes MCP (two
+     - n-well with an n-tap ring: P source array (27 columns, W = 10, L = 0.75), P cascodes MCP (two
        halves) with MCPA between them, P switches MSP1, MSPA1 | MSPA2, MSP2
    * - -4 to 4
      - band with the tp | tn and sump | sumn tracks; RSUMP and RSUMN lie across them at x = -16 and +16
    * - -79 to -4
-     - p-tap ring: N switches, N cascodes MCN (two halves) with MCNA, N source array (W = 6, L = 0.5) and
+     - p-tap ring: N switches, N cascodes MCN (two halves) with MCNA, N source array (W = 3, L = 1) and
        its resistors, vss rail over the far ends
    * - -116 to -79
      - p-tap ring: tail resistors RQ1, RQ2, the Q row, the dump row, dump resistors RDU1, RDU2; CQ2 and
@@ -44,7 +44,7 @@ that belongs to tn on the right, so the two halves are mirror images. From top t
 Metal1 straps the devices, metal2 runs vertically (risers from combs over the strips), metal3 runs
 horizontally (buses and tracks), and metal4 carries the tank lines from the band down to the pair and the
 capacitor top plates (x = -31.4 and +31.4), vdd (x = -28 and +28, over the ring sides) and vss (x = -29.6
-and +29.6). The cell is 132.9 um by 248.3 um, 32 992 um² (signoff figure core.area_um2).
+and +29.6). The cell is 132.9 um by 247.3 um, 32 859 um² (signoff figure core.area_um2).
 
 Matching
 --------
@@ -127,8 +127,8 @@ build/xschem/core.spice in devices, sizes and wiring. Antenna rules are not run.
 
 The DAC's differential output resistance and capacitance at 432 MHz come from the coreac bench
 (benches/coreac.sp), which holds the core alone. The bias gates are fed from ideal sources at the levels
-that dacbias gives at each corner (an operating point of the dacac deck at that corner, data state 1,
-pair off, run privately) through 10 kOhm, the
+that dacbias gives at each corner (their mean over eight periods with the sine present and the data
+held, a scratch run on the dacpulse deck's circuit, not a bench) through 10 kOhm, the
 Q pair is off, and the worse of the two data states is printed. Only ss_1v71_m40 is judged, at least
 150 kOhm, as in the specification.
 
@@ -143,28 +143,30 @@ Q pair is off, and the worse of the two data states is printed. Only ss_1v71_m40
      - ff_1v89_105
    * - rout_kohm
      - extracted
-     - 118.8
-     - 223.7
-     - 50.7
+     - 126.5
+     - 222.5
+     - 41.0
    * - rout_kohm
      - schematic
-     - 133.0
-     - 241.2
-     - 59.4
+     - 138.3
+     - 239.4
+     - 48.0
    * - cout_ff
      - extracted
-     - 226.6
-     - 210.5
-     - 259.4
+     - 228.7
+     - 213.6
+     - 267.1
    * - cout_ff
      - schematic
-     - 158.4
-     - 143.9
-     - 187.8
+     - 159.7
+     - 145.9
+     - 193.9
 
-The extracted core adds about 68 fF at the tank nodes. The largest extracted capacitances at tp are to
+The figures come from ``signoff sim signoff/core.toml coreac --corner C`` (and ``--schematic``) on the
+core with the source units of doc/failures/dac-pn-mismatch.rst. The extracted core adds about 69 fF at
+the tank nodes. The largest extracted capacitances at tp are to
 vss (22 fF), to the pair's source nodes qs1 and ds1 (15 fF each) and to pmainx (8 fF). It loses 7 to 15% of its output resistance, mainly to the wiring capacitance at
-the cascode sources nmain and pmain: the same extracted deck at ss_1v71_m40 with every extracted capacitor
+the cascode sources nmain and pmain: with the earlier source units, the same extracted deck at ss_1v71_m40 with every extracted capacitor
 removed gives 305 kOhm, and with only those touching nmain, naux, pmain and paux put back 252 kOhm (a
 one-off run on the deck that signoff wrote, not a bench).
 

@@ -169,8 +169,9 @@ signoff/keiband.toml response --corner C``, drawn core, new switch driver).
 
 The ringing phase of about -48 ps means that the tank rings as if the comparator sampled 48 ps before
 the centre of a symmetric pulse, although the p search puts the sampling instant within 1 ps of the charge
-centroid that the dacpulse deck measures. The P and N halves of the DAC pulse have centroids 122 ps apart
-(dacpulse deck at tt, drawn core: +81 and -41 ps), as they had in the first circuit (+61 and -64 ps), so
+centroid that the dacpulse deck measures. In the circuit of these records the P and N halves of the DAC
+pulse had centroids 122 ps apart (dacpulse deck at tt, drawn core: +81 and -41 ps; 168 ps since the
+source units changed), as they had in the first circuit (+61 and -64 ps), so
 each half is off the sampling instant although their sum is centred. In the ideal loop a sampling instant
 0.027 T early costs nothing on the lowest tone at Q 74 (42.1 dB with it, 40.9 dB without, aux 0.8, with
 ``--sample-offset -0.027``). The

@@ -78,7 +78,7 @@ with keiband/modelfit.py. Each runs every deck itself and shares no run with ano
      - dacpulse deck, main and aux outputs, four read periods
    * - pulse_centre
      - where the tables' centre lies after the clock edge
-     - the README's sine phase (70 ps) and the dacpulse deck's sine lead
+     - the README's sine phase (50 ps) and the dacpulse deck's sine lead
    * - sample_delay
      - sampling instant after the clock edge
      - p search: clkbuf delay at the chosen code plus the StrongARM's aperture (clkdelay and aperture decks)

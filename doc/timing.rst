@@ -93,9 +93,31 @@ Q step, 70 ps                  2.88 %       3.35 %       3.44 %       5.38 %    
 
 The 45 ps lines come from ``make crossings LOCKED=1`` at ff172d1, whose response bench still read the loop
 at the code of the first AC Q search; from 6dbc338 on it reads it at the trim bench's working codes. The
-switch_timing row (±150 ps) is now met at all eight corners, with 133.0 ps at ss_1v71_m40_low the
-largest, and the ±60 ps goal at tt, ff_1v89_105 and four crossings. p_trim runs from code 2 to 12 of its
-1 to 14, so the fast corners keep two codes in hand.
+switch_timing row (±150 ps) was then met at all eight corners, with 133.0 ps at ss_1v71_m40_low the
+largest, and the ±60 ps goal at tt, ff_1v89_105 and four crossings. p_trim ran from code 2 to 12 of its
+1 to 14.
+
+The sine 20 ps earlier
+----------------------
+
+The DAC's source units changed to equalise the P and N amplitudes (doc/failures/dac-pn-mismatch.rst), and
+the longer P gate makes the P current lag more. The DAC pulse's centre moved 16 ps later at tt, 29 ps
+later at ff_1v89_105 and 8 ps earlier at ss_1v71_m40, and with the sine at 70 ps the p search at the fast
+corner ran past code 15. The sine now peaks 50 ps after the clock edge. The trim and modulator benches
+(``signoff sim signoff/keiband.toml trim`` and ``modulator --corner C``, drawn core, on the tree of that
+change) read:
+
+===================  ========  ===========  ===========
+figure               tt        ss_1v71_m40  ff_1v89_105
+===================  ========  ===========  ===========
+p_trim code          6         3            13
+align_ps             -3.2      +6.8         -2.7
+switch_zero_ps       57.6      92.5         45.7
+aux_weight           0.765     0.904        0.670
+===================  ========  ===========  ===========
+
+The switch_timing row is met at the three corners and the ±60 ps goal at tt and ff_1v89_105. The five
+crossings of the table above were not rerun with the new source units.
 
 What is left
 ------------

@@ -86,11 +86,10 @@ def digital_loads(net):
 
 # The DAC sine: amplitude on each side, and where its peak sits against the clock edges at CLOCK_DELAY + n T.
 # This phase is an interface requirement of the IP (README, pin table). It puts the sampling instant on the
-# DAC pulse's centre inside the p_trim range at every corner and at the crossings. A later sine moves the
-# DAC switches closer to the current's zero, but p_trim has to follow it: 130 ps later ran p_trim off its
-# range, 25 ps later (70 ps from 45) moves it by two to three codes (doc/timing.rst).
+# DAC pulse's centre inside the p_trim range at every corner. A later sine moves the DAC switches closer to
+# the current's zero, but p_trim has to follow it: 130 ps later ran p_trim off its range (doc/timing.rst).
 SINE_AMPLITUDE = 0.3
-SINE_PEAK = CLOCK_DELAY + 70e-12
+SINE_PEAK = CLOCK_DELAY + 50e-12
 SWITCH_LEAD = 50e-12  # the switch driver's delay, taken off when a bench drives it directly
 
 # -6 dBFS input, held at every corner: half of the full-scale current at the working Q over gm_in's Gm, with

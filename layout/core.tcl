@@ -128,16 +128,32 @@ proc column_role {c} {
     return m3
 }
 
+# Unit sizes; go is the gate contact's offset from the diffusion's centre line
+set unit(n) {w 3 l 1}
+set unit(p) {w 10 l 0.75}
+proc unit_go {kind} {
+    global unit
+    set hw [expr {[dict get $unit($kind) w] / 2.0}]
+    return [expr {$hw + ($kind eq "n" ? 0.275 : 0.32)}]
+}
+
 proc source_array {kind yT s rgap ymain yaux ygate ringx} {
+    global unit
+    set w [dict get $unit($kind) w]
+    set l [dict get $unit($kind) l]
+    set params [list w $w l $l nf 1 guard 0]
+    set hw [expr {$w / 2.0}]
+    set go [unit_go $kind]
     if {$kind eq "n"} {
         set gen sky130_fd_pr__nfet_01v8
-        set params {w 6 l 0.5 nf 1 guard 0}
-        set hw 3.0; set go 3.275; set pfx N
+        set pfx N
     } else {
         set gen sky130_fd_pr__pfet_01v8
-        set params {w 12 l 0.5 nf 1 guard 0}
-        set hw 6.0; set go 6.32; set pfx P
+        set pfx P
     }
+    # source and drain contacts, and the resistor's head contact
+    set dx [expr {$l / 2.0 + 0.145}]
+    set dr 0.395
     set yR [expr {$yT + $s * ($go + $rgap + 20.0)}]
     set yhead [expr {$yR - $s * 20.0}]
     set yfar [expr {$yR + $s * 20.0}]
@@ -158,18 +174,19 @@ proc source_array {kind yT s rgap ymain yaux ygate ringx} {
         set role [column_role $c]
         device ${pfx}U$c $gen $params $x $yT
         device ${pfx}R$c sky130_fd_pr__res_high_po_0p69 {w 1 l 38 guard 0 wmin 0.35 wmax 0} $x $yR
-        set xs [expr {$x - 0.395}]
-        set xd [expr {$x + 0.395}]
+        set xs [expr {$x - $dx}]
+        set xd [expr {$x + $dx}]
 
-        # source to its resistor
+        # source to its resistor, with a jog where the contacts lie wider than the resistor's head
         via1 $xs $ysrc
         vwire m2 $xs $ysrc $yhead 0.32
-        via1 $xs $yhead
+        if {$dx > $dr} { hwire m2 [expr {$xs - 0.16}] [expr {$x - $dr + 0.16}] $yhead 0.32 }
+        via1 [expr {$x - $dr}] $yhead
 
         if {$role eq "dummy"} {
             # gate to drain, and source and drain to the ring by a metal2 strap
-            rect m1 [expr {$x - 0.23}] [expr {$ygs - 0.115}] [expr {$x + 0.51}] [expr {$ygs + 0.115}]
-            rect m1 [expr {$x + 0.28}] [expr {$yT - $s * ($hw - 0.1)}] [expr {$x + 0.51}] [expr {$ygs + 0.115 * $s * -1}]
+            rect m1 [expr {$x - 0.23}] [expr {$ygs - 0.115}] [expr {$xd + 0.115}] [expr {$ygs + 0.115}]
+            rect m1 [expr {$xd - 0.115}] [expr {$yT - $s * ($hw - 0.1)}] [expr {$xd + 0.115}] [expr {$ygs + 0.115 * $s * -1}]
             via1 $xs $yT
             via1 $xd $yT
             continue
@@ -188,21 +205,24 @@ proc source_array {kind yT s rgap ymain yaux ygate ringx} {
 
     # group tracks
     foreach {role c1 c2} {m1 2 9 m2 10 16 m3 17 24} {
-        hwire m1 [expr {[column_x $c1] - 0.6}] [expr {[column_x $c2] - 0.2}] $ytrack(main) 0.4
+        hwire m1 [expr {[column_x $c1] - $dx - 0.2}] [expr {[column_x $c2] - 0.2}] $ytrack(main) 0.4
     }
-    hwire m1 [expr {[column_x 7] - 0.6}] [expr {[column_x 19] - 0.2}] $ytrack(aux) 0.4
+    hwire m1 [expr {[column_x 7] - $dx - 0.2}] [expr {[column_x 19] - 0.2}] $ytrack(aux) 0.4
 
     # dummy straps to the ring
-    hwire m2 [expr {-$ringx}] [expr {[column_x 1] + 0.555}] $yT 0.32
-    hwire m2 [expr {[column_x 25] - 0.555}] $ringx $yT 0.32
+    hwire m2 [expr {-$ringx}] [expr {[column_x 1] + $dx + 0.16}] $yT 0.32
+    hwire m2 [expr {[column_x 25] - $dx - 0.16}] $ringx $yT 0.32
     via1 [expr {-$ringx}] $yT
     via1 $ringx $yT
 
-    # gate strap and its stub to the gate track
-    hwire m1 [expr {[column_x 2] - 0.23}] [expr {[column_x 24] + 0.23}] $ygs 0.23
-    set xg [expr {[column_x 2] + 1.0}]
-    via1 $xg $ygs
-    vwire m2 $xg $ygs $ygate 0.32
+    # gate strap and its stub to the gate track, left of the first live unit where no drain riser runs;
+    # the via sits on a jog away from the diffusion, clear of the unit's source contact
+    set xg [expr {[column_x 2] - 0.8}]
+    set yv [expr {$ygs - $s * 0.5}]
+    hwire m1 [expr {$xg - 0.115}] [expr {[column_x 24] + 0.23}] $ygs 0.23
+    vwire m1 $xg $ygs $yv 0.23
+    via1 $xg $yv
+    vwire m2 $xg $yv $ygate 0.32
     via2 $xg $ygate
 
     # far-end rail over every resistor head
@@ -385,10 +405,10 @@ hwire m3 -$xport -20.8 34.8 0.4
 
 # source array in its well, resistors in their own ring above it
 lassign [source_array p 41.9 1 7.0 33.8 32.8 34.8 $ringpx] yRp yfarp
-set ringp_top [expr {41.9 + 6.32 + 3.5}]
+set ringp_top [expr {41.9 + [unit_go p] + 3.5}]
 ring n -$ringpx $ringp_bot $ringpx $ringp_top
 rect nwell [expr {-$ringpx - 0.385}] [expr {$ringp_bot - 0.385}] [expr {$ringpx + 0.385}] [expr {$ringp_top + 0.385}]
-set ringr_bot [expr {41.9 + 6.32 + 5.0}]
+set ringr_bot [expr {41.9 + [unit_go p] + 5.0}]
 set ringr_top [expr {$yfarp + 2.3}]
 ring p -$ringx $ringr_bot $ringx $ringr_top
 

@@ -23,8 +23,8 @@ C {ipin.sym} -400 600 0 0 {name=p16 lab=pub}
 C {ipin.sym} -400 640 0 0 {name=p17 lab=ibias}
 C {iopin.sym} -400 680 0 0 {name=p18 lab=vdd}
 C {iopin.sym} -400 720 0 0 {name=p19 lab=vss}
-T {N sources, 12.5 uA mean per finger} 0 120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MN1 L=0.5 W=42 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {N sources, 12.5 uA mean per finger, 3/1 so that their gm tracks the P units' over temperature} 0 120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MN1 L=1 W=21 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 210 0 0 {name=l1 lab=nmain}
 C {lab_pin.sym} 180 240 0 0 {name=l2 lab=vgn}
 C {lab_pin.sym} 220 270 0 0 {name=l3 lab=nsm1}
@@ -59,7 +59,7 @@ C {sky130_fd_pr/res_high_po.sym} 4340 240 0 0 {name=RN1g W=1 L=38 model=res_high
 C {lab_pin.sym} 4340 210 0 0 {name=l23 lab=nsm1}
 C {lab_pin.sym} 4340 270 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} 4320 240 0 0 {name=l25 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 240 0 0 {name=MN2 L=0.5 W=42 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 240 0 0 {name=MN2 L=1 W=21 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 210 0 0 {name=l26 lab=nmain}
 C {lab_pin.sym} 1300 240 0 0 {name=l27 lab=vgn}
 C {lab_pin.sym} 1340 270 0 0 {name=l28 lab=nsm2}
@@ -94,7 +94,7 @@ C {sky130_fd_pr/res_high_po.sym} 6540 240 0 0 {name=RN2g W=1 L=38 model=res_high
 C {lab_pin.sym} 6540 210 0 0 {name=l48 lab=nsm2}
 C {lab_pin.sym} 6540 270 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 6520 240 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 440 0 0 {name=MN3 L=0.5 W=42 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 440 0 0 {name=MN3 L=1 W=21 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 410 0 0 {name=l51 lab=nmain}
 C {lab_pin.sym} 180 440 0 0 {name=l52 lab=vgn}
 C {lab_pin.sym} 220 470 0 0 {name=l53 lab=nsm3}
@@ -129,7 +129,7 @@ C {sky130_fd_pr/res_high_po.sym} 4340 440 0 0 {name=RN3g W=1 L=38 model=res_high
 C {lab_pin.sym} 4340 410 0 0 {name=l73 lab=nsm3}
 C {lab_pin.sym} 4340 470 0 0 {name=l74 lab=vss}
 C {lab_pin.sym} 4320 440 0 0 {name=l75 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 440 0 0 {name=MNA L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 440 0 0 {name=MNA L=1 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 410 0 0 {name=l76 lab=naux}
 C {lab_pin.sym} 1300 440 0 0 {name=l77 lab=vgn}
 C {lab_pin.sym} 1340 470 0 0 {name=l78 lab=nsa}
@@ -144,8 +144,8 @@ C {sky130_fd_pr/res_high_po.sym} 5840 440 0 0 {name=RNAb W=1 L=38 model=res_high
 C {lab_pin.sym} 5840 410 0 0 {name=l83 lab=nsa}
 C {lab_pin.sym} 5840 470 0 0 {name=l84 lab=vss}
 C {lab_pin.sym} 5820 440 0 0 {name=l85 lab=vss}
-T {P sources, 12.5 uA mean per finger} 0 720 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 840 0 0 {name=MP1 L=0.5 W=84 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {P sources, 12.5 uA mean per finger, 10/0.75 against the N units' 3/1} 0 720 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 840 0 0 {name=MP1 L=0.75 W=70 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 810 0 0 {name=l86 lab=psm1}
 C {lab_pin.sym} 180 840 0 0 {name=l87 lab=vgp}
 C {lab_pin.sym} 220 870 0 0 {name=l88 lab=pmain}
@@ -180,7 +180,7 @@ C {sky130_fd_pr/res_high_po.sym} 4340 840 0 0 {name=RP1g W=1 L=38 model=res_high
 C {lab_pin.sym} 4340 810 0 0 {name=l108 lab=vdd}
 C {lab_pin.sym} 4340 870 0 0 {name=l109 lab=psm1}
 C {lab_pin.sym} 4320 840 0 0 {name=l110 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 840 0 0 {name=MP2 L=0.5 W=84 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 840 0 0 {name=MP2 L=0.75 W=70 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 810 0 0 {name=l111 lab=psm2}
 C {lab_pin.sym} 1300 840 0 0 {name=l112 lab=vgp}
 C {lab_pin.sym} 1340 870 0 0 {name=l113 lab=pmain}
@@ -215,7 +215,7 @@ C {sky130_fd_pr/res_high_po.sym} 6540 840 0 0 {name=RP2g W=1 L=38 model=res_high
 C {lab_pin.sym} 6540 810 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 6540 870 0 0 {name=l134 lab=psm2}
 C {lab_pin.sym} 6520 840 0 0 {name=l135 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1040 0 0 {name=MP3 L=0.5 W=84 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1040 0 0 {name=MP3 L=0.75 W=70 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1010 0 0 {name=l136 lab=psm3}
 C {lab_pin.sym} 180 1040 0 0 {name=l137 lab=vgp}
 C {lab_pin.sym} 220 1070 0 0 {name=l138 lab=pmain}
@@ -250,7 +250,7 @@ C {sky130_fd_pr/res_high_po.sym} 4340 1040 0 0 {name=RP3g W=1 L=38 model=res_hig
 C {lab_pin.sym} 4340 1010 0 0 {name=l158 lab=vdd}
 C {lab_pin.sym} 4340 1070 0 0 {name=l159 lab=psm3}
 C {lab_pin.sym} 4320 1040 0 0 {name=l160 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 1040 0 0 {name=MPA L=0.5 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 1040 0 0 {name=MPA L=0.75 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 1010 0 0 {name=l161 lab=psa}
 C {lab_pin.sym} 1300 1040 0 0 {name=l162 lab=vgp}
 C {lab_pin.sym} 1340 1070 0 0 {name=l163 lab=paux}

@@ -72,7 +72,7 @@ C {lab_pin.sym} 180 1320 0 0 {name=l35 lab=nx}
 C {lab_pin.sym} 220 1350 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 220 1320 0 0 {name=l37 lab=vss}
 T {37 uA out of the replica} 270 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 1320 0 0 {name=MRP1 L=0.5 W=36 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 760 1320 0 0 {name=MRP1 L=0.75 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 1290 0 0 {name=l38 lab=pr1}
 C {lab_pin.sym} 740 1320 0 0 {name=l39 lab=vgp}
 C {lab_pin.sym} 780 1350 0 0 {name=l40 lab=pc1}
@@ -94,12 +94,12 @@ C {lab_pin.sym} 200 1490 0 0 {name=l49 lab=na}
 C {lab_pin.sym} 200 1550 0 0 {name=l50 lab=vgp}
 C {lab_pin.sym} 180 1520 0 0 {name=l51 lab=vss}
 T {DC path, far above the MIM at fs} 270 1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1520 0 0 {name=CCP model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1520 0 0 {name=CCP model=cap_mim_m3_1 W=47 L=47 MF=1 spiceprefix=X}
 C {lab_pin.sym} 760 1490 0 0 {name=l52 lab=sinn}
 C {lab_pin.sym} 760 1550 0 0 {name=l53 lab=vgp}
-T {sine onto P gates} 830 1560 0 0 0.2 0.2 {}
+T {sine onto P gates, sized for equal P and N fundamentals} 830 1560 0 0 0.2 0.2 {}
 T {N gate level: N replica matches P replica with the sine} 0 1840 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1960 0 0 {name=MRP L=0.5 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1960 0 0 {name=MRP L=0.75 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1930 0 0 {name=l54 lab=pr}
 C {lab_pin.sym} 180 1960 0 0 {name=l55 lab=vgp}
 C {lab_pin.sym} 220 1990 0 0 {name=l56 lab=pc2}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 180 2160 0 0 {name=l70 lab=vcn}
 C {lab_pin.sym} 220 2190 0 0 {name=l71 lab=nc2}
 C {lab_pin.sym} 220 2160 0 0 {name=l72 lab=vss}
 T {same Vds as the array} 270 2200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 2160 0 0 {name=MRN2 L=0.5 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 2160 0 0 {name=MRN2 L=1 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 2130 0 0 {name=l73 lab=nc2}
 C {lab_pin.sym} 740 2160 0 0 {name=l74 lab=vgn}
 C {lab_pin.sym} 780 2190 0 0 {name=l75 lab=nr2}
@@ -166,8 +166,8 @@ C {lab_pin.sym} 220 2830 0 0 {name=l93 lab=vcn}
 C {lab_pin.sym} 220 2800 0 0 {name=l94 lab=vdd}
 T {6 uA} 270 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 2800 0 0 {name=MNC L=2.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 2770 0 0 {name=l95 lab=vcn}
-C {lab_pin.sym} 740 2800 0 0 {name=l96 lab=vcn}
+C {lab_pin.sym} 780 2770 0 0 {name=l95 lab=vcn0}
+C {lab_pin.sym} 740 2800 0 0 {name=l96 lab=vcn0}
 C {lab_pin.sym} 780 2830 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 780 2800 0 0 {name=l98 lab=vss}
 T {long, vcn near nmain + Vgs} 830 2840 0 0 0.2 0.2 {}
@@ -183,11 +183,21 @@ C {lab_pin.sym} 1900 2800 0 0 {name=l104 lab=vss}
 T {7.7 uA} 1950 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 3000 0 0 {name=MPC L=1.5 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2970 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 180 3000 0 0 {name=l106 lab=vcp}
-C {lab_pin.sym} 220 3030 0 0 {name=l107 lab=vcp}
+C {lab_pin.sym} 180 3000 0 0 {name=l106 lab=vcp0}
+C {lab_pin.sym} 220 3030 0 0 {name=l107 lab=vcp0}
 C {lab_pin.sym} 220 3000 0 0 {name=l108 lab=vdd}
 T {vcp tracks the P switch level} 270 3040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 3000 0 0 {name=CVCP model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 760 2970 0 0 {name=l109 lab=vcp}
 C {lab_pin.sym} 760 3030 0 0 {name=l110 lab=vss}
 T {cascode gate at RF, starts low} 830 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1320 3000 0 0 {name=RCN W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1320 2970 0 0 {name=l111 lab=vcn}
+C {lab_pin.sym} 1320 3030 0 0 {name=l112 lab=vcn0}
+C {lab_pin.sym} 1300 3000 0 0 {name=l113 lab=vss}
+T {0.2 V over the diode: N units out of triode at the peak} 1390 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1880 3000 0 0 {name=RCP W=1 L=48 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1880 2970 0 0 {name=l114 lab=vcp0}
+C {lab_pin.sym} 1880 3030 0 0 {name=l115 lab=vcp}
+C {lab_pin.sym} 1860 3000 0 0 {name=l116 lab=vss}
+T {0.12 V under the diode, the same for P} 1950 3040 0 0 0.2 0.2 {}

@@ -1,65 +1,90 @@
-P/N amplitude mismatch at the edge of its limit
-===============================================
+P and N sinusoidal amplitudes apart
+===================================
 
-The specification holds the DAC's positive-to-negative amplitude mismatch within 3% at 3 sigma before
-trim. The dacpulse bench reads it from the charge of a positive and a negative pulse, and the row takes
-the mean plus and less three standard deviations over 40 mismatch samples at tt.
+The specification holds the positive-to-negative amplitude mismatch of the sinusoidal DAC within 3 % at 3
+sigma before trim. The dacpulse bench first read it from the charge of one positive and one negative pulse.
+That charge is the source's mean current times the period, which the DAC reference sets with the sine
+present, so the bench could not see the sinusoidal amplitude at all. It read -1.98 % and +2.69 % at 3
+sigma over 40 samples at tt while the sources' fundamentals at fs were 6 to 15 % apart at every corner
+before any mismatch.
 
-Three versions of the DAC bias have been run so far, all with the same source fingers in the core:
+Fault
+-----
 
-.. list-table::
-   :header-rows: 1
+The bench now follows each source's own current over eight periods after the reference has settled (the P
+source feeds tp in one data state and tn in the other) and takes its fundamental at fs. On the circuit
+before the fix it read (``signoff sim signoff/keiband.toml dacpulse --corner C --samples 0``, drawn core):
 
-   * - DAC bias
-     - samples
-     - mean
-     - sigma
-     - mean less 3 sigma
-   * - first cut, 11 uA reference
-     - seeds 1 to 40 (signoff sim)
-     - -0.56 %
-     - 0.78 %
-     - -2.91 %
-   * - first cut, 11 uA reference
-     - seeds 41 to 80 (private deck)
-     - not recorded
-     - 0.89 %
-     - -3.58 %
-   * - 2.8 uA reference, faster power-up
-     - seeds 1 to 40 (signoff sim)
-     - not recorded
-     - 1.08 %
-     - -3.95 %
-   * - full-size reference, faster power-up
-     - seeds 1 to 40 (signoff run)
-     - -0.51 %
-     - 0.86 %
-     - -3.08 %
-   * - the same, every degeneration unit its own instance, drawn core extracted (now)
-     - seeds 1 to 40 (CI run at commit 5cf5a37)
-     - +0.36 %
-     - 0.77 %
-     - -1.94 % (mean and 3 sigma +2.66 %)
+========================  =========  ===========  ===========
+figure                    tt         ss_1v71_m40  ff_1v89_105
+========================  =========  ===========  ===========
+fundamental, P less N     -11.5 %    -6.3 %       -14.2 %
+pulse charge, P less N    +0.35 %    +0.84 %      -0.08 %
+432 MHz content, P less N -4.6 %     -2.1 %       -6.1 %
+========================  =========  ===========  ===========
 
-The first cut passed on one draw of 40 samples and failed on the next, so it was never inside the limit
-with margin. The spread comes from the P and N source fingers and their degeneration resistors, whose
-mismatch sets each pulse's amplitude directly, and from the replica fingers that set the gate levels.
-A smaller reference made it worse.
+Cause
+-----
 
-The first four versions drew each group of degeneration resistors as one instance with m = 7, and ngspice
-gives all copies of one instance a single mismatch draw, so each sample moved seven units as one. With
-every unit its own instance, as the core is drawn, the 40 samples give mean less 3 sigma of -1.94 % and
-mean plus 3 sigma of +2.66 %, inside the 3 % limit with no added area. The margin on the positive side is
-about 0.3 %.
+Three effects add up. Scratch runs with the data held static and the sine's fundamental read on every
+node (``ngspice`` on the decks that signoff wrote, not project benches) separated them:
 
-Read-window sensitivity
------------------------
+- The sine on the P gates was 8 to 9 % smaller than on the N gates at every corner, because the P gates
+  carry twice the gate area behind a smaller coupling MIM (36 um against 40 um).
+- The P and N units were both pushed into triode near the current's peak. The cascode levels left the
+  units' drains about as low as their sources at the peak (at ss_1v71_m40 0.0 V for N and -0.02 V for P,
+  schematic core), while the N cascode itself held 0.47 V. How deep each unit went into triode moved with
+  process and temperature, differently for P and N.
+- The ratio of the degenerated P and N transconductances moves with temperature. With ideal gate drive and
+  ample drain voltage, one unit of each (6/0.5 and 12/0.5, 12 uA mean, 38 squares of degeneration) read a
+  P less N fundamental of -3.6 % at ss_1v71_m40 and -7.7 % at ff_1v89_105. The degeneration is only about
+  gm R = 1.5 at the available 0.15 V of drop. Neither 9.6 to 14.7 uA of mean current nor twice the
+  resistance narrowed that spread.
 
-The dacpulse deck reads four pulses after its settling time. One mismatch sample (tt, drawn core) read
-1.334, 1.506, 1.252 and 1.618 % with the four pulses at periods 64, 96, 116 and 166 (one-off runs of the
-deck that signoff wrote, with its stop time changed), although the DAC's gate bias had settled within
-0.15 mV by period 100. So a sample's figure carries up to about 0.37 % from where it is read, which is
-close to the margin of the 40-sample statistic (2.67 % against 3 %, CI run at commit 8c70edc). The deck
-now reads periods 116 to 119 with a 20 ps step limit, to keep CI's CPU time down; the same sample read
-1.252 % with a 10 ps limit and 1.206 % with 20 ps. The cause of the window sensitivity is not found yet.
+Attempts
+--------
 
+Each line below is the fundamental, P less N, at tt, ss_1v71_m40 and ff_1v89_105, nominal, on the
+schematic core unless it says extracted.
+
+1. The gate drive alone. The schematic circuit read -15.5, -9.6 and -17.3 % with the P gate sine 7.4, 8.5
+   and 7.5 % below the N one. Taken out of the gate ratio, the transconductance part spreads over 7.7 %
+   between the corners, so no size of the coupling MIMs brings all three within 3 %.
+2. The units out of triode, by lifting vcn by 0.2 V and lowering vcp by 0.12 V (ideal sources in the
+   scratch deck): -17.7, -14.4 and -18.9 %. The spread fell to 4.5 %, the device part of attempt 1, still
+   too wide to centre.
+3. Unit geometry. A search of one P and one N unit over W and L (ideal drive) found N 3/1 with P 6/0.5 or
+   6/0.75 within 0.8 % over tt, ss_1v71_m40, ff_1v89_105 and tt, ss and ff at -40, 27 and 105 C. In the
+   DAC, with the cascode levels of attempt 2, P units of 6 to 12 um at L = 0.75 spread 1.3 to 3.4 % over
+   the three corners, and the shorter P (L = 0.5 or 0.6) 4.7 to 8.6 %. P 10/0.75 with a 58 um coupling MIM
+   read -2.1, -0.6 and -0.2 %.
+
+Fix
+---
+
+- The N units are 3/1 (were 6/0.5) and the P units 10/0.75 (were 12/0.5), in the core and in the
+  reference's replicas, with the same degeneration as before. The gate areas are 3 and 7.5 um².
+- The cascode levels move by a res_high_po in series with each level's diode in dacbias: 100 squares
+  lift vcn by about 0.2 V and 48 squares lower vcp by about 0.12 V. They follow the reference current, so
+  the shift tracks the ideal one of attempt 2 within 16 mV (schematic core).
+- The P coupling MIM is 47 um, set on the extracted core, where the P source gains about 4.5 % against the
+  schematic.
+- The P units' longer gate makes the P current lag more. The DAC pulse's centre moves 16 ps later at tt,
+  29 ps later at ff_1v89_105 and 8 ps earlier at ss_1v71_m40 (dacpulse, nominal), and p_trim ran past
+  code 15 at the fast corner. The sine now peaks 50 ps after the clock edge instead of 70 ps
+  (doc/timing.rst).
+
+With the fix the dacpulse bench reads, extracted, over 40 mismatch samples (``signoff sim
+signoff/keiband.toml dacpulse --corner C``, with ``--samples 40`` at the slow and fast corners, on the
+tree of the fix):
+
+=====================================  ================  ================  ================
+fundamental, P less N                  tt                ss_1v71_m40       ff_1v89_105
+=====================================  ================  ================  ================
+mean                                   -0.74 %           +1.03 %           -0.02 %
+sigma                                  0.59 %            0.54 %            0.48 %
+mean less and plus 3 sigma             -2.51, +1.02 %    -0.59, +2.66 %    -1.46, +1.42 %
+=====================================  ================  ================  ================
+
+The sigma was about 0.8 % before. The project's row dac_pn_mismatch_corners draws the 40 samples at the
+slow and fast corners too, beside the specification's row at tt. The CI figures are in the README.

@@ -39,7 +39,8 @@ The cell core (DAC switching core, R_sum and the Q-enhancement pair) is drawn in
 - Dither from a 17-stage LFSR and a low-pass of the decisions, both on a second input pair of the
   StrongARM, against the stuck state and the dead zone of a 1-bit bandpass loop at weak inputs
   (doc/loop.rst, "Small inputs and the band centre")
-- Cascoded, degenerated sinusoidal DAC with its own reference; P and N amplitudes track by construction
+- Cascoded, degenerated sinusoidal DAC with its own reference; its P and N source units are sized so that
+  their sinusoidal amplitudes agree within 3 % at 3 sigma at every corner (doc/failures/dac-pn-mismatch.rst)
 - Trim pins: 6-bit tank capacitance (f_trim), 7-bit Q-enhancement tail in 10 uA steps (q_trim), 4-bit
   sampling delay (p_trim), found by the searches in keiband/searches.py and keiband/alignment.py
 - 1.71 to 1.89 V, -40 to 105 C
@@ -73,10 +74,10 @@ The deserializer (rtl/deser.sv) sits in the digital domain beside the block:
 | wclk | output | clkout/8 (72 MHz); word changes four clkout periods before each rising wclk edge and holds for eight |
 
 The DAC sine comes from the system with the clock, so its phase against clk is an interface requirement:
-the peak of v(sinp) - v(sinn) must lie 70 ps after the mid-edge of each rising clk edge (both from 50 Ohm
+the peak of v(sinp) - v(sinn) must lie 50 ps after the mid-edge of each rising clk edge (both from 50 Ohm
 sources with 50 ps edges, as in the benches). The p_trim search then puts the sampling instant on the DAC
-pulse's centre at every corner with codes inside 1 to 14 (2 to 12 over the three corners and the five
-crossings). The switch instant against the DAC current's zero that this phase gives is in the results
+pulse's centre at every corner with codes inside 1 to 14 (3 to 13 over the three corners; the five crossings
+were not rerun since the DAC's source units changed). The switch instant against the DAC current's zero that this phase gives is in the results
 below, and doc/timing.rst explains how far the sine could move.
 
 ## Results
