@@ -146,7 +146,10 @@ def view(bench, cells, drawn, extracted):
 
 def conditions(row):
     if "samples" in row:
-        return f"tt, {row['samples']} mismatch samples, mean and 3 sigma"
+        # signoff draws a row's mismatch samples at tt unless the row names its corners
+        corners = row.get("corners", ["tt"])
+        each = " at each" if len(corners) > 1 else ""
+        return f"{', '.join(corners)}, {row['samples']} mismatch samples{each}, mean and 3 sigma"
     corners = row.get("corners", CORNERS)
     return "three corners" if list(corners) == list(CORNERS) else ", ".join(corners) + " only"
 
@@ -167,7 +170,8 @@ def characteristics(spec_rows, values, status, views):
             low = number(low_value) + (f" ({low_at})" if several else "")
             high = number(high_value) + (f" ({high_at})" if several else "")
             if "samples" in row:
-                typical = number((low_value + high_value) / 2) + " mean"
+                at_tt = [values_ for where, values_ in found.items() if where.split(",")[0] == "tt"]
+                typical = number(sum(at_tt[0]) / len(at_tt[0])) + " mean" if at_tt else ""
             else:
                 typical = cell(found.get("tt", []))
             state = status.get(row["name"], "not judged")

@@ -84,7 +84,13 @@ def test_characteristics_take_min_and_max_over_corners_in_either_order():
                 "samples": 40, "about": "mismatch"}
     values = {"dac_pn_mismatch": {"tt, 3sigma of 40 samples": [-2.0, 3.0]}}
     text = datasheet.characteristics([mismatch], values, {}, views)
-    assert "| -2 | 0.5 mean | 3 | % |" in text and "40 mismatch samples" in text and "not judged" in text
+    assert "| -2 | 0.5 mean | 3 | % |" in text and "tt, 40 mismatch samples" in text and "not judged" in text
+    corners = dict(mismatch, name="dac_pn_mismatch_corners", corners=["ss_1v71_m40", "ff_1v89_105"])
+    values = {"dac_pn_mismatch_corners": {"ss_1v71_m40, 3sigma of 40 samples": [-0.5, 2.5],
+                                          "ff_1v89_105, 3sigma of 40 samples": [-1.5, 1.5]}}
+    text = datasheet.characteristics([corners], values, {}, views)
+    assert "| ss_1v71_m40, ff_1v89_105, 40 mismatch samples at each, mean and 3 sigma |" in text
+    assert "| -1.5 (ff_1v89_105, 3sigma of 40 samples) |  | 2.5 (ss_1v71_m40, 3sigma of 40 samples) |" in text
     text = datasheet.characteristics([row], {}, {}, views)
     assert "not measured in this run" in text
 
