@@ -86,6 +86,11 @@ bench's corner header and cells, without its .spiceinit, so their figures compar
 CI time
 -------
 
+The ``.ci/run`` of commit 3238ac1 in a fresh clone took 44.4 minutes of wall time and 208.2 CPU minutes,
+with three ``make model`` runs and ``make curves`` beside it for part of the time, and the faults check took
+11.8 minutes of it. It carries the DAC's P/N mismatch at the slow and fast corners as well (80 more dacpulse
+runs of about 25 s each). The earlier runs follow.
+
 With the dither generator in the loop, the ``.ci/run`` of commit cb6e318 in a fresh clone took 58.1
 minutes of wall time and 209.6 CPU minutes, with three ``make model`` runs and two scratch transients
 beside it for part of the time, and the faults check took 19.1 minutes of it. That is over the 3 hours

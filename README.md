@@ -83,7 +83,7 @@ below, and doc/timing.rst explains how far the sine could move.
 ## Results
 
 Every figure below comes from one `signoff run` of the whole configuration in a fresh clone (CI's
-`.ci/run`, 2026-12-22, commit cb6e318), unless its line says otherwise. The core is simulated from its
+`.ci/run`, 2026-12-22, commit 3238ac1), unless its line says otherwise. The core is simulated from its
 extraction (C only) in every bench that holds it, and the other blocks from their schematics with junction
 areas and estimated wire loads; the SNDR rows are judged on the real-number model (doc/model.rst), whose
 parameters come from block simulations of the same views at the same corner. "min" and "max" are over the
@@ -93,32 +93,32 @@ with their reasons.
 
 | figure | bench | view | min | tt | max | limit |
 |---|---|---|---|---|---|---|
-| in-band tone for a -6 dBFS input, 256 cycles | modulator | extracted | -6.25 dBFS (ff) | -5.95 dBFS | -5.69 dBFS (ss) | -7.5 to -4.5 dBFS at tt, -9 to -3 at every corner |
-| supply power, whole modulator | modulator | extracted | 6.67 mW (ss) | 9.67 mW | 14.24 mW (ff) | at most 10 mW at tt |
-| centre frequency error after trim | trim | extracted | +0.071 % (tt) | +0.071 % | +0.091 % (ss) | within 0.15 % |
-| centre frequency error before trim (code 32) | trim | extracted | -6.32 % (ss) | -0.77 % | +5.29 % (ff) | quoted only |
-| trim codes f_trim, q_trim, p_trim | trim | extracted | 3, 75, 4 (ss) | 28, 51, 7 | 58, 81, 12 (ff) | searches end inside the range |
-| loaded Q, 140 to 65 mV, DAC switching 1010 | trim | extracted | 74.2 (tt) | 74.2 | 78.5 (ss) | 40 to 100 |
-| small-signal Q, 45 to 20 mV | trim | extracted | 84.3 (tt) | 84.3 | 96.5 (ss) | 40 to 100 (own row) |
-| Q from full scale down to 85 mV | trim | extracted | 58.6 (tt) | 58.6 | 62.9 (ss) | 40 to 100 (own row) |
-| working Q change for one q_trim step | trim | extracted | 2.68 % (ss) | 3.14 % | 3.68 % (ff) | under 5 % (own row) |
-| ring-down decay over 100 ns | trim | extracted | 15.6 dB (ss) | 17.1 dB | 17.1 dB (tt) | at least 3 dB |
-| ring-down frequency error | trim | extracted | +0.096 % (tt) | +0.096 % | +0.123 % (ff) | within 0.15 % (own row) |
-| sampling instant less DAC pulse centre | trim | extracted | -8.5 ps (ss) | +5.8 ps | +5.8 ps (tt) | within 15 ps (own row) |
-| DAC differential output resistance at 432 MHz | size | extracted | | | 248 kOhm (ss) | at least 150 kOhm at ss_1v71_m40 |
-| DAC P/N amplitude mismatch, mean and 3 sigma, 40 samples | dacpulse | extracted | -1.98 % | | +2.69 % | within 3 % |
+| in-band tone for a -6 dBFS input, 256 cycles | modulator | extracted | -5.87 dBFS (ff) | -5.60 dBFS | -5.41 dBFS (ss) | -7.5 to -4.5 dBFS at tt, -9 to -3 at every corner |
+| supply power, whole modulator | modulator | extracted | 6.64 mW (ss) | 9.64 mW | 14.28 mW (ff) | at most 10 mW at tt |
+| centre frequency error after trim | trim | extracted | +0.039 % (ff) | +0.070 % | +0.088 % (ss) | within 0.15 % |
+| centre frequency error before trim (code 32) | trim | extracted | -6.32 % (ss) | -0.77 % | +5.25 % (ff) | quoted only |
+| trim codes f_trim, q_trim, p_trim | trim | extracted | 3, 75, 3 (ss) | 28, 51, 6 | 58, 82, 13 (ff) | searches end inside the range |
+| loaded Q, 140 to 65 mV, DAC switching 1010 | trim | extracted | 74.9 (ff) | 75.0 | 79.2 (ss) | 40 to 100 |
+| small-signal Q, 45 to 20 mV | trim | extracted | 85.3 (tt) | 85.3 | 96.7 (ss) | 40 to 100 (own row) |
+| Q from full scale down to 85 mV | trim | extracted | 56.4 (ff) | 59.1 | 63.4 (ss) | 40 to 100 (own row) |
+| working Q change for one q_trim step | trim | extracted | 2.69 % (ss) | 3.17 % | 3.46 % (ff) | under 5 % (own row) |
+| ring-down decay over 100 ns | trim | extracted | 15.5 dB (ss) | 16.9 dB | 16.9 dB (tt) | at least 3 dB |
+| ring-down frequency error | trim | extracted | +0.085 % (ff) | +0.091 % | +0.111 % (ss) | within 0.15 % (own row) |
+| sampling instant less DAC pulse centre | trim | extracted | -3.2 ps (tt) | -3.2 ps | +6.8 ps (ss) | within 15 ps (own row) |
+| DAC differential output resistance at 432 MHz | size | extracted | | | 232 kOhm (ss) | at least 150 kOhm at ss_1v71_m40 |
+| DAC P/N amplitude mismatch, fundamental at fs of each source's current, mean less and plus 3 sigma of 40 samples at each corner | dacpulse | extracted | -2.51 % (tt) | -2.51 %, +1.02 % | +2.66 % (ss) | within 3 % (tt the specification's row, ss and ff an own row) |
 | StrongARM input offset, mean and 3 sigma, 40 samples | offset | schematic | -6.91 mV | | +7.05 mV | within 10 mV (own row, at tt) |
-| DAC switch instant less the current's zero | modulator (response decks) | extracted | +53.3 ps (tt) | +53.3 ps | +64.2 ps (ss) | within 150 ps (own row; goal 60 ps, met at tt and ff) |
-| aux path against its nominal weight | modulator (response decks) | extracted | 0.667 (ff) | 0.762 | 0.911 (ss) | 0.6 to 0.95 (own row) |
-| pair's G drop at 0.1 V | dacac | extracted | 1.63 % (ff) | 1.70 % | 1.72 % (ss) | at most 2 % (own row) |
+| DAC switch instant less the current's zero | modulator (response decks) | extracted | +45.7 ps (ff) | +57.6 ps | +92.5 ps (ss) | within 150 ps (own row; goal 60 ps, met at tt and ff) |
+| aux path against its nominal weight | modulator (response decks) | extracted | 0.670 (ff) | 0.765 | 0.904 (ss) | 0.6 to 0.95 (own row) |
+| pair's G drop at 0.1 V | dacac | extracted | 1.65 % (ff) | 1.71 % | 1.72 % (ss) | at most 2 % (own row) |
 | StrongARM decision on 1 mV | chain | schematic | 187 ps (ff) | 225 ps | 292 ps (ss) | at most 400 ps (own row) |
 | dither generator: preset, sequence and level errors | dither | schematic | | 0, 0, 0 | | 0 at every corner (own rows) |
 | dither settling before the sampling edge, 1 % of the taps' full step | dither | schematic | 289 ps (ss) | 411 ps | 495 ps (ff) | at least 150 ps (own row) |
-| SNDR in 4 MHz at -6 dBFS, lowest of 16 tones (the band and the 0.5 MHz about its centre) with the offset at its mean and 10 mV either side, 65 536 cycles | model | model, parameters from the extracted core | 36.8 dB (tt) | 36.8 dB | 37.8 dB (ss) | at least 40 dB at every corner: missed (signoff/pending) |
-| longest run of equal decisions, -80 to 0 dBFS, 16 tones, three offsets, from rest and after a burst | model | model | 17 (ff) | 19 | 19 | at most 32 (own row) |
-| SNDR at -40 dBFS, lowest of 16 tones and three offsets | model | model | -3.6 dB (ff) | -2.7 dB | -1.1 dB (ss) | at least 0 dB (own row): missed (signoff/pending) |
-| longest run after an input at fs held every decision at +1, -40 dBFS tone, 64 cycles | modulator | extracted | 5 (tt, ff) | 5 | 5 (ff) | at most 32 (own row); not certified at ss_1v71_m40 (signoff/pending) |
-| in-band tone, model less transistors, same 256 cycles | modulator | model against extracted | -0.23 dB (tt) | -0.23 dB | +0.08 dB (ss) | within 1 dB at every corner |
+| SNDR in 4 MHz at -6 dBFS, lowest of 16 tones (the band and the 0.5 MHz about its centre) with the offset at its mean and 10 mV either side, 65 536 cycles | model | model, parameters from the extracted core | 37.1 dB (tt) | 37.1 dB | 37.4 dB (ff) | at least 40 dB at every corner: missed (signoff/pending) |
+| longest run of equal decisions, -80 to 0 dBFS, 16 tones, three offsets, from rest and after a burst | model | model | 16 (ff) | 18 | 19 (ss) | at most 32 (own row) |
+| SNDR at -40 dBFS, lowest of 16 tones and three offsets | model | model | -0.86 dB (ss) | -0.81 dB | -0.47 dB (ff) | at least 0 dB (own row): missed (signoff/pending) |
+| longest run after an input at fs held every decision at +1, -40 dBFS tone, 64 cycles | modulator | extracted | 3 (ff) | 5 | 5 (tt) | at most 32 (own row); not certified at ss_1v71_m40 (signoff/pending) |
+| in-band tone, model less transistors, same 256 cycles | modulator | model against extracted | -0.35 dB (tt) | -0.35 dB | -0.20 dB (ff) | within 1 dB at every corner |
 | deserializer: words wrong behind the model, unknown outputs after reset | logic | RTL (Verilator, Icarus) | | 0, 0 | | 0 and 0 |
 | deserializer: worst setup and hold slack, violations | flow | routed, ss_100C_1v60 and ff_n40C_1v95, 5 % derate | | +0.006 ns, +0.056 ns, 0 | | at least 0, at least 0, 0 |
 
@@ -133,9 +133,9 @@ commit 81584e3).
 
 The loop carries a cure for weak inputs (doc/loop.rst, "Small inputs and the band centre"). Without it
 every decision sticks at one value for weak inputs (doc/failures/loop-stuck-state.rst) and the idle cycle
-carries no tone below about -35 dBFS. With it the model's worst tone keeps a tone down to -55 dBFS and
-crosses 0 dB between -45 and -40 dBFS at every corner (`make model CORNER=C`, tree of commit cb6e318),
-and the longest run of equal decisions is 17 to 19 over every level. The lowest of the 16 tones and
+carries no tone below about -35 dBFS. With it the model's worst tone keeps a tone down to -50 dBFS and
+crosses 0 dB between -45 and -40 dBFS at every corner (`make model CORNER=C`, tree of commit 3238ac1),
+and the longest run of equal decisions is 16 to 19 over every level. The lowest of the 16 tones and
 three offsets at -40 dBFS still reads under 0 dB.
 
 ![model, SNDR against input level at every corner](doc/datasheet_levels.png)
@@ -159,55 +159,48 @@ transient about four times slower (signoff/pending, near-centre-long-runs).
 
 ![spectrum, tt, 431.9 MHz, 4096 cycles, schematic core, commit ead5a77](doc/spectrum_tt_431p9.png)
 
-Power-up: after a 10 ns supply ramp the front settles in 163.2 ns at tt, 225.7 ns at ss_1v71_m40 and
-145.8 ns at ff_1v89_105 (powerup bench, drawn core, `signoff sim` at each corner, with the core's wider
-power-up switches). The 200 ns aim is missed at ss_1v71_m40 by the DAC's own reference, which stays open
-in signoff/pending. The modulator bench allows 0.5 us, and the dither register is released by the loop's
-power-up pulse at 446 to 562 ns (dither bench).
+Power-up: after a 10 ns supply ramp the front settles in 187.5 ns at tt, 277.8 ns at ss_1v71_m40 and
+177.1 ns at ff_1v89_105 (powerup bench, drawn core, `signoff sim` at each corner, tree of commit 3238ac1).
+The 200 ns aim is missed at ss_1v71_m40, where the pair's gate bias and the main bias settle last, and
+stays open in signoff/pending. The modulator bench allows 0.5 us, and the dither register is released by
+the loop's power-up pulse at 446 to 562 ns (dither bench).
 
 Schematic against extracted core, at the rows that the specification judges on the extraction:
 
 | figure | bench | corner | schematic core | extracted core |
 |---|---|---|---|---|
-| DAC differential output resistance at 432 MHz | size (dacac deck) | ss_1v71_m40 | 242 kOhm | 247 kOhm |
-| the same, core alone with bench bias through 10 kOhm | core configuration (coreac deck) | ss_1v71_m40 | 241 kOhm | 224 kOhm |
-| centre frequency error after trim | trim | tt | +0.104 % | +0.093 % |
-| | | ss_1v71_m40 | +0.065 % | +0.117 % |
-| | | ff_1v89_105 | +0.008 % | -0.085 % |
-| loaded Q, DAC switching 1010 | trim | tt | 75.0 | 74.9 |
-| | | ss_1v71_m40 | 70.2 | 77.7 |
-| | | ff_1v89_105 | 73.5 | 74.0 |
-| small-signal Q | trim | tt | 88.9 | 85.6 |
-| | | ss_1v71_m40 | 88.6 | 94.6 |
-| | | ff_1v89_105 | 88.7 | 89.9 |
-| ring-down decay over 100 ns (no oscillation) | trim | tt, ss, ff | 16.6, 16.4, 16.8 dB | 17.0, 15.7, 16.6 dB |
-| q_trim code | trim | tt, ss, ff | 46, 67, 72 | 50, 73, 80 |
+| DAC differential output resistance at 432 MHz | size (dacac deck) | ss_1v71_m40 | 236 kOhm | 232 kOhm |
+| the same, core alone with bench bias through 10 kOhm | core configuration (coreac deck) | ss_1v71_m40 | 239 kOhm | 222 kOhm |
+| centre frequency error after trim | trim | tt | +0.092 % | +0.070 % |
+| | | ss_1v71_m40 | +0.046 % | +0.088 % |
+| | | ff_1v89_105 | -0.043 % | +0.039 % |
+| loaded Q, DAC switching 1010 | trim | tt | 71.0 | 75.0 |
+| | | ss_1v71_m40 | 70.9 | 79.2 |
+| | | ff_1v89_105 | 76.1 | 74.9 |
+| small-signal Q | trim | tt | 83.7 | 85.3 |
+| | | ss_1v71_m40 | 89.4 | 96.7 |
+| | | ff_1v89_105 | 93.4 | 90.2 |
+| ring-down decay over 100 ns (no oscillation) | trim | tt, ss, ff | 17.2, 16.3, 16.2 dB | 16.9, 15.5, 16.5 dB |
+| q_trim code | trim | tt, ss, ff | 45, 68, 75 | 51, 75, 82 |
 
-The DAC Rout figures on the schematic core come from `signoff sim` runs of the same decks (commit
-5cf5a37), and the core-alone pair from doc/layout.rst; the extracted core-alone figure is that of `make
-layout`'s signoff run, which is also part of CI. The schematic trim figures come from `signoff sim -j 1
-signoff/keiband.toml trim --corner C --samples 0 --schematic` at commit ff172d1, whose sine still peaked
-45 ps after the clock edge (on the drawn core the trim bench's working Q moved by under 0.2 % between the
-two phases, doc/crossings.rst), with the Q search of two ring-downs; the extracted ones from the CI run
-above, with the search of one (doc/benches.rst). The extracted core needs 4 to 8 more q_trim codes of tail
+The schematic figures come from `signoff sim signoff/keiband.toml size` and `trim --corner C --samples 0
+--schematic` on the tree of commit 3238ac1, the core-alone pair from doc/layout.rst, and the extracted ones
+from the CI run above (the core-alone figure from `make layout`'s signoff run, which is also part of CI).
+The extracted core needs 6 to 7 more q_trim codes of tail
 than the schematic for the same working Q.
 
-CI time: the `.ci/run` of commit cb6e318 in a fresh clone took 58.1 minutes of wall time on this 8-core
-machine and 209.6 CPU minutes (12 494 s user and 82 s system, `/usr/bin/time` around it, empty HOME), with
-three `make model` runs and two scratch transients beside it for part of the time. That is over the
-3 hours that CI aims at (signoff/pending, ci-time). It ended SIGNOFF PASS on signoff/core.toml and SIGNOFF
-FAIL on signoff/keiband.toml, on the stuck_escape figure at ss_1v71_m40 alone beside the rows that
-signoff/pending then held, and with all three of its faults caught (the model fault, the decisions'
-low-pass with its filter drivers swapped, on stuck_state_typical). That row is now pending too
-(commit d286783), and every other figure above is that run's. A run of commit d286783 was stopped part
-way, because a cleanup of scratch transients that shared the deck's name also ended its modulator
-benches, so no clean-clone run of the present state has finished yet. The dither generator makes the
-whole-circuit transient about four times slower, and the modulator bench is now the longest. The run of
-commit 81584e3, before the cure, took 23.4 minutes and 122.5 CPU minutes.
+CI time: the `.ci/run` of commit 3238ac1 in a fresh clone took 44.4 minutes of wall time on this 8-core
+machine and 208.2 CPU minutes (12 358 s user and 134 s system, `/usr/bin/time` around it, empty HOME), with
+three `make model` runs and `make curves` beside it for part of the time. That is over the 3 hours that CI
+aims at (signoff/pending, ci-time). It ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on
+signoff/keiband.toml, where every failure is in signoff/pending, with all three of its faults caught. The
+dither generator makes the whole-circuit transient about four times slower, and the modulator bench is the
+longest. The DAC mismatch rows draw 120 dacpulse runs over the three corners. The run of commit 81584e3,
+before the cure and with the mismatch samples at tt alone, took 23.4 minutes and 122.5 CPU minutes.
 
 Open items, each with its reason, are in signoff/pending, which CI prints. The crossed corners are in
-doc/crossings.rst: every block bench runs at all five, and every row is met there except at
-ss_1v71_m40_low, where the Q pair's compression (2.45 % G drop at 0.1 V) lifts the small-signal Q to 108.5
+doc/crossings.rst, from before the DAC's source units changed: every block bench ran at all five, and
+every row was met there except at ss_1v71_m40_low, where the Q pair's compression (2.45 % G drop at 0.1 V) lifts the small-signal Q to 108.5
 and one Q step to 5.38 % (`make crossings LOCKED=1` at commit ff172d1, trim and response again at 6dbc338).
 The switch timing is in doc/timing.rst, the long records in doc/long_runs.rst, and the benches with their
 CPU time in doc/benches.rst.
