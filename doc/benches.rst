@@ -89,7 +89,9 @@ CI time
 The ``.ci/run`` of commit 3238ac1 in a fresh clone took 44.4 minutes of wall time and 208.2 CPU minutes,
 with three ``make model`` runs and ``make curves`` beside it for part of the time, and the faults check took
 11.8 minutes of it. It carries the DAC's P/N mismatch at the slow and fast corners as well (80 more dacpulse
-runs of about 25 s each). The earlier runs follow.
+runs of about 25 s each). A run of commit d95a9b2, whose later changes touch the datasheet generator and
+docs only, took 38.3 minutes and 205.2 CPU minutes with nothing else running and gave the same figures.
+The earlier runs follow.
 
 With the dither generator in the loop, the ``.ci/run`` of commit cb6e318 in a fresh clone took 58.1
 minutes of wall time and 209.6 CPU minutes, with three ``make model`` runs and two scratch transients

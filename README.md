@@ -191,7 +191,9 @@ than the schematic for the same working Q.
 
 CI time: the `.ci/run` of commit 3238ac1 in a fresh clone took 44.4 minutes of wall time on this 8-core
 machine and 208.2 CPU minutes (12 358 s user and 134 s system, `/usr/bin/time` around it, empty HOME), with
-three `make model` runs and `make curves` beside it for part of the time. That is over the 3 hours that CI
+three `make model` runs and `make curves` beside it for part of the time. A second run, of commit d95a9b2
+(later changes to the datasheet generator and docs only), with nothing beside it, took 38.3 minutes and
+205.2 CPU minutes and gave every figure again. That is over the 3 hours that CI
 aims at (signoff/pending, ci-time). It ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on
 signoff/keiband.toml, where every failure is in signoff/pending, with all three of its faults caught. The
 dither generator makes the whole-circuit transient about four times slower, and the modulator bench is the
