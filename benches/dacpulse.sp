@@ -100,10 +100,11 @@ let in8 = (i(vtn) * (1 - odd) + i(vtp) * odd) * win8
 let ipa8 = -(i(vsump) * (1 - odd) + i(vsumn) * odd) * win8
 let ina8 = (i(vsumn) * (1 - odd) + i(vsump) * odd) * win8
 let scale = 2 * length(time) * 1e-12 / (8 * per)
-let fund_p = scale * sqrt(mean(ip8 * cos(ws * time))^2 + mean(ip8 * sin(ws * time))^2)
-let fund_n = scale * sqrt(mean(in8 * cos(ws * time))^2 + mean(in8 * sin(ws * time))^2)
-let fund_pa = scale * sqrt(mean(ipa8 * cos(ws * time))^2 + mean(ipa8 * sin(ws * time))^2)
-let fund_na = scale * sqrt(mean(ina8 * cos(ws * time))^2 + mean(ina8 * sin(ws * time))^2)
+define fundamental(x) scale * sqrt(mean(x * cos(ws * time))^2 + mean(x * sin(ws * time))^2)
+let fund_p = fundamental(ip8)
+let fund_n = fundamental(in8)
+let fund_pa = fundamental(ipa8)
+let fund_na = fundamental(ina8)
 
 let pn_mismatch_pct = 100 * (fund_p - fund_n) / ((fund_p + fund_n) / 2)
 let pn_aux_pct = 100 * (fund_pa - fund_na) / ((fund_pa + fund_na) / 2)
