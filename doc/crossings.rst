@@ -42,7 +42,8 @@ crossings/run.py runs, for each bench and corner,
 
 for dacac, dacpulse, captrim, cmloop, startup, powerup, chain, aperture, gmin, size, trim and modulator,
 longest first. The runs recorded below still ran the response bench, whose decks the modulator bench now
-runs in its model fit (commit 1ada65c); no crossing has run the modulator bench yet. ``-j 1`` keeps a run to one ngspice at a time. ``--samples 0`` makes dacpulse one nominal
+runs in its model fit (commit 1ada65c); no crossing has run the modulator bench yet, and the model bench,
+which is not in that list, ran at the five crossings once (below). ``-j 1`` keeps a run to one ngspice at a time. ``--samples 0`` makes dacpulse one nominal
 run, because without it dacpulse runs the 40 mismatch samples of its row at every corner. So the P/N
 mismatch row (dac_pn_mismatch) is not judged here, and pn_mismatch_pct below is the nominal figure.
 
@@ -58,6 +59,43 @@ In the tables, "a..b" is the least and the greatest value that a deck printed un
 full values are in each run's log. "(none)" means not printed. A row line is signoff's verdict at that
 corner (MISSED, or NOT MEASURED when the bench gave no value). "minutes" is the wall time of the run on a loaded
 machine.
+
+The model bench at the crossings, 2026-12-23
+--------------------------------------------
+
+``python3 crossings/run.py --bench model --jobs 5 --out build/crossings_model`` ran the model bench at the
+five crossings in a clean clone of commit fe4920f (the DAC source units resized for the P/N amplitudes),
+clean at its start and its end, every run on the same netlists: 13.0 minutes of wall time and 57.8 CPU
+minutes. The model bench runs the trim searches at its corner, then the response decks, the clocked ring-down
+and the other fit decks on the extracted core with the other blocks from their schematics, then the model.
+Its figures at the three locked corners are those of the CI run of the same circuit (README, Results).
+
+========================  ===========  ===========  ===========  ===============  ================
+figure                    ss_1v71_105  ff_1v71_105  ff_1v89_m40  ss_1v71_m40_low  ff_1v89_105_high
+========================  ===========  ===========  ===========  ===============  ================
+codes f, q, p             27, 92, 3    27, 123, 9   29, 72, 10   60, 12, 2        3, 122, 10
+f0 error, impedance peak  +0.058 %     +0.013 %     -0.050 %     +0.049 %         +0.037 %
+f0 error, clocked         -0.173 %     -0.246 %     -0.244 %     -0.151 %         -0.159 %
+q_loaded                  81.0         76.0         74.1         74.6             79.2
+q_small_ring              102.8        90.7         88.7         107.3            84.5
+aux_weight                0.795        0.797        0.736        0.645            0.940
+switch_zero_ps            115.9        44.0         15.0         138.5            -5.7
+sndr row, dB              38.59        36.70        35.97        38.51            36.31
+weak_signal row, dB       +0.71        -0.81        -2.05        +1.09            -1.68
+========================  ===========  ===========  ===========  ===============  ================
+
+"f0 error, impedance peak" is the figure that the f search trims and that the centre-frequency row judges,
+with the comparator held in reset; "clocked" is the ring-down with the comparator clocked as in the loop
+(f0_clocked_error_pct), which the model takes. The impedance peak is within 0.15 % at all five, and the
+clocked centre is outside it at all five, by 0.001 to 0.096 %. At the three locked corners the clocked
+figure is within it (README, Results), so the centre-frequency row in the loop is missed at every crossing
+and met at the locked corners (signoff/pending, trim-clocked-f0).
+
+Also read here, and listed in signoff/pending: the sndr row reads 36.0 to 38.6 dB (37.1 to 37.4 at the
+locked corners), the weak-signal row is missed at three crossings, and q_small_ring, the ring-down Q
+between 45 and 20 mV, reads 102.8 at ss_1v71_105 as well as 107.3 at ss_1v71_m40_low, against the own row's
+100 (the trim bench, which judges that row, did not run here). The Q search ends at code 123 of 127 at
+ff_1v71_105 and 122 at ff_1v89_105_high, inside the range with four and five codes left.
 
 The run of 2026-12-21 with the seven-bit Q trim
 -----------------------------------------------

@@ -6,6 +6,7 @@ import csv
 import datetime
 import hashlib
 import json
+import math
 import re
 import shutil
 import subprocess
@@ -154,7 +155,23 @@ def conditions(row):
     return "three corners" if list(corners) == list(CORNERS) else ", ".join(corners) + " only"
 
 
-def characteristics(spec_rows, values, status, views):
+def clocked_f0_note(run, row):
+    """What the centre-frequency row measures, and the same error with the comparator clocked as in the loop:
+    the model bench's f0_clocked_error_pct at each corner of the run, judged on the row's own limits."""
+    clocked = figure_of(run, "model", "f0_clocked_error_pct")
+    missed = [corner for corner, value in clocked.items()
+              if value < row.get("min", -math.inf) or value > row.get("max", math.inf)]
+    figures = ", ".join(f"{value:+.3f} % at {corner}" for corner, value in clocked.items())
+    verdict = (f"so there the row is missed at {', '.join(missed)}" if missed
+               else "so there the row is met at the three corners")
+    return (f"; the front's AC impedance peak, comparator held in reset. With the comparator clocked as in the "
+            f"loop the tank rings at {figures} (model bench, f0_clocked_error_pct, this run), {verdict}. "
+            "At the five crossed corners the clocked centre read -0.151 to -0.246 %, -0.244 % at 1.89 V, -40 C "
+            "on fast transistors (model bench at commit fe4920f, doc/crossings.rst), so in the loop the row is "
+            "missed there (open item trim-clocked-f0)")
+
+
+def characteristics(spec_rows, values, status, views, notes=None):
     lines = ["| parameter | conditions | bench | view | min | typ | max | unit | limit | status |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for row in spec_rows:
@@ -175,7 +192,8 @@ def characteristics(spec_rows, values, status, views):
             else:
                 typical = cell(found.get("tt", []))
             state = status.get(row["name"], "not judged")
-        lines.append(f"| {row.get('about', row['figure'])} | {conditions(row)} | {bench} | {views[bench]} | {low} | "
+        note = (notes or {}).get(row["name"], "")
+        lines.append(f"| {row.get('about', row['figure'])} | {conditions(row)}{note} | {bench} | {views[bench]} | {low} | "
                      f"{typical} | {high} | {row.get('unit', '')} | {limit_text(row)} | {state} |")
     return "\n".join(lines)
 
@@ -503,6 +521,7 @@ def document(run, build, doc, spec_rows=None, pins_path=ROOT / "spice" / "keiban
     power = figure_of(run, "modulator", "power_mw")
     noise = {name: figure_of(run, "model", name) for name in ("tank_noise_estimate_pa", "comparator_noise_estimate_mv")}
     rout, sized = rout_table(tables, run)
+    notes = {row["name"]: clocked_f0_note(run, row) for row in spec_rows if row["name"] == "f0_trimmed"}
 
     # plots: the model's curves drawn here, the spectrum copied, the AC curves drawn by make curves
     shutil.copyfile(model_files(build, "tt")["spectrum"], doc / "datasheet_spectrum.png")
@@ -568,7 +587,11 @@ def document(run, build, doc, spec_rows=None, pins_path=ROOT / "spice" / "keiban
         "",
         "Every code is found at test by the searches of the trim bench (keiband/searches.py over the tables of "
         "keiband/trim.py, keiband/alignment.py for p_trim), which the trim, modulator and model benches each run. "
-        "The codes below are the trim bench's in this run.",
+        "The codes below are the trim bench's in this run. f_trim and q_trim are searched at the supply and "
+        "temperature of use and searched again when either moves: codes searched at 1.8 V, 27 C and held were "
+        "seen to fail the Q row at 1.71 V, 105 C (typical transistors) and at 1.89 V, -40 C (fast), and the "
+        "centre-frequency row at 105 C (fast). Those held-code runs were made outside the project's benches and "
+        "are not kept.",
         "",
         trim_table(run),
         "",
@@ -593,7 +616,7 @@ def document(run, build, doc, spec_rows=None, pins_path=ROOT / "spice" / "keiban
         "figures at a corner gives both. Extracted means the drawn core from its extraction (capacitance only) "
         "with the other blocks from their schematics, with junction areas and estimated wire loads.",
         "",
-        characteristics(spec_rows, values, row_status(report), views),
+        characteristics(spec_rows, values, row_status(report), views, notes),
         "",
         "## Typical curves",
         "",

@@ -42,7 +42,13 @@ The cell core (DAC switching core, R_sum and the Q-enhancement pair) is drawn in
 - Cascoded, degenerated sinusoidal DAC with its own reference; its P and N source units are sized so that
   their sinusoidal amplitudes agree within 3 % at 3 sigma at every corner (doc/failures/dac-pn-mismatch.rst)
 - Trim pins: 6-bit tank capacitance (f_trim), 7-bit Q-enhancement tail in 10 uA steps (q_trim), 4-bit
-  sampling delay (p_trim), found by the searches in keiband/searches.py and keiband/alignment.py
+  sampling delay (p_trim), found by the searches in keiband/searches.py and keiband/alignment.py. f_trim
+  and q_trim are searched at the supply and temperature of use and searched again when either moves: codes
+  searched at 1.8 V, 27 C and held were seen to fail the Q row at 1.71 V, 105 C (typical transistors) and at
+  1.89 V, -40 C (fast), and the centre-frequency row at 105 C (fast). Those held-code runs were made outside
+  the project's benches and are not kept; the codes that the searches find at each corner are in the
+  results below, and those at the crossed corners in doc/crossings.rst (run of commit ff172d1: f_trim 3 to
+  60, q_trim 11 to 120 over eight corners)
 - 1.71 to 1.89 V, -40 to 105 C
 - Real-number SystemVerilog model of the loop (model/keiband.sv, Verilator) whose parameters come from
   block simulations at each corner; it carries the SNDR row (doc/model.rst)
@@ -89,13 +95,15 @@ areas and estimated wire loads; the SNDR rows are judged on the real-number mode
 parameters come from block simulations of the same views at the same corner. "min" and "max" are over the
 three corners tt, ss_1v71_m40 (1.71 V, -40 C, slow, res and cap high) and ff_1v89_105 (1.89 V, 105 C, fast,
 res and cap low). The sndr, weak_signal and stuck_escape rows are missed and stand in signoff/pending
-with their reasons.
+with their reasons, and so is the centre-frequency row for the tank as it runs in the loop with the
+comparator clocked, which is missed at every crossed corner (trim-clocked-f0).
 
 | figure | bench | view | min | tt | max | limit |
 |---|---|---|---|---|---|---|
 | in-band tone for a -6 dBFS input, 256 cycles | modulator | extracted | -5.87 dBFS (ff) | -5.60 dBFS | -5.41 dBFS (ss) | -7.5 to -4.5 dBFS at tt, -9 to -3 at every corner |
 | supply power, whole modulator | modulator | extracted | 6.64 mW (ss) | 9.64 mW | 14.28 mW (ff) | at most 10 mW at tt |
-| centre frequency error after trim | trim | extracted | +0.039 % (ff) | +0.070 % | +0.088 % (ss) | within 0.15 % |
+| centre frequency error after trim: the front's AC impedance peak, comparator held in reset | trim | extracted | +0.039 % (ff) | +0.070 % | +0.088 % (ss) | within 0.15 % |
+| the same centre with the comparator clocked as in the loop (clocked ring-down, f0_clocked_error_pct) | model | extracted | -0.131 % (tt) | -0.131 % | -0.100 % (ss) | within 0.15 %: met at the three corners, missed at all five crossed corners, -0.151 to -0.246 %, -0.244 % at 1.89 V, -40 C on fast transistors (doc/crossings.rst; signoff/pending, trim-clocked-f0) |
 | centre frequency error before trim (code 32) | trim | extracted | -6.32 % (ss) | -0.77 % | +5.25 % (ff) | quoted only |
 | trim codes f_trim, q_trim, p_trim | trim | extracted | 3, 75, 3 (ss) | 28, 51, 6 | 58, 82, 13 (ff) | searches end inside the range |
 | loaded Q, 140 to 65 mV, DAC switching 1010 | trim | extracted | 74.9 (ff) | 75.0 | 79.2 (ss) | 40 to 100 |
@@ -171,7 +179,7 @@ Schematic against extracted core, at the rows that the specification judges on t
 |---|---|---|---|---|
 | DAC differential output resistance at 432 MHz | size (dacac deck) | ss_1v71_m40 | 236 kOhm | 232 kOhm |
 | the same, core alone with bench bias through 10 kOhm | core configuration (coreac deck) | ss_1v71_m40 | 239 kOhm | 222 kOhm |
-| centre frequency error after trim | trim | tt | +0.092 % | +0.070 % |
+| centre frequency error after trim, impedance peak, comparator in reset | trim | tt | +0.092 % | +0.070 % |
 | | | ss_1v71_m40 | +0.046 % | +0.088 % |
 | | | ff_1v89_105 | -0.043 % | +0.039 % |
 | loaded Q, DAC switching 1010 | trim | tt | 71.0 | 75.0 |
@@ -201,9 +209,12 @@ longest. The DAC mismatch rows draw 120 dacpulse runs over the three corners. Th
 before the cure and with the mismatch samples at tt alone, took 23.4 minutes and 122.5 CPU minutes.
 
 Open items, each with its reason, are in signoff/pending, which CI prints. The crossed corners are in
-doc/crossings.rst, from before the DAC's source units changed: every block bench ran at all five, and
-every row was met there except at ss_1v71_m40_low, where the Q pair's compression (2.45 % G drop at 0.1 V) lifts the small-signal Q to 108.5
-and one Q step to 5.38 % (`make crossings LOCKED=1` at commit ff172d1, trim and response again at 6dbc338).
+doc/crossings.rst. Before the DAC's source units changed every block bench ran at all five, and every row of
+those benches was met there except at ss_1v71_m40_low, where the Q pair's compression (2.45 % G drop at
+0.1 V) lifts the small-signal Q to 108.5 and one Q step to 5.38 % (`make crossings LOCKED=1` at commit ff172d1, trim and
+response again at 6dbc338). Since then only the model bench has run there (commit fe4920f): the clocked
+centre is outside 0.15 % at all five, the sndr row reads 36.0 to 38.6 dB, the weak-signal row is missed at
+the three fast crossings, and the ring-down's small-signal Q reads 102.8 at ss_1v71_105.
 The switch timing is in doc/timing.rst, the long records in doc/long_runs.rst, and the benches with their
 CPU time in doc/benches.rst.
 
