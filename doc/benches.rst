@@ -91,7 +91,9 @@ with three ``make model`` runs and ``make curves`` beside it for part of the tim
 11.8 minutes of it. It carries the DAC's P/N mismatch at the slow and fast corners as well (80 more dacpulse
 runs of about 25 s each). A run of commit d95a9b2, whose later changes touch the datasheet generator and
 docs only, took 38.3 minutes and 205.2 CPU minutes with nothing else running and gave the same figures.
-The earlier runs follow.
+So did the runs of fe4920f (41.7 minutes and 219.6 CPU minutes, nothing else running) and of 75521d6
+(44.1 minutes and 238.7 CPU minutes, only ``duplicates --change`` beside it for its first minute, faults
+check 11.1 minutes), on the same circuits. The earlier runs follow.
 
 With the dither generator in the loop, the ``.ci/run`` of commit cb6e318 in a fresh clone took 58.1
 minutes of wall time and 209.6 CPU minutes, with three ``make model`` runs and two scratch transients

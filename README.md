@@ -89,7 +89,8 @@ below, and doc/timing.rst explains how far the sine could move.
 ## Results
 
 Every figure below comes from one `signoff run` of the whole configuration in a fresh clone (CI's
-`.ci/run`, 2026-12-22, commit 3238ac1), unless its line says otherwise. The core is simulated from its
+`.ci/run`, 2026-12-22, commit 3238ac1; the runs of the same circuits at fe4920f and 75521d6 gave the same
+figures), unless its line says otherwise. The core is simulated from its
 extraction (C only) in every bench that holds it, and the other blocks from their schematics with junction
 areas and estimated wire loads; the SNDR rows are judged on the real-number model (doc/model.rst), whose
 parameters come from block simulations of the same views at the same corner. "min" and "max" are over the
@@ -197,11 +198,12 @@ from the CI run above (the core-alone figure from `make layout`'s signoff run, w
 The extracted core needs 6 to 7 more q_trim codes of tail
 than the schematic for the same working Q.
 
-CI time: the `.ci/run` of commit 3238ac1 in a fresh clone took 44.4 minutes of wall time on this 8-core
-machine and 208.2 CPU minutes (12 358 s user and 134 s system, `/usr/bin/time` around it, empty HOME), with
-three `make model` runs and `make curves` beside it for part of the time. A second run, of commit d95a9b2
-(later changes to the datasheet generator and docs only), with nothing beside it, took 38.3 minutes and
-205.2 CPU minutes and gave every figure again. That is over the 3 hours that CI
+CI time: the `.ci/run` of commit 75521d6 in a fresh clone took 44.1 minutes of wall time on this 8-core
+machine and 238.7 CPU minutes (14 172 s user and 152 s system, `/usr/bin/time` around it, empty HOME), with
+only `duplicates --change` beside it for its first minute, and gave every figure of the run of 3238ac1
+again. Runs of the same circuits took 208.2 CPU minutes (3238ac1, with `make model` and `make curves`
+beside it for part of the time), 205.2 (d95a9b2) and 219.6 (fe4920f, nothing beside it), so the figure
+moves by about a sixth between runs on this machine. That is over the 3 hours that CI
 aims at (signoff/pending, ci-time). It ended SIGNOFF PASS on signoff/core.toml and SIGNOFF OPEN on
 signoff/keiband.toml, where every failure is in signoff/pending, with all three of its faults caught. The
 dither generator makes the whole-circuit transient about four times slower, and the modulator bench is the
