@@ -347,3 +347,10 @@ Later finding
      - serious
      - Units resized, cascode levels shifted, P coupling MIM resized (doc/failures/dac-pn-mismatch.rst).
      - dacpulse bench (dac_pn_mismatch, dac_pn_mismatch_corners)
+   * - 27
+     - The centre-frequency row was met on the impedance peak with the comparator in reset; with it
+       clocked as in the loop the centre is 0.151 to 0.246 % low at the five crossed corners.
+     - serious
+     - Not made: the f search still trims the peak in reset (doc/failures/trim-clocked-f0.rst).
+     - model bench (f0_clocked_error_pct) in CI at the three corners and ``crossings/run.py --bench
+       model`` at the crossings; signoff/pending (trim-clocked-f0)
